@@ -1,0 +1,33 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+export TMPDIR := /tmp
+
+SEQ := build/seq/flarix_seq.spice
+NODESET := build/seq/flarix_seq_nodeset.spice
+
+.PHONY: all test signoff check typical clean
+
+all: $(SEQ) $(NODESET)
+
+build/seq/flarix_seq.json: rtl/flarix_seq.sv rtl/flarix_seq.ys
+	mkdir -p build/seq
+	yosys -q -l build/seq/yosys.log -s rtl/flarix_seq.ys
+
+# The cmloop bench holds the sequencer by .nodeset, at its place inside flarix_path.
+$(SEQ) $(NODESET) &: build/seq/flarix_seq.json flarix/seqnet.py Makefile
+	$(PYTHON) -m flarix.seqnet --json build/seq/flarix_seq.json --spice $(SEQ) --nodeset $(NODESET) --prefix xpath.xseq. --phasegen-prefix xpath.xgenerator.
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+check: test signoff
+
+# The whole circuit at the typical corner
+typical: all
+	signoff sim signoff/flarix.toml function --corner tt
+
+clean:
+	rm -rf build

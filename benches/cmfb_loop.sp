@@ -1,0 +1,85 @@
+Flarix common-mode loop stability with the ring stand-in load
+.param vdd=1.8
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include spice/flarix_bias.spice
+.include spice/flarix_gm.spice
+.include spice/flarix_cmfb.spice
+
+.param b0=0 b1=0 b2=0 b3=1 av=0 ai=0
+vdd vdd 0 {vdd}
+vcm vcm 0 0.9
+vt0 t0 0 {vdd*b0}
+vt1 t1 0 {vdd*b1}
+vt2 t2 0 {vdd*b2}
+vt3 t3 0 {vdd*b3}
+vip inp 0 0.8
+vin inn 0 0.8
+
+xb vbn vdd 0 flarix_bias
+xg inp inn hp hn vbn vcml t0 t1 t2 t3 vdd 0 flarix_gm
+xc hp hn vcm vbn vcmd vdd 0 flarix_cmfb
+* ring capacitor of each side
+xchp hp 0 sky130_fd_pr__cap_mim_m3_1 w=55.3 l=55.3
+xchn hn 0 sky130_fd_pr__cap_mim_m3_1 w=55.3 l=55.3
+* switched-capacitor resistance stand-in, lossless for the common mode
+xrl hp hn 0 sky130_fd_pr__res_high_po w=2 l=76
+
+* loop broken at vcmc, error amplifier side vcmd, load side vcml
+vinj vcml vcmd dc 0 ac {av}
+iinj 0 vcmd dc 0 ac {ai}
+
+.control
+set num_threads=1
+save hp hn vcml vcmd vinj#branch
+* static common-mode error at codes 0, 8 and 15
+alterparam b3 = 0
+reset
+op
+let cm_error_code0_mv = ((v(hp)+v(hn))/2-0.9)*1000
+print cm_error_code0_mv
+alterparam b3 = 1
+reset
+op
+let cm_error_code8_mv = ((v(hp)+v(hn))/2-0.9)*1000
+print cm_error_code8_mv
+alterparam b0 = 1
+alterparam b1 = 1
+alterparam b2 = 1
+reset
+op
+let cm_error_code15_mv = ((v(hp)+v(hn))/2-0.9)*1000
+print cm_error_code15_mv
+
+* Middlebrook double injection at code 15 and code 0
+foreach code 15 0
+  if $code = 0
+    alterparam b0 = 0
+    alterparam b1 = 0
+    alterparam b2 = 0
+    alterparam b3 = 0
+  end
+  alterparam av = 1
+  alterparam ai = 0
+  reset
+  ac dec 40 10k 1G
+  let tv = -v(vcmd)/v(vcml)
+  set vplot = $curplot
+  alterparam av = 0
+  alterparam ai = 1
+  reset
+  ac dec 40 10k 1G
+  let ix = -vinj#branch
+  let ti = (1 - ix)/ix
+  let tloop = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
+  let tdb = db(tloop)
+  let tph = 180*cph(tloop)/pi
+  let tdc = tdb[0]
+  meas ac fc_hz when tdb=0 fall=1
+  meas ac ph_at_fc find tph at=fc_hz
+  let pm_deg = 180 + ph_at_fc
+  let fc_mhz = fc_hz/1e6
+  echo code $code
+  print tdc fc_mhz pm_deg
+end
+.endc
+.end

@@ -1,0 +1,172 @@
+Flarix transconductor gain, trim and distortion
+.param vdd=1.8
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include spice/flarix_bias.spice
+.include spice/flarix_gm.spice
+.include spice/flarix_cmfb.spice
+
+.param b0=0 b1=0 b2=0 b3=1 vid=0 adif=0
+vdd vdd 0 {vdd}
+vddb vdd vddb 0
+vddg vdd vddg 0
+vddc vdd vddc 0
+vcm vcm 0 0.9
+vt0 t0 0 {vdd*b0}
+vt1 t1 0 {vdd*b1}
+vt2 t2 0 {vdd*b2}
+vt3 t3 0 {vdd*b3}
+* differential input around 0.8 V
+vip inp 0 dc {0.8+vid/2} ac 0.5 sin({0.8+vid/2} {adif/4} 1Meg)
+vin inn 0 dc {0.8-vid/2} ac -0.5 sin({0.8-vid/2} {-adif/4} 1Meg)
+
+* transconductor with its loop and the stand-in load
+xb vbn vddb 0 flarix_bias
+xg inp inn hp hn vbn vcmc t0 t1 t2 t3 vddg 0 flarix_gm
+xc hp hn vcm vbn vcmc vddc 0 flarix_cmfb
+* ring capacitor of each side
+xchp hp 0 sky130_fd_pr__cap_mim_m3_1 w=55.3 l=55.3
+xchn hn 0 sky130_fd_pr__cap_mim_m3_1 w=55.3 l=55.3
+* switched-capacitor resistance stand-in, 12.5 kOhm
+xrl hp hn 0 sky130_fd_pr__res_high_po w=2 l=76
+
+* second copy with its outputs held at 0.9 V gives the short-circuit output current
+xb2 vbn2 vdd 0 flarix_bias
+xg2 inp inn sp sn vbn2 vcmc2 t0 t1 t2 t3 vdd 0 flarix_gm
+xc2 sp sn vcm vbn2 vcmc2 vdd 0 flarix_cmfb
+vsp sp 0 0.9
+vsn sn 0 0.9
+
+.options reltol=1e-6 vntol=1e-9 abstol=1e-14
+.control
+set num_threads=1
+save hp hn vcmc vbn vsp#branch vsn#branch vdd#branch vddb#branch vddg#branch vddc#branch
+
+* supply currents and common mode at code 8
+alterparam b3=1
+reset
+op
+let idd_gm_ua = vddg#branch*1e6
+let idd_cmfb_ua = vddc#branch*1e6
+let idd_bias_ua = vddb#branch*1e6
+let cm_error_mv = ((v(hp)+v(hn))/2-0.9)*1000
+print idd_gm_ua idd_cmfb_ua idd_bias_ua cm_error_mv
+
+* gain and Gm over the sixteen codes
+setplot const
+let gdb = vector(16)*0
+let gms = vector(16)*0
+let c = 0
+while c < 16
+  let b = c%2
+  alterparam b0 = $&b
+  let b = floor(c/2)%2
+  alterparam b1 = $&b
+  let b = floor(c/4)%2
+  alterparam b2 = $&b
+  let b = floor(c/8)%2
+  alterparam b3 = $&b
+  reset
+  ac lin 1 1k 1k
+  let const.gdb[c] = db(mag(v(hp)-v(hn)))
+  let const.gms[c] = mag(vsn#branch)*1000
+  destroy
+  let c = c + 1
+end
+let gm_code0_ms = gms[0]
+let gm_code8_ms = gms[8]
+let gm_code15_ms = gms[15]
+let gain_code0_db = gdb[0]
+let gain_code8_db = gdb[8]
+let gain_code15_db = gdb[15]
+let span_low_db = gdb[8] - gdb[0]
+let span_high_db = gdb[15] - gdb[8]
+let steps = gdb[1,15] - gdb[0,14]
+let step_max_db = vecmax(steps)
+let step_min_db = vecmin(steps)
+print gm_code0_ms gm_code8_ms gm_code15_ms
+print gain_code0_db gain_code8_db gain_code15_db
+print span_low_db span_high_db step_max_db step_min_db
+print steps
+
+* distortion, 100 mVpp differential, 1 MHz, one coherent period after 2 us
+* Code 8 is the trimmed code at tt, code 15 and code 0 those of ss_cold and ff_hot.
+alterparam adif = 0.1
+foreach code 8 15 0
+  alterparam b0 = 0
+  alterparam b1 = 0
+  alterparam b2 = 0
+  alterparam b3 = 1
+  if $code = 15
+    alterparam b0 = 1
+    alterparam b1 = 1
+    alterparam b2 = 1
+  end
+  if $code = 0
+    alterparam b3 = 0
+  end
+  reset
+  tran 1n 3u 2u 1n
+  let vo = v(hp) - v(hn)
+  let io = vsn#branch - vsp#branch
+  linearize vo io
+  let n = length(vo) - 1
+  let tt = time[0,n-1] - time[0]
+  let yv = vo[0,n-1]
+  let yi = io[0,n-1]
+  let w = 2*pi*1e6
+  let v1 = sqrt(mean(yv*cos(w*tt))^2 + mean(yv*sin(w*tt))^2)
+  let v3 = sqrt(mean(yv*cos(3*w*tt))^2 + mean(yv*sin(3*w*tt))^2)
+  let i1 = sqrt(mean(yi*cos(w*tt))^2 + mean(yi*sin(w*tt))^2)
+  let i3 = sqrt(mean(yi*cos(3*w*tt))^2 + mean(yi*sin(3*w*tt))^2)
+  if $code = 8
+    let hd3_pair_dbc = db(i3/i1)
+    let hd3_h_dbc = db(v3/v1)
+    let vod_pp = 4*v1
+    print hd3_pair_dbc hd3_h_dbc vod_pp
+  else
+    let hd3_pair_code{$code}_dbc = db(i3/i1)
+    let hd3_h_code{$code}_dbc = db(v3/v1)
+    let vod_code{$code}_pp = 4*v1
+    print hd3_pair_code{$code}_dbc hd3_h_code{$code}_dbc vod_code{$code}_pp
+  end
+  destroy all
+end
+setplot const
+
+* saturation margins with H at the window edges, 0.55 V and 1.25 V per side, code 8
+let vpk = 0.7/10^(gdb[8]/20)
+alterparam b0 = 0
+alterparam b1 = 0
+alterparam b2 = 0
+alterparam b3 = 1
+let smin = vector(2)*0
+let k = 0
+foreach sgn 1 -1
+  let vx = $sgn*vpk
+  alterparam vid = $&vx
+  alterparam adif = 0
+  reset
+  op
+  let mv = vector(10)*0
+  let mv[0] = @m.xg.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xg.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let mv[1] = @m.xg.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xg.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let mv[2] = @m.xg.xk1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xg.xk1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let mv[3] = @m.xg.xk2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xg.xk2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let mv[4] = @m.xg.xt1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xg.xt1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let mv[5] = @m.xg.xt2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xg.xt2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let mv[6] = abs(@m.xg.xl1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xg.xl1.msky130_fd_pr__pfet_01v8[vdsat])
+  let mv[7] = abs(@m.xg.xl2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xg.xl2.msky130_fd_pr__pfet_01v8[vdsat])
+  let mv[8] = abs(@m.xg.xc1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xg.xc1.msky130_fd_pr__pfet_01v8[vdsat])
+  let mv[9] = abs(@m.xg.xc2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xg.xc2.msky130_fd_pr__pfet_01v8[vdsat])
+  let const.smin[const.k] = vecmin(mv)
+  let hpk = v(hp)
+  let hnk = v(hn)
+  print hpk hnk
+  destroy
+  let const.k = const.k + 1
+end
+setplot const
+let vdsat_margin_min_mv = vecmin(smin)*1000
+print vdsat_margin_min_mv
+.endc
+.end

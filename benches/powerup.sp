@@ -1,0 +1,50 @@
+Flarix output common mode after a 200 ns supply ramp, codes 0 and 15, and a reference step
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8 code=0 reset_release=250n vcm_level=0.9 reference_step=0 clock_on=1 reset_start=0 supply_start=0
+.include spice/flarix_top.spice
+.include benches/drive.spice
+
+xdut inp inn outp outn clk rst_n t0 t1 t2 t3 vcm vdd 0 flarix_top
+
+vsupply vdd 0 pwl(0 {vdd * supply_start} 200n {vdd})
+vsignalp sourcep 0 0.8
+vsignaln sourcen 0 0.8
+
+.control
+set num_threads=1
+save v(outp) v(outn)
+foreach trim_code 0 15
+  alterparam code = $trim_code
+  reset
+  tran 0.1n 3u
+  let common = (v(outp) + v(outn)) / 2
+  meas tran common_high max common from=1.2u to=3u
+  meas tran common_low min common from=1.2u to=3u
+  meas tran common_end avg common from=2.85u to=3u
+  let above = abs(common_high - 0.9)
+  let below = abs(0.9 - common_low)
+  let cm_error_mv = 500 * (above + below + abs(above - below))
+  let cm_final_mv = 1000 * (common_end - 0.9)
+  print cm_error_mv
+  print cm_final_mv
+  destroy all
+end
+
+* 50 mV reference step at 1.5 us with the supply settled, code 8
+alterparam code = 8
+alterparam supply_start = 1
+alterparam reset_release = 20n
+alterparam reference_step = 0.05
+reset
+tran 0.1n 3u
+let common = (v(outp) + v(outn)) / 2
+meas tran step_end avg common from=2.85u to=3u
+meas tran step_peak max common from=1.5u to=3u
+let deviation = abs(common - step_end)
+meas tran settled_at when deviation=2.5m fall=last from=1.5u to=3u
+let cm_step_settle_ns = (settled_at - 1.51u) * 1e9
+let cm_step_overshoot_mv = (step_peak - step_end) * 1000
+let cm_step_mv = (step_end - 0.9) * 1000
+print cm_step_settle_ns cm_step_overshoot_mv cm_step_mv
+.endc
+.end

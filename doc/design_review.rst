@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, and the first circuits added findings of their own
+(R18 to R20). Each finding keeps the failing case that showed it, its severity, what was done, and the
+test or run that covers it. Where the covering run is not built yet, it is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A four-phase biquad behind a separate real pole reaches at most 28.9 dB at 10 MHz.
+     - serious
+     - The inverting loop closes around all three capacitors of each side, with six phases and six
+       interleaved sampling units (flarix_core, flarix_phasegen, flarix_seq).
+     - response bench (rej_10mhz_db) at every corner; the model's response record is pending
+   * - R2
+     - H swings 1.27 times the output, so at code 15 at ff_hot the pair leaves saturation.
+     - serious
+     - HD3 is judged at the code that the production trim finds, and the H window of 0.55 V to 1.25 V
+       is budgeted for the trimmed gain.
+     - trim bench (hd3_dbc at the trimmed code) at every corner; gm bench (gm_headroom) at every
+       corner; the crossing runs are pending
+   * - R3
+     - Harmonics were added in power, so the HD3 budget came out at -50.0 dBc.
+     - serious
+     - Budgets of -70, -66 and -68 dBc, added in amplitude.
+     - trim bench (hd3_dbc); gm bench (gm_pair_hd3, the pair alone)
+   * - R4
+     - The switch drivers could need 520 uA and break the supply row.
+     - serious
+     - CS of 400 fF and tails of 2 x 320 uA. The generator was measured alone with its real gate load.
+     - function bench (idd_ma) at tt; phasegen bench (generator_current) at every corner
+   * - R5
+     - The loss at H moved the 2 MHz point to -1.34 dB, and to -1.85 dB at +4.5% of the ratio.
+     - serious
+     - C/CS of about 15.3 with the loss at H included.
+     - response bench at every corner and over five mismatch samples; core bench at every corner
+   * - R6
+     - Gm, gm and the degeneration factor disagreed, so code 8 gave 23.5 dB.
+     - serious
+     - Degeneration factor near 3, Gm 0.85 mS per output at code 8.
+     - gm bench (gm_code0, gm_code8, gm_code15) at every corner
+   * - R7
+     - A second pole near the CM loop's crossover left about 10 degrees of margin.
+     - serious
+     - The CMFB steers its own small PMOS pair, its error amplifier has diode loads, and MIM
+       capacitors bypass the sense resistors.
+     - cmloop bench at every corner, all six held phases and every code; powerup bench (reference
+       step with the clock running)
+   * - R8
+     - Locked rows named benches that the plan did not have.
+     - serious
+     - The benches carry the names of the lock.
+     - signoff run shows every row with a bench, or a pending row
+   * - R9
+     - A five-probe trim search is about 15 us of simulation in one command.
+     - minor
+     - Each probe is one ngspice run of 2.4 us, and the command makes at most six runs.
+     - the CI wall time recorded in the README
+   * - R10
+     - The untrimmed gain spreads over 5.2 dB across the passive crossings.
+     - serious
+     - The trim spans -2.0 dB and +2.4 dB around code 8 in steps under 0.4 dB, about 4.4 dB in all.
+       The span is short of the planned +-2.5 dB (R14 keeps the steps under 0.4 dB), so the
+       crossings may not trim into the window.
+     - trim bench at the crossings, pending
+   * - R11
+     - With the clock held, every sequencer state is a valid DC solution.
+     - serious
+     - .nodeset on the flops and on the generator's slice nodes selects the state, and the bench quits
+       with an error unless exactly the selected phase line is high. Initial guesses on the analog
+       nodes keep ngspice from falling back to gmin stepping, which drops the nodeset (R20).
+     - cmloop bench; without the nodeset every state landed in state 1 (recorded in
+       doc/failures.rst)
+   * - R12
+     - A plain binary search can end a whole step from the target.
+     - minor
+     - The search probes the neighbouring code and keeps the nearer one.
+     - tests/test_trim.py, a target 0.7 of a step above each code, probed in both orders
+   * - R13
+     - Unequal ring capacitors are an option against the swing at H.
+     - note
+     - Equal capacitors are kept for the rejection margin.
+     - none needed
+   * - R14
+     - Parallel trim branches make uneven steps.
+     - serious
+     - Binary series segments, each shorted by a switch of about a tenth of its resistance.
+     - gm bench (gm_largest_step) at every corner; trim bench
+   * - R15
+     - The constant-gm current moves tails and loads out of saturation at the crossings.
+     - serious
+     - Tails sized for a Vdsat of about 0.09 V and loads for about 0.25 V.
+     - gm bench (gm_headroom) at every corner; the crossing runs are pending
+   * - R16
+     - The CM loop has little gain at low frequency, and must charge 17 pC a side at power-up.
+     - minor
+     - Fixed loads from a replica of the tails, and a steering range of 0 to 86 uA a side at tt.
+     - powerup bench (cm_error_mv, with the final error printed apart as cm_final_mv)
+   * - R17
+     - An illegal sequencer state must clear by itself.
+     - minor
+     - The first state bit loads only when the others before the last are all low, and the reset is
+       released through two flops.
+     - the logic bench, pending
+   * - R18
+     - At ss, -40 C and 1.62 V the transmission gates of nfet_01v8_lvt and pfet_01v8 do not conduct
+       between about 0.8 V and 1.05 V (120 kOhm at 0.93 V against the budget of 1.5 kOhm), so the
+       ring stops transferring charge around its 0.9 V common mode.
+     - serious
+     - Not fixed in this landing. Wider gates do not help (110 kOhm at 1.5 times the width), and
+       neither does a body bias of the nfets in an isolated well (41 kOhm at 0.45 V). A
+       pfet_01v8_lvt of W = 16 um, L = 0.35 um gave 2.6 kOhm and a working filter at ss_cold in a
+       core-alone run, at the cost of 17% more switch capacitance on CS. This changes a device that
+       the specification names, so it waits for a decision.
+     - core bench and every whole-circuit bench at ss_cold, listed in signoff/pending
+   * - R19
+     - The whole circuit costs about 45 s of CPU per simulated microsecond at tt, against the budget of
+       30 s, most of it in the 242 transistors of the sequencer's kit cells.
+     - minor
+     - KLU and a looser truncation-error tolerance (trtol = 20) took a 0.6 us run from 45 s to 25 s,
+       with the output within 1e-4 of the default. The rest is recorded in the README's CI time.
+     - the CI wall time recorded in the README
+   * - R20
+     - With the whole macro in the deck, the held-clock operating point needed gmin stepping, which
+       drops every .nodeset, so all six runs measured state 1.
+     - serious
+     - The cmloop deck gives initial guesses for the ring, the sampling units, the bias and vcmc.
+     - cmloop bench, whose phase check fails the run if the state is lost

@@ -1,0 +1,19 @@
+* Flarix common-mode feedback
+
+.subckt flarix_cmfb outp outn vcm vbn vcmc vdd vss
+* sense resistors, 265 kOhm each
+xrsp outp ns vss sky130_fd_pr__res_high_po w=0.35 l=265
+xrsn outn ns vss sky130_fd_pr__res_high_po w=0.35 l=265
+* bypass, 0.2 pF each
+xcsp outp ns sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcsn outn ns sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* error amplifier input pair
+xm1 vcmc vcm ne vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
+xm2 nd ns ne vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
+* diode loads
+* The vcmc diode keeps that node low impedance, so its pole sits far above the 10 MHz crossover.
+xm3 vcmc vcmc vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.75 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+xm4 nd nd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.75 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+* tail, 40 uA from vbn
+xm5 ne vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
+.ends

@@ -1,0 +1,43 @@
+* Six non-overlapping switch phases and their complements from the one-hot sequencer states.
+* Switch K conducts while phK is high or phKb is low. Phase K may turn on (phK rise, phKb fall)
+* only once phase K-1 is off on both lines (ph(K-1) low and ph(K-1)b high), sensed at the lines
+* themselves, so the gap includes the drivers and the real gate load. Turn-off follows sK alone.
+* The slice node names fb, enb, en and en2b are set by the nodeset that flarix.seqnet writes,
+* so renaming them breaks the held-clock operating points.
+
+.subckt flarix_phasegen_slice s pprev pprevb ph phb vdd vss
+* Previous phase sensed at its line
+xfbn fb pprev vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long channel sets the gap, light load on the line
+xfbp fb pprev vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ twice the nfet for even edges
+
+* Enable when s high, previous nfet line low, previous pfet line high
+xna1 enb fb na1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ stack of three, latest input next to the output
+xna2 na1 pprevb na2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+xna3 na2 s vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+xpa1 enb fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xpa2 enb pprevb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xpa3 enb s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ turn-off path, sets the end of the on-time
+
+* Split to the two lines
+xin1 en enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ fanout about four into both chains
+xip1 en enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
+xin2 en2b en vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nf=1 $ fanout about five into the phase driver
+xip2 en2b en vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 nf=1
+
+* Complement line driver
+xdpn phb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ about 60 fF of pfet gates and wire, 10 to 90% edges 80 to 150 ps at tt
+xdpp phb en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+
+* Phase line driver
+xdnn ph en2b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ about 40 fF of nfet gates and wire, 10 to 90% edges 80 to 150 ps at tt
+xdnp ph en2b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
+.ends flarix_phasegen_slice
+
+.subckt flarix_phasegen s1 s2 s3 s4 s5 s6 ph1 ph2 ph3 ph4 ph5 ph6 ph1b ph2b ph3b ph4b ph5b ph6b vdd vss
+xslice1 s1 ph6 ph6b ph1 ph1b vdd vss flarix_phasegen_slice
+xslice2 s2 ph1 ph1b ph2 ph2b vdd vss flarix_phasegen_slice
+xslice3 s3 ph2 ph2b ph3 ph3b vdd vss flarix_phasegen_slice
+xslice4 s4 ph3 ph3b ph4 ph4b vdd vss flarix_phasegen_slice
+xslice5 s5 ph4 ph4b ph5 ph5b vdd vss flarix_phasegen_slice
+xslice6 s6 ph5 ph5b ph6 ph6b vdd vss flarix_phasegen_slice
+.ends flarix_phasegen

@@ -1,0 +1,116 @@
+# Flarix
+
+Flarix is a SKY130 hard macro for the baseband of a narrowband receiver. It is a third-order passive
+switched-capacitor low-pass filter with a 2 MHz band edge at a 200 MHz clock. A degenerated
+transconductor with a 4-bit gain trim turns the differential input into current, a ring of three
+capacitors per side filters it, and the output drives the ADC's 1 pF differential sampling capacitor.
+The complex poles come from switches and capacitors alone.
+
+```
+            +-----------+   hp/hn   +--------------------------------------+   outp/outn
+ inp/inn -->| flarix_gm |---------->| flarix_core                          |------------> ADC, 1 pF
+            | t0..t3    |     |     |  CH -- CM -- CO per side, six CS     |
+            +-----------+     |     |  units rotating H+ M+ O+ H- M- O-    |
+                 ^   ^        |     +--------------------------------------+
+           vcmc  |   | vbn    |                 ^ ph1..ph6, ph1b..ph6b
+            +-------------+   |     +-----------------+   s1..s6   +------------+
+   vcm ---->| flarix_cmfb |<--+     | flarix_phasegen |<-----------| flarix_seq |<-- clk, rst_n
+            +-------------+         +-----------------+            +------------+
+            +-------------+
+            | flarix_bias |--> vbn
+            +-------------+
+```
+
+## How it works
+
+The inverting loop closes around all three capacitors of each side, so a sampling capacitor visits six
+places (H+, M+, O+, H-, M-, O-) before it returns, and the move from O+ to H- inverts its charge. Six
+sampling units of 370 fF, one phase apart, give every node one transfer in each 5 ns phase, so each
+node sees a switched-capacitor resistance R = 1/(fS CS) of about 12.4 kOhm at 200 MHz. The loop
+(1 + sRC)^3 + 1 gives a real pole at 2/RC and a pair at 1/RC with Q = 1. The differential DC gain is
+Gm R, less the loss at H from the transconductor's output resistance and the CMFB's sense resistors.
+The design follows the third-order prototype of Lüleç's thesis, "A Continuous-Time Modelling and Design
+Approach for Oversampled Passive Switched-Capacitor Filters", sections 3.2 and 5.1.
+
+The gain is trimmed at production test. The production script applies a DC differential step, reads
+the output at both levels, binary-searches the code whose gain lies nearest 20.0 dB, probes the
+neighbouring code and keeps the nearer one (`flarix/trim.py`).
+
+## Blocks
+
+| Block | File | Contents |
+|---|---|---|
+| Transconductor | spice/flarix_gm.spice | nfet_01v8_lvt pair with cascodes, split tails, res_high_po degeneration with binary series trim segments, PMOS loads from a replica of the tails, a small PMOS pair steered by the CMFB |
+| CMFB | spice/flarix_cmfb.spice | 265 kOhm res_high_po sense resistors bypassed by MIM capacitors, five-transistor error amplifier with diode loads |
+| Bias | spice/flarix_bias.spice | constant-gm beta multiplier with res_high_po, start-up branch |
+| Filter core | spice/flarix_core.spice | CH, CM, CO per side and six CS units, all cap_mim_m3_1 units of 6.65 um, 36 transmission gates |
+| Phase generator | spice/flarix_phasegen.spice | six non-overlap slices sensing the previous phase at its lines, and drivers |
+| Sequencer | rtl/flarix_seq.sv | six-state one-hot ring that clears any illegal state within five clocks, with a two-flop reset synchroniser. `make` synthesises it with Yosys into sky130_fd_sc_hd cells and writes the transistor netlist that every whole-circuit run simulates (`flarix/seqnet.py`) |
+| Top level | spice/flarix_top.spice | flarix_path (everything but the CMFB) and flarix_top, with estimated wire loads in spice/flarix_wires.spice |
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| inp, inn | input | differential signal, common mode 0.8 V |
+| outp, outn | output | filtered differential output, common mode 0.9 V |
+| clk | input | 200 MHz clock |
+| rst_n | input | sequencer reset, active low |
+| t0, t1, t2, t3 | input | gain trim code, t3 the MSB, code 15 the highest gain |
+| vcm | input | 0.9 V common-mode reference from the ADC |
+| vdd, vss | supply | 1.62 V to 1.98 V, ground |
+
+## Results
+
+Every figure below comes from the schematic (transistor netlists with junction areas and estimated wire
+loads, no layout), from `signoff run signoff/flarix.toml` on this landing. Corners are tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and
+capacitors low). The trim code is given beside each trimmed figure.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Gain at 500 kHz, code 8, whole circuit (function) | 16 to 24 dB | 20.11 dB | not run | not run |
+| DC gain after trim (trim) | 19.5 to 20.5 dB | 19.93 dB, code 8 | **19.33 dB, code 15** | 20.20 dB, code 0 |
+| Response at 2 MHz, codes 0 and 15 (response) | -1.6 to -0.4 dB | -0.93, -0.97 dB | **-5.35, -7.29 dB** | -1.01, -1.07 dB |
+| Rejection at 10 MHz, codes 0 and 15 (response) | at least 30 dB | 35.7 dB | 37.0 dB | 35.4 dB |
+| HD3, 100 mVpp at 1 MHz, trimmed code (trim) | at most -50 dBc | -62.5 dBc, code 8 | **-24.6 dBc, code 15** | -61.7 dBc, code 0 |
+| CM loop phase margin, six held phases, every code (cmloop) | at least 55 deg | 93.6 deg | 95.2 deg | 92.5 deg |
+| Output CM error from 1 us after the supply ramp (powerup) | at most 50 mV | 0.6 mV | 49.1 mV | 14.0 mV |
+| Supply current (function) | at most 1.2 mA | 0.85 mA | not run | not run |
+| Gain after trim, five mismatch samples (trim) | 19.5 to 20.5 dB | 19.88 to 20.11 dB | | |
+| Response at 2 MHz, five mismatch samples (response) | -1.6 to -0.4 dB | -0.91 to -0.99 dB | | |
+| Output offset before trim, sigma of five samples (trim) | reported | 13.8 mV | | |
+| Input noise, 10 kHz to 2 MHz, an estimate from .noise (noise) | at most 30 uVrms | 15.2 uVrms | 13.6 uVrms | 15.9 uVrms |
+| Bias start-up after a 200 ns ramp (bias) | at most 500 ns | 116 ns | 194 ns | 89 ns |
+| Sequencer and generator current (phasegen) | at most 250 uA | 67 uA | 58 uA | 81 uA |
+
+The bold figures miss. At ss_cold the transmission gates of nfet_01v8_lvt and pfet_01v8 do not conduct
+between about 0.8 V and 1.05 V, so the ring stops transferring charge around its 0.9 V common mode
+(doc/design_review.rst, R18). The cmloop margins come from a rerun of that bench at all three corners
+after its held-state fix (doc/failures.rst). The real-number model, the logic bench and the flow are
+not built yet, and the filter core is not drawn. Each open item is listed in signoff/pending, which CI
+prints.
+
+The whole circuit takes about 42 s of CPU per simulated microsecond at tt (the function bench alone,
+3 us in 127 s including 5 s of model loading), against a budget of 30 s. A whole `signoff run` took
+19 minutes of wall time on 8 cores (8,480 s of CPU).
+
+## Use
+
+The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45,
+Yosys, the sky130A kit under `$PDK_ROOT`, Python 3 with NumPy, and pytest. Only a run whose last line
+is SIGNOFF PASS is signed off. This landing ends SIGNOFF OPEN, with every miss on the pending list.
+
+| Command | What it does |
+|---|---|
+| `make` | synthesises the sequencer and writes its transistor netlist and nodeset under build/seq |
+| `make typical` | the main job: the whole circuit at tt, printing its figures and the rows it meets |
+| `make check` | the test command: the project's tests, then `signoff run` on each configuration in signoff/ |
+| `signoff sim signoff/flarix.toml BENCH --corner tt` | one bench at one corner while designing |
+
+`.ci/run` installs what CI needs and runs `make check`.
+
+## Documents
+
+- doc/design_review.rst: the findings of the design review, their fixes and the runs that cover them.
+- doc/failures.rst: the design failures met so far, with cause and fix.
