@@ -5,7 +5,7 @@ export TMPDIR := /tmp
 SEQ := build/seq/flarix_seq.spice
 NODESET := build/seq/flarix_seq_nodeset.spice
 
-.PHONY: all test signoff check typical clean
+.PHONY: all test signoff check typical plots clean
 
 all: $(SEQ) $(NODESET)
 
@@ -31,3 +31,7 @@ typical: all
 
 clean:
 	rm -rf build
+
+# README plots from the records of the last signoff run; needs matplotlib
+plots:
+	PYTHONPATH=. $(PYTHON) doc/plots.py

@@ -122,7 +122,7 @@ test or run that covers it. Where the covering run is not built yet, it is liste
        the specification names, so it waits for a decision.
      - core bench and every whole-circuit bench at ss_cold, listed in signoff/pending
    * - R19
-     - The whole circuit costs about 45 s of CPU per simulated microsecond at tt, against the budget of
+     - The whole circuit costs about 46 s of CPU per simulated microsecond at tt, against the budget of
        30 s, most of it in the 242 transistors of the sequencer's kit cells.
      - minor
      - KLU and a looser truncation-error tolerance (trtol = 20) took a 0.6 us run from 45 s to 25 s,
@@ -132,5 +132,6 @@ test or run that covers it. Where the covering run is not built yet, it is liste
      - With the whole macro in the deck, the held-clock operating point needed gmin stepping, which
        drops every .nodeset, so all six runs measured state 1.
      - serious
-     - The cmloop deck gives initial guesses for the ring, the sampling units, the bias and vcmc.
+     - The cmloop deck gives initial guesses for the ring and the sampling units, and takes those for
+       the bias and vcmc from a first operating point at the same corner.
      - cmloop bench, whose phase check fails the run if the state is lost

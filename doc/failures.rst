@@ -32,7 +32,9 @@ With .nodeset on the sequencer's flops alone, the generator's slices, which form
 phase lines, made the first Newton solve fail. ngspice then used gmin stepping, which keeps a nodeset
 only for its first step, and every held-clock run landed in the reset state. The same happened again
 once the whole macro was in the deck. The fix is a nodeset on the slice nodes too (written by
-flarix.seqnet) and initial guesses on the ring, the bias and vcmc in the cmloop deck.
+flarix.seqnet) and initial guesses on the ring, the bias and vcmc in the cmloop deck. Fixed guesses
+taken at tt sent ss_cold into gmin stepping, so the deck now takes the bias and vcmc guesses from a
+first operating point at the same corner.
 
 Nodeset written for the wrong hierarchy
 ---------------------------------------
@@ -54,5 +56,5 @@ Whole circuit over its simulation budget
 
 The first whole-circuit run took about 85 s of CPU per simulated microsecond with a 0.1 ns step limit
 and Gear integration. Dropping the step limit, using KLU and setting trtol = 20 brought it to about
-45 s per microsecond with the output within 1e-4 of the default. It is still over the budget of 30 s
+46 s per microsecond with the output within 1e-4 of the default. It is still over the budget of 30 s
 (finding R19).

@@ -91,9 +91,14 @@ after its held-state fix (doc/failures.rst). The real-number model, the logic be
 not built yet, and the filter core is not drawn. Each open item is listed in signoff/pending, which CI
 prints.
 
-The whole circuit takes about 42 s of CPU per simulated microsecond at tt (the function bench alone,
-3 us in 127 s including 5 s of model loading), against a budget of 30 s. A whole `signoff run` took
+The whole circuit takes about 46 s of CPU per simulated microsecond at tt (the function bench run
+alone, 3 us in 145 s including model loading), against a budget of 30 s (doc/design_review.rst, R19). A whole `signoff run` took
 19 minutes of wall time on 8 cores (8,480 s of CPU).
+
+![Whole circuit at tt](doc/plots/function_tt.png)
+
+The plot is the function bench at tt, code 8 (schematic), drawn by `make plots` from the records of the
+last signoff run.
 
 ## Use
 
