@@ -16,21 +16,23 @@ vip inp 0 0.8
 vin inn 0 0.8
 
 xb vbn vdd 0 flarix_bias
-xg inp inn hp hn vbn vcml t0 t1 t2 t3 vdd 0 flarix_gm
-xc hp hn vcm vbn vcmd vdd 0 flarix_cmfb
+xg inp inn hp hn vbn vcmc_load t0 t1 t2 t3 vdd 0 flarix_gm
+xc hp hn vcm vbn vcmc_driver vdd 0 flarix_cmfb
 * ring capacitor of each side
 xchp hp 0 sky130_fd_pr__cap_mim_m3_1 w=55.3 l=55.3
 xchn hn 0 sky130_fd_pr__cap_mim_m3_1 w=55.3 l=55.3
 * switched-capacitor resistance stand-in, lossless for the common mode
 xrl hp hn 0 sky130_fd_pr__res_high_po w=2 l=76
 
-* loop broken at vcmc, error amplifier side vcmd, load side vcml
-vinj vcml vcmd dc 0 ac {av}
-iinj 0 vcmd dc 0 ac {ai}
+* loop opened at vcmc, Middlebrook's injections one at a time
+vprobe vcmc_load vcmc_driver dc 0 ac {av}
+iprobe 0 vcmc_load dc 0 ac {ai}
 
 .control
 set num_threads=1
-save hp hn vcml vcmd vinj#branch
+set wr_singlescale
+set wr_vecnames
+save hp hn vcmc_load vcmc_driver vprobe#branch
 * static common-mode error at codes 0, 8 and 15
 alterparam b3 = 0
 reset
@@ -50,7 +52,7 @@ op
 let cm_error_code15_mv = ((v(hp)+v(hn))/2-0.9)*1000
 print cm_error_code15_mv
 
-* Middlebrook double injection at code 15 and code 0
+* both injections at code 15 and code 0, read by flarix.post
 foreach code 15 0
   if $code = 0
     alterparam b0 = 0
@@ -62,24 +64,13 @@ foreach code 15 0
   alterparam ai = 0
   reset
   ac dec 40 10k 1G
-  let tv = -v(vcmd)/v(vcml)
-  set vplot = $curplot
+  wrdata cmfb_code{$code}_state0_voltage.txt v(vcmc_driver) v(vcmc_load)
   alterparam av = 0
   alterparam ai = 1
   reset
   ac dec 40 10k 1G
-  let ix = -vinj#branch
-  let ti = (1 - ix)/ix
-  let tloop = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
-  let tdb = db(tloop)
-  let tph = 180*cph(tloop)/pi
-  let tdc = tdb[0]
-  meas ac fc_hz when tdb=0 fall=1
-  meas ac ph_at_fc find tph at=fc_hz
-  let pm_deg = 180 + ph_at_fc
-  let fc_mhz = fc_hz/1e6
-  echo code $code
-  print tdc fc_mhz pm_deg
+  wrdata cmfb_code{$code}_state0_current.txt i(vprobe)
+  destroy all
 end
 .endc
 .end

@@ -59,77 +59,25 @@ xcadc outp outn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save hp hn outp outn
 
-* Tones are read by Fourier sums over whole periods, 10 uA per side. The complex pair
-* decays with 2RC, about 155 ns, so the start transient is below 1e-4 after 1.5 us.
-
-* DC transimpedance from a 10 uA step, mean over 50 whole clock cycles
+* 10 uA a side, a step and then tones, each run read over whole periods by flarix.post.
+* The complex pair decays with 2RC, about 155 ns, so the start transient is below 1e-4 after 1.5 us.
 alter @iinp[sin] = [ 10e-6 0 1e6 ]
 alter @iinn[sin] = [ 10e-6 0 1e6 ]
 tran 200p 3u
-let vd = v(outp) - v(outn)
-meas tran vdc avg vd from=1.5u to=3u
-let zdc = vdc / 10e-6
-set zdc = "$&zdc"
+wrdata core_step.txt v(hp) v(hn) v(outp) v(outn)
 destroy all
 
-* 2 MHz, three whole periods after 1.5 us
-alter @iinp[sin] = [ 0 10e-6 2e+06 ]
-alter @iinn[sin] = [ 0 10e-6 2e+06 ]
-tran 200p 3u
-let vd = v(outp) - v(outn)
-let ys = vd * sin(2 * pi * 2e+06 * time)
-let yc = vd * cos(2 * pi * 2e+06 * time)
-meas tran dsi integ ys from=1.5u to=3u
-meas tran dco integ yc from=1.5u to=3u
-let z2 = 2 * sqrt(dsi * dsi + dco * dco) / 1.5e-6 / 10e-6
-set z2 = "$&z2"
-destroy all
-
-* 10 MHz, fifteen whole periods after 1.5 us
-alter @iinp[sin] = [ 0 10e-6 1e+07 ]
-alter @iinn[sin] = [ 0 10e-6 1e+07 ]
-tran 200p 3u
-let vd = v(outp) - v(outn)
-let ys = vd * sin(2 * pi * 1e+07 * time)
-let yc = vd * cos(2 * pi * 1e+07 * time)
-meas tran dsi integ ys from=1.5u to=3u
-meas tran dco integ yc from=1.5u to=3u
-let z10 = 2 * sqrt(dsi * dsi + dco * dco) / 1.5e-6 / 10e-6
-set z10 = "$&z10"
-destroy all
-
-* 1 MHz, one whole period after 2 us, at H and at the output
-alter @iinp[sin] = [ 0 10e-6 1e+06 ]
-alter @iinn[sin] = [ 0 10e-6 1e+06 ]
-tran 200p 3u
-let vd = v(outp) - v(outn)
-let ys = vd * sin(2 * pi * 1e+06 * time)
-let yc = vd * cos(2 * pi * 1e+06 * time)
-meas tran dsi integ ys from=2u to=3u
-meas tran dco integ yc from=2u to=3u
-let z1 = 2 * sqrt(dsi * dsi + dco * dco) / 1e-6 / 10e-6
-set z1 = "$&z1"
-let vh = v(hp) - v(hn)
-let hs = vh * sin(2 * pi * 1e6 * time)
-let hc = vh * cos(2 * pi * 1e6 * time)
-meas tran hsi integ hs from=2u to=3u
-meas tran hco integ hc from=2u to=3u
-let h1 = 2 * sqrt(hsi * hsi + hco * hco) / 1e-6 / 10e-6
-set h1 = "$&h1"
-destroy all
-
-* Figures
-let zdc_kohm = $zdc / 1000
-let resp_2mhz_db = 20 * log10($z2 / $zdc)
-let rej_10mhz_db = -20 * log10($z10 / $zdc)
-let h_to_out_1mhz = $h1 / $z1
-let resp_1mhz_db = 20 * log10($z1 / $zdc)
-echo "zdc_kohm = $&zdc_kohm"
-echo "resp_2mhz_db = $&resp_2mhz_db"
-echo "rej_10mhz_db = $&rej_10mhz_db"
-echo "h_to_out_1mhz = $&h_to_out_1mhz"
-echo "resp_1mhz_db = $&resp_1mhz_db"
+foreach megahertz 1 2 10
+  let frequency = $megahertz * 1e6
+  alter @iinp[sin] = [ 0 10e-6 $&frequency ]
+  alter @iinn[sin] = [ 0 10e-6 $&frequency ]
+  tran 200p 3u
+  wrdata core_tone{$megahertz}mhz.txt v(hp) v(hn) v(outp) v(outn)
+  destroy all
+end
 .endc
 .end

@@ -39,6 +39,8 @@ vsn sn 0 0.9
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save hp hn vcmc vbn vsp#branch vsn#branch vdd#branch vddb#branch vddg#branch vddc#branch
 
 * supply currents and common mode at code 8
@@ -88,7 +90,7 @@ print gain_code0_db gain_code8_db gain_code15_db
 print span_low_db span_high_db step_max_db step_min_db
 print steps
 
-* distortion, 100 mVpp differential, 1 MHz, one coherent period after 2 us
+* distortion, 100 mVpp differential, 1 MHz, one coherent period after 2 us, read by flarix.post
 * Code 8 is the trimmed code at tt, code 15 and code 0 those of ss_cold and ff_hot.
 alterparam adif = 0.1
 foreach code 8 15 0
@@ -105,30 +107,8 @@ foreach code 8 15 0
     alterparam b3 = 0
   end
   reset
-  tran 1n 3u 2u 1n
-  let vo = v(hp) - v(hn)
-  let io = vsn#branch - vsp#branch
-  linearize vo io
-  let n = length(vo) - 1
-  let tt = time[0,n-1] - time[0]
-  let yv = vo[0,n-1]
-  let yi = io[0,n-1]
-  let w = 2*pi*1e6
-  let v1 = sqrt(mean(yv*cos(w*tt))^2 + mean(yv*sin(w*tt))^2)
-  let v3 = sqrt(mean(yv*cos(3*w*tt))^2 + mean(yv*sin(3*w*tt))^2)
-  let i1 = sqrt(mean(yi*cos(w*tt))^2 + mean(yi*sin(w*tt))^2)
-  let i3 = sqrt(mean(yi*cos(3*w*tt))^2 + mean(yi*sin(3*w*tt))^2)
-  if $code = 8
-    let hd3_pair_dbc = db(i3/i1)
-    let hd3_h_dbc = db(v3/v1)
-    let vod_pp = 4*v1
-    print hd3_pair_dbc hd3_h_dbc vod_pp
-  else
-    let hd3_pair_code{$code}_dbc = db(i3/i1)
-    let hd3_h_code{$code}_dbc = db(v3/v1)
-    let vod_code{$code}_pp = 4*v1
-    print hd3_pair_code{$code}_dbc hd3_h_code{$code}_dbc vod_code{$code}_pp
-  end
+  tran 1n 3u 1.99u 1n
+  wrdata gm_tone_code{$code}.txt v(hp) v(hn) vsp#branch vsn#branch
   destroy all
 end
 setplot const

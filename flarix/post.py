@@ -49,8 +49,8 @@ def cmloop(folder, arguments):
     worst = None
     for code in arguments.codes:
         for state in arguments.states:
-            voltage = measure.read_table(folder / f"cmloop_code{code}_state{state}_voltage.txt")
-            current = measure.read_table(folder / f"cmloop_code{code}_state{state}_current.txt")
+            voltage = measure.read_table(folder / f"{arguments.stem}_code{code}_state{state}_voltage.txt")
+            current = measure.read_table(folder / f"{arguments.stem}_code{code}_state{state}_current.txt")
             frequency = measure.column(voltage, "frequency")
             if len(frequency) != len(measure.column(current, "frequency")):
                 raise measure.MeasureError(f"code {code}, state {state}: the two injections swept different frequencies")
@@ -63,7 +63,43 @@ def cmloop(folder, arguments):
             print(f"crossover_mhz = {crossing / 1e6:.4f}")
             if worst is None or margin < worst[0]:
                 worst = (margin, code, state)
-    print(f"note: the smallest margin, {worst[0]:.2f} degrees, is at code {worst[1]} in phase {worst[2]}")
+    print(f"note: the smallest margin, {worst[0]:.2f} degrees, is at code {worst[1]}" + f" in phase {worst[2]}" * bool(worst[2]))
+
+
+def gm(folder, arguments):
+    start, stop = window(arguments.window)
+    for code in arguments.codes:
+        table = measure.read_table(folder / f"gm_tone_code{code}.txt")
+        time = measure.column(table, "time")
+        # The second copy's outputs are held, so its supply currents are the pair's output current alone.
+        current = measure.column(table, "vsn#branch") - measure.column(table, "vsp#branch")
+        voltage = differential(table, "v(hp)", "v(hn)")
+        harmonics = {name: [abs(measure.tone(time, wave, order * arguments.tone_hz, start, stop)) for order in (1, 3)]
+                     for name, wave in (("pair", current), ("h", voltage))}
+        suffix = "" if code == 8 else f"_code{code}"
+        print(f"hd3_pair{suffix}_dbc = {measure.db(harmonics['pair'][1] / harmonics['pair'][0]):.3f}")
+        print(f"hd3_h{suffix}_dbc = {measure.db(harmonics['h'][1] / harmonics['h'][0]):.3f}")
+        print(f"vod{suffix}_pp = {2 * harmonics['h'][0]:.5f}")
+
+
+def core(folder, arguments):
+    """Transimpedances of the core under a known Norton drive of arguments.amps a side."""
+    table = measure.read_table(folder / "core_step.txt")
+    output = differential(table, "v(outp)", "v(outn)")
+    dc = measure.mean(measure.column(table, "time"), output, *window(arguments.step_window)) / arguments.amps
+    if dc <= 0:
+        raise measure.MeasureError(f"the DC transimpedance reads {dc:g} Ohm, not positive")
+    at = {}
+    for frequency in (1e6, 2e6, 1e7):
+        table = measure.read_table(folder / f"core_tone{frequency / 1e6:g}mhz.txt")
+        time = measure.column(table, "time")
+        at[frequency] = [abs(measure.tone(time, differential(table, *pair), frequency, *window(arguments.window))) / arguments.amps
+                         for pair in (("v(outp)", "v(outn)"), ("v(hp)", "v(hn)"))]
+    print(f"zdc_kohm = {dc / 1e3:.4f}")
+    print(f"resp_2mhz_db = {measure.db(at[2e6][0] / dc):.4f}")
+    print(f"rej_10mhz_db = {measure.db(dc / at[1e7][0]):.4f}")
+    print(f"resp_1mhz_db = {measure.db(at[1e6][0] / dc):.4f}")
+    print(f"h_to_out_1mhz = {at[1e6][1] / at[1e6][0]:.4f}")
 
 
 def codes(text):
@@ -89,10 +125,19 @@ def main(argv=None):
     one.add_argument("--low-window", default="2.5e-6:3.0e-6")
     one = benches.add_parser("cmloop")
     one.add_argument("--codes", type=codes, default="0-15")
-    one.add_argument("--states", type=codes, default="1-6")
+    one.add_argument("--states", type=codes, default="1-6", help="held phases; 0 where no clock is held")
+    one.add_argument("--stem", default="cmloop", help="records are STEM_codeC_stateS_voltage.txt and _current.txt")
+    one = benches.add_parser("gm")
+    one.add_argument("--codes", type=codes, default="8,15,0")
+    one.add_argument("--tone-hz", type=float, default=1e6)
+    one.add_argument("--window", default="2e-6:3e-6")
+    one = benches.add_parser("core")
+    one.add_argument("--amps", type=float, default=10e-6)
+    one.add_argument("--step-window", default="1.5e-6:3e-6")
+    one.add_argument("--window", default="2e-6:3e-6")
     arguments = parser.parse_args(argv)
     try:
-        {"function": function, "response": response, "cmloop": cmloop}[arguments.bench](Path(arguments.folder), arguments)
+        {"function": function, "response": response, "cmloop": cmloop, "gm": gm, "core": core}[arguments.bench](Path(arguments.folder), arguments)
     except (measure.MeasureError, ValueError) as error:
         print(f"Error: {arguments.bench}: {error}", file=sys.stderr)
         return 1
