@@ -137,8 +137,7 @@ class NgspiceTester:
         log = self.folder / f"{name}.log"
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
         log.write_text(done.stdout + done.stderr)
-        failures = [line for line in (done.stdout + done.stderr).splitlines()
-                    if re.match(r"\s*(Error|ERROR|Fatal)\b|.*\bfailed\b|.*Timestep too small", line)]
+        failures = ngspice_errors(done.stdout + done.stderr)
         if done.returncode != 0 or failures:
             raise TrimError(f"ngspice failed on {deck.name} (exit {done.returncode}): {failures[:2]}; see {log}")
         return done.stdout
@@ -146,6 +145,16 @@ class NgspiceTester:
     def step(self, code):
         text = self.simulate(f"step_code{code}", code, self.step_deck)
         return parse_step(code, text)
+
+
+NGSPICE_ERROR = re.compile(r"\s*(Error|ERROR|Fatal|FATAL)\b|.*(Timestep too small|simulation\(s\) aborted|interrupted due to error)"
+                           r"|\s*\.?meas\w*\s.*failed!")
+
+
+def ngspice_errors(text):
+    """Lines of an ngspice log that void its results. Warnings, such as a gmin stepping that failed before
+    another method converged, are not among them."""
+    return [line.strip() for line in text.splitlines() if NGSPICE_ERROR.match(line)]
 
 
 def parse_step(code, text):

@@ -128,3 +128,20 @@ def test_command_without_sign_off_environment_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert trim.main([]) == 1
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+def test_ngspice_errors_are_told_from_warnings():
+    log = "\n".join([
+        "Warning: Dynamic gmin stepping failed",
+        "Note: True gmin stepping completed",
+        "vin_high = 1e-2",
+        " meas tran vout_low avg output from=2.25u to=2.4u failed!",
+        "Error: no such vector output",
+        "doAnalyses: TRAN:  Timestep too small; time = 1e-7",
+    ])
+    assert trim.ngspice_errors(log) == [
+        "meas tran vout_low avg output from=2.25u to=2.4u failed!",
+        "Error: no such vector output",
+        "doAnalyses: TRAN:  Timestep too small; time = 1e-7",
+    ]
+    assert trim.ngspice_errors("Warning: Dynamic gmin stepping failed\nvin_high = 1e-2\n") == []

@@ -91,6 +91,11 @@ after its held-state fix (doc/failures.rst). The real-number model, the logic be
 not built yet, and the filter core is not drawn. Each open item is listed in signoff/pending, which CI
 prints.
 
+Every whole-circuit run simulates 3 us or less, and the trim command makes at most six runs (five at
+tt). The probes of one mismatch sample share one draw, since every run of a sample loads the same
+seeded models: the offset read at each probe of a sample stays within a few millivolts. The bias
+bench's 100 us ramp is the only longer run, and simulates the bias block alone in about a second.
+
 The whole circuit takes about 46 s of CPU per simulated microsecond at tt (the function bench run
 alone, 3 us in 145 s including model loading), against a budget of 30 s (doc/design_review.rst, R19). A whole `signoff run` took
 19 minutes of wall time on 8 cores (8,480 s of CPU).
