@@ -25,8 +25,9 @@ The complex poles come from switches and capacitors alone.
 
 The inverting loop closes around all three capacitors of each side, so a sampling capacitor visits six
 places (H+, M+, O+, H-, M-, O-) before it returns, and the move from O+ to H- inverts its charge. Six
-sampling units of 370 fF, one phase apart, give every node one transfer in each 5 ns phase, so each
-node sees a switched-capacitor resistance R = 1/(fS CS) of about 12.4 kOhm at 200 MHz. The loop
+sampling units of 370 fF of MIM plus about 32 fF of switches, one phase apart, give every node one
+transfer in each 5 ns phase, so each node sees a switched-capacitor resistance R = 1/(fS CS) of about
+12.4 kOhm at 200 MHz. The loop
 (1 + sRC)^3 + 1 gives a real pole at 2/RC and a pair at 1/RC with Q = 1. The differential DC gain is
 Gm R, less the loss at H from the transconductor's output resistance and the CMFB's sense resistors.
 The design follows the third-order prototype of Lüleç's thesis, "A Continuous-Time Modelling and Design
