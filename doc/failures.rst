@@ -58,3 +58,10 @@ The first whole-circuit run took about 85 s of CPU per simulated microsecond wit
 and Gear integration. Dropping the step limit, using KLU and setting trtol = 20 brought it to about
 46 s per microsecond with the output within 1e-4 of the default. It is still over the budget of 30 s
 (finding R19).
+
+CMFB sense resistors under 20 R at ff_hot
+-----------------------------------------
+
+The sense resistors were sized at 265 kOhm, 20 R at tt. At ff_hot the switched-capacitor resistance
+rises to 14.3 kOhm with the low MIM, while res_high_po falls with its low corner, so they came to
+241 kOhm against 286 kOhm. They are now 330 kOhm at tt, about 300 kOhm at ff_hot.

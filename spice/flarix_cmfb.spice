@@ -1,9 +1,11 @@
 * Flarix common-mode feedback
 
 .subckt flarix_cmfb outp outn vcm vbn vcmc vdd vss
-* sense resistors, 265 kOhm each
-xrsp outp ns vss sky130_fd_pr__res_high_po w=0.35 l=265
-xrsn outn ns vss sky130_fd_pr__res_high_po w=0.35 l=265
+* sense resistors, 330 kOhm each
+* At ff_hot R = 1/(fS CS) rises to 14.3 kOhm as the MIM falls, while res_high_po falls by 14%, so the
+* sense resistors are sized for 20 R there, 286 kOhm, and not at tt.
+xrsp outp ns vss sky130_fd_pr__res_high_po w=0.35 l=330
+xrsn outn ns vss sky130_fd_pr__res_high_po w=0.35 l=330
 * bypass, 0.2 pF each
 xcsp outp ns sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcsn outn ns sky130_fd_pr__cap_mim_m3_1 w=10 l=10

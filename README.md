@@ -42,7 +42,7 @@ neighbouring code and keeps the nearer one (`flarix/trim.py`).
 | Block | File | Contents |
 |---|---|---|
 | Transconductor | spice/flarix_gm.spice | nfet_01v8_lvt pair with cascodes, split tails, res_high_po degeneration with binary series trim segments, PMOS loads from a replica of the tails, a small PMOS pair steered by the CMFB |
-| CMFB | spice/flarix_cmfb.spice | 265 kOhm res_high_po sense resistors bypassed by MIM capacitors, five-transistor error amplifier with diode loads |
+| CMFB | spice/flarix_cmfb.spice | 330 kOhm res_high_po sense resistors bypassed by MIM capacitors, five-transistor error amplifier with diode loads |
 | Bias | spice/flarix_bias.spice | constant-gm beta multiplier with res_high_po, start-up branch |
 | Filter core | spice/flarix_core.spice | CH, CM, CO per side and six CS units, all cap_mim_m3_1 units of 6.65 um, 36 transmission gates |
 | Phase generator | spice/flarix_phasegen.spice | six non-overlap slices sensing the previous phase at its lines, and drivers |
@@ -70,16 +70,16 @@ capacitors low). The trim code is given beside each trimmed figure.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Gain at 500 kHz, code 8, whole circuit (function) | 16 to 24 dB | 20.11 dB | not run | not run |
-| DC gain after trim (trim) | 19.5 to 20.5 dB | 19.93 dB, code 8 | **19.33 dB, code 15** | 20.20 dB, code 0 |
-| Response at 2 MHz, codes 0 and 15 (response) | -1.6 to -0.4 dB | -0.93, -0.97 dB | **-5.35, -7.29 dB** | -1.01, -1.07 dB |
-| Rejection at 10 MHz, codes 0 and 15 (response) | at least 30 dB | 35.7 dB | 37.0 dB | 35.4 dB |
-| HD3, 100 mVpp at 1 MHz, trimmed code (trim) | at most -50 dBc | -62.5 dBc, code 8 | **-24.6 dBc, code 15** | -61.7 dBc, code 0 |
-| CM loop phase margin, six held phases, every code (cmloop) | at least 55 deg | 93.6 deg | 95.2 deg | 92.5 deg |
-| Output CM error from 1 us after the supply ramp (powerup) | at most 50 mV | 0.6 mV | 49.1 mV | 14.0 mV |
+| Gain at 500 kHz, code 8, whole circuit (function) | 16 to 24 dB | 20.15 dB | not run | not run |
+| DC gain after trim (trim) | 19.5 to 20.5 dB | 19.97 dB, code 8 | **19.42 dB, code 15** | 20.25 dB, code 0 |
+| Response at 2 MHz, codes 0 and 15 (response) | -1.6 to -0.4 dB | -0.90, -0.95 dB | **-5.41, -7.36 dB** | -0.98, -1.04 dB |
+| Rejection at 10 MHz, codes 0 and 15 (response) | at least 30 dB | 35.7 dB | 37.1 dB | 35.5 dB |
+| HD3, 100 mVpp at 1 MHz, trimmed code (trim) | at most -50 dBc | -62.5 dBc, code 8 | **-24.5 dBc, code 15** | -61.5 dBc, code 0 |
+| CM loop phase margin, six held phases, every code (cmloop) | at least 55 deg | 93.9 deg | 95.5 deg | 92.9 deg |
+| Output CM error from 1 us after the supply ramp (powerup) | at most 50 mV | 0.6 mV | 49.0 mV | 14.0 mV |
 | Supply current (function) | at most 1.2 mA | 0.85 mA | not run | not run |
-| Gain after trim, five mismatch samples (trim) | 19.5 to 20.5 dB | 19.88 to 20.11 dB | | |
-| Response at 2 MHz, five mismatch samples (response) | -1.6 to -0.4 dB | -0.91 to -0.99 dB | | |
+| Gain after trim, five mismatch samples (trim) | 19.5 to 20.5 dB | 19.92 to 20.15 dB | | |
+| Response at 2 MHz, five mismatch samples (response) | -1.6 to -0.4 dB | -0.89 to -0.97 dB | | |
 | Output offset before trim, sigma of five samples (trim) | reported | 13.8 mV | | |
 | Input noise, 10 kHz to 2 MHz, an estimate from .noise (noise) | at most 30 uVrms | 15.2 uVrms | 13.6 uVrms | 15.9 uVrms |
 | Bias start-up after a 200 ns ramp (bias) | at most 500 ns | 116 ns | 194 ns | 89 ns |
@@ -87,8 +87,7 @@ capacitors low). The trim code is given beside each trimmed figure.
 
 The bold figures miss. At ss_cold the transmission gates of nfet_01v8_lvt and pfet_01v8 do not conduct
 between about 0.8 V and 1.05 V, so the ring stops transferring charge around its 0.9 V common mode
-(doc/design_review.rst, R18). The cmloop margins come from a rerun of that bench at all three corners
-after its held-state fix (doc/failures.rst). The real-number model, the logic bench and the flow are
+(doc/design_review.rst, R18). The real-number model, the logic bench and the flow are
 not built yet, and the filter core is not drawn. Each open item is listed in signoff/pending, which CI
 prints.
 
@@ -99,7 +98,7 @@ bench's 100 us ramp is the only longer run, and simulates the bias block alone i
 
 The whole circuit takes about 46 s of CPU per simulated microsecond at tt (the function bench run
 alone, 3 us in 145 s including model loading), against a budget of 30 s (doc/design_review.rst, R19). A whole `signoff run` took
-19 minutes of wall time on 8 cores (8,480 s of CPU).
+23 minutes of wall time on 8 cores (9,990 s of CPU), inside CI's aim of 30 minutes.
 
 ![Whole circuit at tt](doc/plots/function_tt.png)
 
