@@ -4,6 +4,7 @@ Flarix common-mode loop stability with the ring stand-in load
 .include spice/flarix_bias.spice
 .include spice/flarix_gm.spice
 .include spice/flarix_cmfb.spice
+.include benches/ring_standin.spice
 
 .param b0=0 b1=0 b2=0 b3=1 av=0 ai=0
 vdd vdd 0 {vdd}
@@ -18,11 +19,7 @@ vin inn 0 0.8
 xb vbn vdd 0 flarix_bias
 xg inp inn hp hn vbn vcmc_load t0 t1 t2 t3 vdd 0 flarix_gm
 xc hp hn vcm vbn vcmc_driver vdd 0 flarix_cmfb
-* ring capacitor of each side
-xchp hp 0 sky130_fd_pr__cap_mim_m3_1 w=55.3 l=55.3
-xchn hn 0 sky130_fd_pr__cap_mim_m3_1 w=55.3 l=55.3
-* switched-capacitor resistance stand-in, lossless for the common mode
-xrl hp hn 0 sky130_fd_pr__res_high_po w=2 l=76
+xring hp hn 0 flarix_ring_standin
 
 * loop opened at vcmc, Middlebrook's injections one at a time
 vprobe vcmc_load vcmc_driver dc 0 ac {av}

@@ -4,6 +4,7 @@ Flarix transconductor gain, trim and distortion
 .include spice/flarix_bias.spice
 .include spice/flarix_gm.spice
 .include spice/flarix_cmfb.spice
+.include benches/ring_standin.spice
 
 .param b0=0 b1=0 b2=0 b3=1 vid=0 adif=0
 vdd vdd 0 {vdd}
@@ -23,11 +24,7 @@ vin inn 0 dc {0.8-vid/2} ac -0.5 sin({0.8-vid/2} {-adif/4} 1Meg)
 xb vbn vddb 0 flarix_bias
 xg inp inn hp hn vbn vcmc t0 t1 t2 t3 vddg 0 flarix_gm
 xc hp hn vcm vbn vcmc vddc 0 flarix_cmfb
-* ring capacitor of each side
-xchp hp 0 sky130_fd_pr__cap_mim_m3_1 w=55.3 l=55.3
-xchn hn 0 sky130_fd_pr__cap_mim_m3_1 w=55.3 l=55.3
-* switched-capacitor resistance stand-in, 12.5 kOhm
-xrl hp hn 0 sky130_fd_pr__res_high_po w=2 l=76
+xring hp hn 0 flarix_ring_standin
 
 * second copy with its outputs held at 0.9 V gives the short-circuit output current
 xb2 vbn2 vdd 0 flarix_bias

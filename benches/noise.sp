@@ -4,6 +4,7 @@ Flarix input-referred noise estimate from the transconductor and the switched-ca
 .include spice/flarix_bias.spice
 .include spice/flarix_gm.spice
 .include spice/flarix_cmfb.spice
+.include benches/ring_standin.spice
 .options sparse
 
 * ngspice has no periodic noise analysis, so the ring is stood in for by its DC resistance R = 1/(fS CS)
@@ -11,9 +12,7 @@ Flarix input-referred noise estimate from the transconductor and the switched-ca
 xbias vbn vdd 0 flarix_bias
 xgm inp inn hp hn vbn vcmc t0 t1 t2 t3 vdd 0 flarix_gm
 xcmfb hp hn vcm vbn vcmc vdd 0 flarix_cmfb
-xring hp hn 0 sky130_fd_pr__res_high_po w=0.69 l=25.8
-xholdp hp 0 sky130_fd_pr__cap_mim_m3_1 w=54.7 l=54.7
-xholdn hn 0 sky130_fd_pr__cap_mim_m3_1 w=54.7 l=54.7
+xring hp hn 0 flarix_ring_standin
 
 vsupply vdd 0 {vdd}
 vreference vcm 0 0.9

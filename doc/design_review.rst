@@ -62,7 +62,9 @@ test or run that covers it. Where the covering run is not built yet, it is liste
    * - R9
      - A five-probe trim search is about 15 us of simulation in one command.
      - minor
-     - Each probe is one ngspice run of 2.4 us, and the command makes at most six runs.
+     - Each probe is one ngspice run of 2.4 us, and the command makes at most six runs. Outside CI, a
+       probe twice as long gave the same gain within 0.0001 dB at tt, code 8, and the HD3 of a 3 us
+       tone read over its last microsecond lay within 0.2 dB of the figure read from 1 us to 2 us.
      - the CI wall time recorded in the README
    * - R10
      - The untrimmed gain spreads over 5.2 dB across the passive crossings.
