@@ -114,13 +114,14 @@ test or run that covers it. Where the covering run is not built yet, it is liste
      - the logic bench, pending
    * - R18
      - At ss, -40 C and 1.62 V the transmission gates of nfet_01v8_lvt and pfet_01v8 do not conduct
-       between about 0.8 V and 1.05 V (120 kOhm at 0.93 V against the budget of 1.5 kOhm), so the
-       ring stops transferring charge around its 0.9 V common mode.
+       between about 0.8 V and 1.05 V (120 kOhm at 0.93 V against the budget of 1.5 kOhm, from a DC
+       sweep of one gate outside CI), so the ring stops transferring charge around its 0.9 V common
+       mode.
      - serious
      - Not fixed in this landing. Wider gates do not help (110 kOhm at 1.5 times the width), and
        neither does a body bias of the nfets in an isolated well (41 kOhm at 0.45 V). A
        pfet_01v8_lvt of W = 16 um, L = 0.35 um gave 2.6 kOhm and a working filter at ss_cold in a
-       core-alone run, at the cost of 17% more switch capacitance on CS. This changes a device that
+       core-alone run outside CI (schematic), at the cost of 17% more switch capacitance on CS. This changes a device that
        the specification names, so it waits for a decision.
      - core bench and every whole-circuit bench at ss_cold, listed in signoff/pending
    * - R19

@@ -1,7 +1,8 @@
 Design failures
 ===============
 
-Each failure met while building the first cut, with its cause and its fix.
+Each failure met while building the first cut, with its cause and its fix. The figures come from
+schematic runs made while designing, outside CI, unless a bench of signoff/flarix.toml is named.
 
 Bias held a 2 uA state at ss_cold
 ---------------------------------
