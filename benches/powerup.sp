@@ -1,11 +1,12 @@
 Flarix output common mode after a 200 ns supply ramp, codes 0 and 15, and a reference step
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8 code=0 reset_release=250n vcm_level=0.9 reference_step=0 clock_on=1 reset_start=0 supply_start=0
+.param vdd=1.8 code=0 reset_release=200n vcm_level=0.9 reference_step=0 clock_on=1 reset_start=0 supply_start=0
 .include spice/flarix_top.spice
 .include benches/drive.spice
 
 xdut inp inn outp outn clk rst_n t0 t1 t2 t3 vcm vdd 0 flarix_top
 
+* rst_n rises at 200 ns, the end of the ramp and the latest moment the pin table allows.
 vsupply vdd 0 pwl(0 {vdd * supply_start} 200n {vdd})
 vsignalp sourcep 0 0.8
 vsignaln sourcen 0 0.8

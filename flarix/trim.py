@@ -1,8 +1,8 @@
 """Production gain trim.
 
-The tester applies a DC differential step at a trim code and reads the output at both levels. The trim
-binary-searches the code whose gain lies nearest the target, probes the neighbouring code as well (a plain
-search can end a whole step short), records the result, and reports the output offset read at code 8.
+The tester keeps the part powered and applies a DC differential step at a trim code, reading the output at both
+levels. The trim binary-searches the code whose gain lies nearest the target, probes the neighbouring code as well
+(a plain search can end a whole step short), records the result, and reports the output offset read at code 8.
 """
 
 import argparse
@@ -10,12 +10,11 @@ import dataclasses
 import json
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 from flarix import measure
+from flarix.session import Session, SessionError
 
 CODES = range(16)
 MID_CODE = 8
@@ -108,107 +107,160 @@ def search(tester, target_db):
     return Trim(best, readings[best].gain_db, readings[MID_CODE].offset, list(readings.values()))
 
 
-class NgspiceTester:
-    """Runs one ngspice deck for each DC step, through the sign-off header and netlist of the corner."""
+@dataclasses.dataclass(frozen=True)
+class Timing:
+    """Times of the powered search, in seconds.
 
-    def __init__(self, root, header, netlist, folder, step_deck):
-        self.root, self.header, self.netlist, self.folder = Path(root), Path(header), Path(netlist), Path(folder)
-        self.step_deck = self.root / step_deck
-        self.runs = 0
+    Each reading averages the last `read` of its segment, a whole number of the ADC's 100 ns periods. A level
+    change moves the output by the whole step and needs longer than a code change, which moves it by one gain
+    step only.
+    """
 
-    def deck(self, name, code, body):
-        path = self.folder / f"{name}.sp"
-        path.write_text("\n".join([
-            f"* Flarix trim, {name}",
-            f'.include "{self.header}"',
-            f'.include "{self.netlist}"',
-            f'.include "{self.root}/spice/flarix_top.spice"',
-            f'.include "{self.root}/benches/drive.spice"',
-            f".param code={code}",
-            f'.include "{body}"',
-            ".end",
-            "",
-        ]))
-        return path
+    first: float = 1.2e-6
+    level: float = 1.0e-6
+    code: float = 0.7e-6
+    read: float = 0.2e-6
+    tone_settle: float = 1.0e-6
+    tone_window: float = 1.0e-6
+    print_step: float = 0.1e-9
+    end: float = 40e-6
 
-    def simulate(self, name, code, body):
-        self.runs += 1
-        deck = self.deck(name, code, body)
-        log = self.folder / f"{name}.log"
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
-        log.write_text(done.stdout + done.stderr)
-        failures = ngspice_errors(done.stdout + done.stderr)
-        if done.returncode != 0 or failures:
-            raise TrimError(f"ngspice failed on {deck.name} (exit {done.returncode}): {failures[:2]}; see {log}")
-        return done.stdout
+
+class PoweredTester:
+    """The whole macro in one ngspice session, powered from the start and never reset between probes.
+
+    The input alternates between its two levels, so each probe after the first changes the code at the level
+    it finds and then flips the level.
+    """
+
+    def __init__(self, session, vdd, step_volts=0.01, common=0.8, timing=Timing()):
+        self.session, self.vdd, self.step_volts, self.common, self.timing = session, vdd, step_volts, common, timing
+        self.code, self.level, self.now, self.segments = None, 1, 0.0, 0
+
+    def apply_code(self, code):
+        for bit in range(4):
+            self.session.command(f"alter vt{bit} dc={self.vdd * ((code >> bit) & 1):.6g}")
+        self.code = code
+
+    def apply_level(self, level):
+        half = level * self.step_volts / 2
+        self.session.command(f"alter vstepp dc={self.common + half:.6g}")
+        self.session.command(f"alter vstepn dc={self.common - half:.6g}")
+        self.level = level
+
+    def run(self, duration):
+        """Go on simulating for duration."""
+        target = self.now + duration
+        if target > self.timing.end:
+            raise TrimError(f"the search would run past {self.timing.end:g} s, the length of its transient")
+        self.session.command(f"stop when time = {target:.9g}")
+        if self.segments == 0:
+            self.session.command(f"tran {self.timing.print_step:g} {self.timing.end:g}")
+        else:
+            self.session.command("resume")
+        self.session.command("delete all")
+        self.segments += 1
+        reached = self.session.vector("time")[-1]
+        if abs(reached - target) > self.timing.print_step:
+            raise TrimError(f"the run stopped at {reached:g} s, not at {target:g} s")
+        self.now = target
+
+    def read(self, positive, negative, start=None):
+        """Mean of a differential pair of node voltages over the last reading window."""
+        time = self.session.vector("time")
+        values = self.session.vector(positive) - self.session.vector(negative)
+        return measure.mean(time, values, self.now - self.timing.read if start is None else start, self.now)
+
+    def reading(self):
+        return self.read("inp", "inn"), self.read("outp", "outn")
 
     def step(self, code):
-        text = self.simulate(f"step_code{code}", code, self.step_deck)
-        return parse_step(code, text)
+        found = {}
+        if self.segments == 0:
+            self.apply_code(code)
+            self.apply_level(1)
+            self.session.command("save outp outn inp inn")
+            self.run(self.timing.first)
+        elif code != self.code:
+            self.apply_code(code)
+            self.run(self.timing.code)
+        found[self.level] = self.reading()
+        self.apply_level(-self.level)
+        self.run(self.timing.level)
+        found[self.level] = self.reading()
+        (input_high, output_high), (input_low, output_low) = found[1], found[-1]
+        return StepReading(code, input_high, input_low, output_high, output_low)
+
+    def distortion(self, code, amplitude, frequency):
+        """HD3 in dBc of the differential output for a tone of amplitude volts a side, one coherent window
+        after the settling time."""
+        if code != self.code:
+            self.apply_code(code)
+        self.apply_level(0)
+        self.session.command(f"alter @vtonep[sin] = [ 0 {amplitude:g} {frequency:g} ]")
+        self.session.command(f"alter @vtonen[sin] = [ 0 {-amplitude:g} {frequency:g} ]")
+        self.run(self.timing.tone_settle + self.timing.tone_window)
+        time = self.session.vector("time")
+        output = self.session.vector("outp") - self.session.vector("outn")
+        start = self.now - self.timing.tone_window
+        fundamental = abs(measure.tone(time, output, frequency, start, self.now))
+        third = abs(measure.tone(time, output, 3 * frequency, start, self.now))
+        return measure.db(third / fundamental)
 
 
-NGSPICE_ERROR = re.compile(r"\s*(Error|ERROR|Fatal|FATAL)\b|.*(Timestep too small|simulation\(s\) aborted|interrupted due to error)"
-                           r"|\s*\.?meas\w*\s.*failed!")
-
-
-def ngspice_errors(text):
-    """Lines of an ngspice log that void its results. Warnings, such as a gmin stepping that failed before
-    another method converged, are not among them."""
-    return [line.strip() for line in text.splitlines() if NGSPICE_ERROR.match(line)]
-
-
-def parse_step(code, text):
-    found = {}
-    for name in ("vin_high", "vin_low", "vout_high", "vout_low"):
-        values = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)", text)
-        if len(values) != 1:
-            raise TrimError(f"code {code}: {len(values)} readings of {name} where one was expected")
-        try:
-            found[name] = float(values[0])
-        except ValueError:
-            raise TrimError(f"code {code}: the reading {name} = {values[0]!r} is not a number") from None
-    return StepReading(code, found["vin_high"], found["vin_low"], found["vout_high"], found["vout_low"])
-
-
-def distortion(tester, code, tone_deck, frequency, start, stop):
-    """HD3 in dBc of the differential output at code, from the tone deck's record."""
-    tester.simulate(f"tone_code{code}", code, tester.root / tone_deck)
-    table = measure.read_table(tester.folder / "tone.txt")
-    time = measure.column(table, "time")
-    output = measure.column(table, "v(outp)") - measure.column(table, "v(outn)")
-    fundamental = abs(measure.tone(time, output, frequency, start, stop))
-    third = abs(measure.tone(time, output, 3 * frequency, start, stop))
-    return measure.db(third / fundamental)
+def deck(path, root, header, netlist, body):
+    path.write_text("\n".join([
+        "* Flarix production trim, one powered part",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{root}/spice/flarix_top.spice"',
+        f'.include "{root}/benches/drive.spice"',
+        f'.include "{body}"',
+        ".end",
+        "",
+    ]))
+    return path
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m flarix.trim")
     parser.add_argument("--target-db", type=float, default=20.0)
-    parser.add_argument("--step-deck", default="benches/trim_step.inc")
-    parser.add_argument("--tone-deck", default="benches/trim_tone.inc")
+    parser.add_argument("--body", default="benches/trim_session.inc")
     parser.add_argument("--tone-hz", type=float, default=1e6)
-    parser.add_argument("--window", default="1e-6:2e-6", help="start:stop of the coherent window, in seconds")
+    parser.add_argument("--tone-volts", type=float, default=0.025, help="peak a side, so 0.025 is 100 mVpp differential")
+    parser.add_argument("--library", default=None, help="libngspice to load")
+    parser.add_argument("--stretch", type=float, default=1.0, help="settling times times this, for a check of the settling")
     arguments = parser.parse_args(argv)
     try:
-        names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+        names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
         if missing := [name for name in names if not os.environ.get(name)]:
             raise TrimError(f"{', '.join(missing)} not set: the trim runs under the sign-off command bench")
         root = Path(__file__).resolve().parent.parent
-        tester = NgspiceTester(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"], arguments.step_deck)
-        trim = search(tester, arguments.target_db)
-        start, stop = (float(part) for part in arguments.window.split(":"))
-        hd3 = distortion(tester, trim.code, arguments.tone_deck, arguments.tone_hz, start, stop)
-    except (TrimError, measure.MeasureError) as error:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        path = deck(folder / "trim.sp", root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root / arguments.body)
+        # A mismatch sample is judged on gain and offset alone, so it skips the tone.
+        sample = bool(os.environ.get("SIGNOFF_SEED"))
+        with open(folder / "trim.log", "w") as log:
+            session = Session(log, **({"library": arguments.library} if arguments.library else {}))
+            session.command(f"source {path}")
+            base = Timing()
+            timing = dataclasses.replace(base, first=base.first * arguments.stretch, level=base.level * arguments.stretch,
+                                         code=base.code * arguments.stretch, end=base.end * arguments.stretch)
+            tester = PoweredTester(session, float(os.environ["SIGNOFF_VDD"]), timing=timing)
+            trim = search(tester, arguments.target_db)
+            hd3 = None if sample else tester.distortion(trim.code, arguments.tone_volts, arguments.tone_hz)
+    except (TrimError, SessionError, measure.MeasureError, OSError) as error:
         print(f"trim failed: {error}", file=sys.stderr)
         return 1
     record = trim.record() | {"corner": os.environ.get("SIGNOFF_CORNER", ""), "seed": os.environ.get("SIGNOFF_SEED", ""),
-                              "hd3_dbc": hd3, "ngspice_runs": tester.runs}
-    (Path(os.environ["SIGNOFF_DIR"]) / "trim_record.json").write_text(json.dumps(record, indent=1) + "\n")
+                              "hd3_dbc": hd3, "simulated_us": tester.now * 1e6, "segments": tester.segments}
+    (folder / "trim_record.json").write_text(json.dumps(record, indent=1) + "\n")
     print(f"offset_mv = {trim.offset_at_mid * 1e3:.4f}")
     print(f"code = {trim.code}")
     print(f"gain_db = {trim.gain_db:.4f}")
-    print(f"hd3_dbc = {hd3:.2f}")
-    print(f"runs = {tester.runs}")
+    if hd3 is not None:
+        print(f"hd3_dbc = {hd3:.2f}")
+    print(f"simulated_us = {tester.now * 1e6:.2f}")
     if trim.at_end:
         print(f"note: the search ended on code {trim.code}, an end of the trim range", file=sys.stderr)
     return 0

@@ -1,8 +1,10 @@
 import math
+import re
 
+import numpy
 import pytest
 
-from flarix import trim
+from flarix import session, trim
 
 
 class TableTester:
@@ -104,23 +106,121 @@ def test_not_a_number_reading_fails():
         trim.search(Broken(linear_table()), 20.0)
 
 
-def test_garbled_ngspice_output_fails():
-    text = "vin_high = 1.000e-02\nvin_low = -1.0e-02\nvout_high = 1.0e-01\nvout_low = 9.9x-02\n"
-    with pytest.raises(trim.TrimError, match="not a number"):
-        trim.parse_step(8, text)
+class FakeSession:
+    """Stands in for libngspice: a part with a known gain per code, an offset that follows the gain, a
+    first-order settling and the ADC's 10 MHz ripple, sampled every nanosecond."""
+
+    def __init__(self, gains_db, offset=0.003, settle=50e-9, ripple=0.02, third=0.0, swap=False, overshoot=0.0):
+        self.gains_db, self.offset, self.settle, self.ripple, self.third = gains_db, offset, settle, ripple, third
+        self.swap, self.overshoot = swap, overshoot
+        self.bits, self.sources, self.tone = [0, 0, 0, 0], {"vstepp": 0.805, "vstepn": 0.795}, (0.0, 1e6)
+        self.time, self.input, self.output, self.target, self.started, self.commands = [0.0], [0.0], [0.0], None, False, []
+
+    def code(self):
+        return sum(bit << index for index, bit in enumerate(self.bits))
+
+    def command(self, text):
+        self.commands.append(text)
+        if match := re.fullmatch(r"alter vt(\d) dc=(\S+)", text):
+            self.bits[int(match[1])] = int(float(match[2]) > 0.9)
+        elif match := re.fullmatch(r"alter (vstep[pn]) dc=(\S+)", text):
+            self.sources[match[1]] = float(match[2])
+        elif match := re.fullmatch(r"alter @vtonep\[sin\] = \[ 0 (\S+) (\S+) \]", text):
+            self.tone = (float(match[1]), float(match[2]))
+        elif match := re.fullmatch(r"stop when time = (\S+)", text):
+            self.target = float(match[1]) * (1 + self.overshoot)
+        elif text.startswith("tran") or text == "resume":
+            assert (text == "resume") == self.started
+            self.started = True
+            self.advance()
+        return []
+
+    def advance(self):
+        gain = 10 ** (self.gains_db[self.code()] / 20)
+        steps = numpy.arange(self.time[-1] + 1e-9, self.target + 1e-12, 1e-9)
+        amplitude, frequency = self.tone
+        for time in steps:
+            tone = 2 * amplitude * math.sin(2 * math.pi * frequency * time)
+            source = self.sources["vstepp"] - self.sources["vstepn"] + tone
+            aim = gain * source + self.offset * gain / 10 + self.third * (gain * tone) ** 3
+            settled = aim + (self.output[-1] - aim) * math.exp(-1e-9 / self.settle)
+            self.time.append(time)
+            self.input.append(source)
+            self.output.append(settled)
+
+    def vector(self, name):
+        time = numpy.array(self.time)
+        output = numpy.array(self.output) + self.ripple * numpy.sin(2 * math.pi * 10e6 * time)
+        sign = -1 if self.swap else 1
+        return {"time": time, "inp": numpy.array(self.input) / 2 + 0.8, "inn": -numpy.array(self.input) / 2 + 0.8,
+                "outp": 0.9 + sign * output / 2, "outn": 0.9 - sign * output / 2}[name]
 
 
-def test_missing_reading_fails():
-    text = "vin_high = 1.000e-02\nvin_low = -1.0e-02\nvout_high = 1.0e-01\n"
-    with pytest.raises(trim.TrimError, match="vout_low"):
-        trim.parse_step(8, text)
+def powered(fake):
+    return trim.PoweredTester(fake, 1.8, timing=trim.Timing(end=20e-6))
 
 
-def test_ngspice_output_is_read():
-    text = "noise\nvin_high = 1.000e-02\nvin_low = -1.0e-02\nvout_high = 1.02e-01\nvout_low = -9.8e-02\n"
-    reading = trim.parse_step(8, text)
-    assert reading.gain == pytest.approx(10.0)
-    assert reading.offset == pytest.approx(0.002)
+def test_powered_search_finds_the_code_and_offset_through_the_ripple():
+    table = linear_table()
+    fake = FakeSession(table)
+    result = trim.search(powered(fake), table[5] + 0.7 * (table[6] - table[5]))
+    assert result.code == 6
+    assert result.gain_db == pytest.approx(table[6], abs=1e-3)
+    assert result.offset_at_mid == pytest.approx(0.003 * 10 ** (table[8] / 20) / 10, rel=1e-3)
+
+
+def test_powered_search_keeps_one_transient():
+    fake = FakeSession(linear_table())
+    tester = powered(fake)
+    trim.search(tester, 20.0)
+    assert sum(command.startswith("tran") for command in fake.commands) == 1
+    assert fake.time[-1] == pytest.approx(tester.now)
+
+
+def test_powered_search_with_outputs_swapped_fails():
+    with pytest.raises(trim.TrimError, match="not positive"):
+        trim.search(powered(FakeSession(linear_table(), swap=True)), 20.0)
+
+
+def test_slow_settling_is_seen_in_the_reading():
+    table = linear_table()
+    settled = trim.search(powered(FakeSession(table, ripple=0.0)), 30.0)
+    slow = trim.search(powered(FakeSession(table, ripple=0.0, settle=400e-9)), 30.0)
+    assert settled.readings[0].gain_db == pytest.approx(table[8], abs=1e-4)
+    assert slow.readings[0].gain_db < table[8] - 0.01
+
+
+def test_run_that_stops_late_fails():
+    with pytest.raises(trim.TrimError, match="stopped at"):
+        trim.search(powered(FakeSession(linear_table(), overshoot=0.01)), 20.0)
+
+
+def test_search_past_the_transient_fails():
+    tester = trim.PoweredTester(FakeSession(linear_table()), 1.8, timing=trim.Timing(end=3e-6))
+    with pytest.raises(trim.TrimError, match="run past"):
+        trim.search(tester, 20.0)
+
+
+def test_distortion_of_a_known_third_harmonic():
+    fake = FakeSession(linear_table(), ripple=0.0, settle=1e-9, third=2.0)
+    tester = powered(fake)
+    tester.step(8)
+    hd3 = tester.distortion(8, 0.025, 1e6)
+    # A cubic term k y^3 on a tone of peak y adds 3 k y^3 / 4 to the fundamental and gives a third
+    # harmonic of k y^3 / 4.
+    peak = 10 ** (linear_table()[8] / 20) * 0.05
+    assert hd3 == pytest.approx(20 * math.log10(2.0 * peak ** 2 / 4 / (1 + 3 * 2.0 * peak ** 2 / 4)), abs=0.05)
+
+
+def test_missing_vector_fails():
+    class Missing(FakeSession):
+        def vector(self, name):
+            if name == "outn":
+                raise session.SessionError("ngspice has no real vector outn")
+            return super().vector(name)
+
+    with pytest.raises(session.SessionError, match="outn"):
+        trim.search(powered(Missing(linear_table())), 20.0)
 
 
 def test_command_without_sign_off_environment_fails(monkeypatch, capsys):
@@ -131,17 +231,36 @@ def test_command_without_sign_off_environment_fails(monkeypatch, capsys):
 
 
 def test_ngspice_errors_are_told_from_warnings():
-    log = "\n".join([
+    log = [
         "Warning: Dynamic gmin stepping failed",
         "Note: True gmin stepping completed",
         "vin_high = 1e-2",
         " meas tran vout_low avg output from=2.25u to=2.4u failed!",
         "Error: no such vector output",
         "doAnalyses: TRAN:  Timestep too small; time = 1e-7",
-    ])
-    assert trim.ngspice_errors(log) == [
+    ]
+    assert session.errors(log) == [
         "meas tran vout_low avg output from=2.25u to=2.4u failed!",
         "Error: no such vector output",
         "doAnalyses: TRAN:  Timestep too small; time = 1e-7",
     ]
-    assert trim.ngspice_errors("Warning: Dynamic gmin stepping failed\nvin_high = 1e-2\n") == []
+    assert session.errors(["Warning: Dynamic gmin stepping failed", "vin_high = 1e-2"]) == []
+
+
+def test_library_session_stops_alters_and_resumes(tmp_path):
+    circuit = tmp_path / "rc.cir"
+    circuit.write_text("rc\nvsource a 0 dc 1\nrseries a b 1k\ncload b 0 1n\n.end\n")
+    with open(tmp_path / "log", "w") as log:
+        spice = session.Session(log)
+        spice.command(f"source {circuit}")
+        spice.command("stop when time = 2u")
+        spice.command("tran 10n 20u")
+        spice.command("delete all")
+        assert spice.vector("time")[-1] == pytest.approx(2e-6)
+        spice.command("alter vsource dc=2")
+        spice.command("stop when time = 4u")
+        spice.command("resume")
+        # One time constant after the step from 1 V to 2 V
+        assert spice.vector("b")[-1] == pytest.approx(2 - math.exp(-2), abs=2e-3)
+        with pytest.raises(session.SessionError, match="no such device"):
+            spice.command("alter vnothing dc=1")
