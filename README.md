@@ -54,12 +54,31 @@ neighbouring code and keeps the nearer one (`flarix/trim.py`).
 | Pin | Direction | Function |
 |---|---|---|
 | inp, inn | input | differential signal, common mode 0.8 V |
-| outp, outn | output | filtered differential output, common mode 0.9 V |
+| outp, outn | output | filtered differential output, common mode 0.9 V, to the ADC's 1 pF differential sampling capacitor (ADC interface below) |
 | clk | input | 200 MHz clock |
-| rst_n | input | sequencer reset, active low |
+| rst_n | input | sequencer reset, active low, and it must be high by the end of the supply ramp |
 | t0, t1, t2, t3 | input | gain trim code, t3 the MSB, code 15 the highest gain |
 | vcm | input | 0.9 V common-mode reference from the ADC |
 | vdd, vss | supply | 1.62 V to 1.98 V, ground |
+
+## ADC interface
+
+The ADC samples outp and outn at 10 MS/s, one sample every 20 clocks and synchronous with clk. It tracks
+for 50 ns of every 100 ns, and its 1 pF returns for the next track still holding the charge of its last
+sample, because its converter senses the capacitor without moving its charge. At each reconnection the
+capacitor then takes only the charge that the output moved in 100 ns, so it costs no DC gain, but it loads
+the ring at 2 MHz, and the ring's capacitors are centred with this load.
+
+| Parameter | Value |
+|---|---|
+| Sampling rate | 10 MS/s, fS / 20, synchronous with clk |
+| Track time | 50 ns of every 100 ns |
+| Sampling capacitor | 1 pF differential, across outp and outn while tracking |
+| Charge at reconnection | that of the last sample, kept while holding |
+
+An ADC that clears its capacitor before each track draws 1 pF times the differential output at every
+sample, which costs DC gain and pulls the output down at each track start. Such a converter needs the trim
+to read through it, or a buffer.
 
 ## Results
 
