@@ -35,3 +35,15 @@ clean:
 # README plots from the records of the last signoff run; needs matplotlib
 plots:
 	PYTHONPATH=. $(PYTHON) doc/plots.py
+
+# The drawn filter core
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/flarix_core.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/flarix_core.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/flarix_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -s $@
