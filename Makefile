@@ -4,8 +4,10 @@ export TMPDIR := /tmp
 
 SEQ := build/seq/flarix_seq.spice
 NODESET := build/seq/flarix_seq_nodeset.spice
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/flarix_core.gds
 
-.PHONY: all test signoff check typical plots clean
+.PHONY: all test signoff check typical plots clean layout layout-plot
 
 all: $(SEQ) $(NODESET)
 
@@ -20,7 +22,7 @@ $(SEQ) $(NODESET) &: build/seq/flarix_seq.json flarix/seqnet.py Makefile
 test: all
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all $(LAYOUT)
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check: test signoff
@@ -37,9 +39,6 @@ plots:
 	PYTHONPATH=. $(PYTHON) doc/plots.py
 
 # The drawn filter core
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT := build/layout/flarix_core.gds
-
 layout: $(LAYOUT)
 
 $(LAYOUT): layout/flarix_core.tcl
@@ -47,3 +46,7 @@ $(LAYOUT): layout/flarix_core.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/flarix_core.tcl < /dev/null > build/layout/magic.log 2>&1
 	test -s $@
+
+# Layout plot for the README, from the built GDS
+layout-plot: $(LAYOUT)
+	klayout -zz -r doc/layout_plot.py -rd gds=$(LAYOUT) -rd png=doc/plots/flarix_core_layout.png

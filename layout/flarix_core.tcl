@@ -9,6 +9,7 @@ set rows 8
 
 # Every length below is in um. Magic's internal grid is 5 nm.
 set mim_size 6.65
+# generator cell width, and the MIM spacing of 0.84 um (capm.2a)
 set pitch_x 8.51
 set pitch_y 7.49
 set gate_pitch 2.0
@@ -29,7 +30,7 @@ proc place {cell x y} {
     getcell $cell child 0 0
 }
 
-# Vias as small stacks, each cut beside the one below it, not on it
+# Vias with their pads. Stacks put each cut beside the one below it.
 proc via1 {x y} { rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
     rect m1 [expr {$x-0.16}] [expr {$y-0.19}] [expr {$x+0.16}] [expr {$y+0.19}]
     rect m2 [expr {$x-0.19}] [expr {$y-0.16}] [expr {$x+0.19}] [expr {$y+0.16}] }
@@ -64,6 +65,7 @@ snap internal
 # MIM unit about its centre: m3 +-4.255 by +-3.525, top plate m4 from -3.86 to 2.40, bottom
 # plate m4 stripe from 3.755 to 4.235
 proc mim_unit {x y} { place $::mim $x $y }
+# dummy: top plate tied to its own bottom plate stripe
 proc dummy_top {x y} { rect m4 [expr {$x+2.3}] [expr {$y-0.5}] [expr {$x+3.8}] [expr {$y+0.5}] }
 
 # Centre strip about y = 0
@@ -91,7 +93,6 @@ set y_sheet_bot -22.6
 
 # Ring columns: pairs of columns, p side then n side, typed so that each type spreads
 # across the width. A top column c and the bottom column C-1-c hold the same net.
-set pairs {}
 set left {}
 set middle {}
 set count {}
@@ -214,7 +215,9 @@ for {set unit 0} {$unit < 6} {incr unit} {
         foreach y {-4.15 4.15} {
             mim_unit $x $y
             if {$n < $cs_units} {
-                rect m4 [expr {$x - 1.73}] -1.2 [expr {$x + 0.27}] 1.2
+                # from the top plate to the bar only, since an odd count leaves a dummy above
+                set reach [expr {$y < 0 ? -1.45 : 1.45}]
+                rect m4 [expr {$x - 1.73}] [expr {min($reach, -0.25)}] [expr {$x + 0.27}] [expr {max($reach, 0.25)}]
             } else {
                 dummy_top $x $y
             }
@@ -337,9 +340,26 @@ puts "columns $ncols, pairs [join $pairs {}], rows $rows"
 foreach {side arr} {top fill_top bottom fill_bot} {
     set line "$side"
     for {set c 0} {$c < $ncols} {incr c} {
-        append line " [set ${arr}($c)][string index [set net_[string range $side 0 2]($c)] 0]"
+        append line " [set ${arr}($c)][set net_[string range $side 0 2]($c)]"
     }
     puts $line
+}
+# centroid of each ring net from the array's centre
+set xc [expr {$array_w / 2.0}]
+set yc [expr {([top_y 0] + [bot_y 0]) / 2.0}]
+foreach net {hp mp outp hn mn outn} {
+    set n 0; set sx 0.0; set sy 0.0
+    for {set c 0} {$c < $ncols} {incr c} {
+        foreach side {top bot} {
+            if {[set net_${side}($c)] ne $net} continue
+            for {set r 0} {$r < [set fill_${side}($c)]} {incr r} {
+                incr n
+                set sx [expr {$sx + [col_x $c] - $xc}]
+                set sy [expr {$sy + [${side}_y $r] - $yc}]
+            }
+        }
+    }
+    puts [format "%-5s %3d units, centroid %+.2f %+.2f um" $net $n [expr {$sx / $n}] [expr {$sy / $n}]]
 }
 select top cell
 set bb [box values]
