@@ -82,26 +82,6 @@ def gm(folder, arguments):
         print(f"vod{suffix}_pp = {2 * harmonics['h'][0]:.5f}")
 
 
-def core(folder, arguments):
-    """Transimpedances of the core under a known Norton drive of arguments.amps a side."""
-    table = measure.read_table(folder / "core_step.txt")
-    output = differential(table, "v(outp)", "v(outn)")
-    dc = measure.mean(measure.column(table, "time"), output, *window(arguments.step_window)) / arguments.amps
-    if dc <= 0:
-        raise measure.MeasureError(f"the DC transimpedance reads {dc:g} Ohm, not positive")
-    at = {}
-    for frequency in (1e6, 2e6, 1e7):
-        table = measure.read_table(folder / f"core_tone{frequency / 1e6:g}mhz.txt")
-        time = measure.column(table, "time")
-        at[frequency] = [abs(measure.tone(time, differential(table, *pair), frequency, *window(arguments.window))) / arguments.amps
-                         for pair in (("v(outp)", "v(outn)"), ("v(hp)", "v(hn)"))]
-    print(f"zdc_kohm = {dc / 1e3:.4f}")
-    print(f"resp_2mhz_db = {measure.db(at[2e6][0] / dc):.4f}")
-    print(f"rej_10mhz_db = {measure.db(dc / at[1e7][0]):.4f}")
-    print(f"resp_1mhz_db = {measure.db(at[1e6][0] / dc):.4f}")
-    print(f"h_to_out_1mhz = {at[1e6][1] / at[1e6][0]:.4f}")
-
-
 def codes(text):
     found = []
     for part in text.split(","):
@@ -131,13 +111,9 @@ def main(argv=None):
     one.add_argument("--codes", type=codes, default="8,15,0")
     one.add_argument("--tone-hz", type=float, default=1e6)
     one.add_argument("--window", default="2e-6:3e-6")
-    one = benches.add_parser("core")
-    one.add_argument("--amps", type=float, default=10e-6)
-    one.add_argument("--step-window", default="1.5e-6:3e-6")
-    one.add_argument("--window", default="2e-6:3e-6")
     arguments = parser.parse_args(argv)
     try:
-        {"function": function, "response": response, "cmloop": cmloop, "gm": gm, "core": core}[arguments.bench](Path(arguments.folder), arguments)
+        {"function": function, "response": response, "cmloop": cmloop, "gm": gm}[arguments.bench](Path(arguments.folder), arguments)
     except (measure.MeasureError, ValueError) as error:
         print(f"Error: {arguments.bench}: {error}", file=sys.stderr)
         return 1

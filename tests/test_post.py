@@ -121,20 +121,3 @@ def test_gm_distortion_of_a_known_cubic(tmp_path, capsys):
     assert figures(out, "hd3_pair_code15_dbc") == [pytest.approx(-60, abs=0.01)]
     assert figures(out, "hd3_h_dbc") == [pytest.approx(20 * math.log10(3e-4), abs=0.01)]
     assert figures(out, "vod_pp") == [pytest.approx(1.0, abs=1e-4)]
-
-
-def test_core_transimpedance_of_a_known_filter(tmp_path, capsys):
-    time = numpy.linspace(0, 3e-6, 30001)
-    step = 11.6e3 * 10e-6 * numpy.ones_like(time)
-    write(tmp_path / "core_step.txt", ["time", "v(hp)", "v(hn)", "v(outp)", "v(outn)"],
-          [time, 0.9 + step / 2, 0.9 - step / 2, 0.9 + step / 2, 0.9 - step / 2])
-    for megahertz, gain in ((1, 1.07), (2, 0.9), (10, 0.0165)):
-        wave = 11.6e3 * 10e-6 * gain * numpy.sin(2 * math.pi * megahertz * 1e6 * time)
-        write(tmp_path / f"core_tone{megahertz}mhz.txt", ["time", "v(hp)", "v(hn)", "v(outp)", "v(outn)"],
-              [time, 0.9 + 1.22 * wave / 2, 0.9 - 1.22 * wave / 2, 0.9 + wave / 2, 0.9 - wave / 2])
-    code, out, _ = run(capsys, ["--folder", str(tmp_path), "core"])
-    assert code == 0
-    assert figures(out, "zdc_kohm") == [pytest.approx(11.6, rel=1e-4)]
-    assert figures(out, "resp_2mhz_db") == [pytest.approx(20 * math.log10(0.9), abs=1e-3)]
-    assert figures(out, "rej_10mhz_db") == [pytest.approx(-20 * math.log10(0.0165), abs=1e-2)]
-    assert figures(out, "h_to_out_1mhz") == [pytest.approx(1.22, rel=1e-3)]
