@@ -7,7 +7,7 @@ NODESET := build/seq/flarix_seq_nodeset.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/flarix_core.gds
 
-.PHONY: all test signoff check typical plots clean layout layout-plot
+.PHONY: all test signoff check typical plots clean layout layout-plot crossings
 
 all: $(SEQ) $(NODESET)
 
@@ -50,3 +50,19 @@ $(LAYOUT): layout/flarix_core.tcl
 # Layout plot for the README, from the built GDS
 layout-plot: $(LAYOUT)
 	klayout -zz -r doc/layout_plot.py -rd gds=$(LAYOUT) -rd png=doc/plots/flarix_core_layout.png
+
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI (make -j4 crossings).
+# The logs under build/crossings are the record that doc/crossings.rst quotes.
+CROSSING_BENCHES := bias gm cmfb phasegen gate trim response powerup
+CROSSING_CORNERS := slow_cross fast_cross
+
+crossings: $(addprefix build/crossings/,$(addsuffix .log,$(CROSSING_BENCHES)))
+	grep -h -E "^(row|[a-z]+ [a-z_]+:)" $^
+	! grep -h "the run failed" $^
+
+build/crossings/%.log: all $(LAYOUT) crossings/flarix_crossings.toml
+	mkdir -p build/crossings
+	rm -f $@
+	for corner in $(CROSSING_CORNERS); do \
+	  signoff sim crossings/flarix_crossings.toml $* --corner $$corner --samples 0 >> $@ 2>&1 || echo "$* $$corner: the run failed" >> $@; \
+	done
