@@ -77,13 +77,17 @@ let gm_code15_ms = gms[15]
 let gain_code0_db = gdb[0]
 let gain_code8_db = gdb[8]
 let gain_code15_db = gdb[15]
-let span_low_db = gdb[8] - gdb[0]
-let span_high_db = gdb[15] - gdb[8]
+* Spans from the trim's centre code, 9, to codes 0 and 15. Code 8 keeps the nominal gain.
+let centre_code = 9
+let gain_code9_db = gdb[9]
+let span_low_db = gdb[9] - gdb[0]
+let span_high_db = gdb[15] - gdb[9]
 let steps = gdb[1,15] - gdb[0,14]
 let step_max_db = vecmax(steps)
 let step_min_db = vecmin(steps)
 print gm_code0_ms gm_code8_ms gm_code15_ms
-print gain_code0_db gain_code8_db gain_code15_db
+print gain_code0_db gain_code8_db gain_code9_db gain_code15_db
+print centre_code
 print span_low_db span_high_db step_max_db step_min_db
 print steps
 
