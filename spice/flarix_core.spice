@@ -18,9 +18,10 @@ xunit3 top vss sky130_fd_pr__cap_mim_m3_1 w=6.65 l=6.65
 
 .subckt flarix_core hp hn outp outn ph1 ph2 ph3 ph4 ph5 ph6 ph1b ph2b ph3b ph4b ph5b ph6b vdd vss
 
-* Every node totals about 15.3 CS with its gates (28 fF a node, 32 fF a sampling unit), which puts
-* 2 MHz at -1.0 dB with G_H R = 0.15. CH leaves 0.52 pF for the transconductor and CMFB at H, and
-* CO leaves 2 pF a side for the ADC's 1 pF differential sampling capacitor.
+* Every node totals about 14.8 CS with its gates (28 fF a node, 32 fF and 10 fF of wiring a sampling
+* unit). CH leaves 0.52 pF for the transconductor and CMFB at H, and CO leaves 2 pF a side for the ADC's
+* 1 pF differential sampling capacitor while it tracks. The counts were centred by simulation with the
+* ADC's switched load, since it tracks only half the time and loads the ring at 2 MHz.
 
 * CH, 60 units, 5.55 pF
 xch_hp_0 hp vss flarix_core_bank
@@ -39,7 +40,7 @@ xch_hp_12 hp vss flarix_core_bank
 xch_hp_13 hp vss flarix_core_bank
 xch_hp_14 hp vss flarix_core_bank
 
-* CM, 66 units, 6.10 pF
+* CM, 65 units, 6.01 pF
 xcm_mp_0 mp vss flarix_core_bank
 xcm_mp_1 mp vss flarix_core_bank
 xcm_mp_2 mp vss flarix_core_bank
@@ -57,9 +58,8 @@ xcm_mp_13 mp vss flarix_core_bank
 xcm_mp_14 mp vss flarix_core_bank
 xcm_mp_15 mp vss flarix_core_bank
 xcm_mp_single0 mp vss sky130_fd_pr__cap_mim_m3_1 w=6.65 l=6.65
-xcm_mp_single1 mp vss sky130_fd_pr__cap_mim_m3_1 w=6.65 l=6.65
 
-* CO, 45 units, 4.16 pF
+* CO, 44 units, 4.07 pF
 xco_outp_0 outp vss flarix_core_bank
 xco_outp_1 outp vss flarix_core_bank
 xco_outp_2 outp vss flarix_core_bank
@@ -71,7 +71,6 @@ xco_outp_7 outp vss flarix_core_bank
 xco_outp_8 outp vss flarix_core_bank
 xco_outp_9 outp vss flarix_core_bank
 xco_outp_10 outp vss flarix_core_bank
-xco_outp_single0 outp vss sky130_fd_pr__cap_mim_m3_1 w=6.65 l=6.65
 
 * CH, 60 units, 5.55 pF
 xch_hn_0 hn vss flarix_core_bank
@@ -90,7 +89,7 @@ xch_hn_12 hn vss flarix_core_bank
 xch_hn_13 hn vss flarix_core_bank
 xch_hn_14 hn vss flarix_core_bank
 
-* CM, 66 units, 6.10 pF
+* CM, 65 units, 6.01 pF
 xcm_mn_0 mn vss flarix_core_bank
 xcm_mn_1 mn vss flarix_core_bank
 xcm_mn_2 mn vss flarix_core_bank
@@ -108,9 +107,8 @@ xcm_mn_13 mn vss flarix_core_bank
 xcm_mn_14 mn vss flarix_core_bank
 xcm_mn_15 mn vss flarix_core_bank
 xcm_mn_single0 mn vss sky130_fd_pr__cap_mim_m3_1 w=6.65 l=6.65
-xcm_mn_single1 mn vss sky130_fd_pr__cap_mim_m3_1 w=6.65 l=6.65
 
-* CO, 45 units, 4.16 pF
+* CO, 44 units, 4.07 pF
 xco_outn_0 outn vss flarix_core_bank
 xco_outn_1 outn vss flarix_core_bank
 xco_outn_2 outn vss flarix_core_bank
@@ -122,13 +120,13 @@ xco_outn_7 outn vss flarix_core_bank
 xco_outn_8 outn vss flarix_core_bank
 xco_outn_9 outn vss flarix_core_bank
 xco_outn_10 outn vss flarix_core_bank
-xco_outn_single0 outn vss sky130_fd_pr__cap_mim_m3_1 w=6.65 l=6.65
 
 * Sampling unit u sits at place (k - 1 + u) mod 6 in phase k, places in the order hp mp outp hn mn outn.
 * Its gate to place p therefore closes in phase ((p - u) mod 6) + 1.
 
 * sampling unit 0, 370 fF
 xcs_unit0 unit0 vss flarix_core_bank
+cwire_unit0 unit0 vss 10f $ estimated wiring, goes once the core is drawn
 xgate_unit0_hp unit0 hp ph1 ph1b vdd vss flarix_core_gate
 xgate_unit0_mp unit0 mp ph2 ph2b vdd vss flarix_core_gate
 xgate_unit0_outp unit0 outp ph3 ph3b vdd vss flarix_core_gate
@@ -138,6 +136,7 @@ xgate_unit0_outn unit0 outn ph6 ph6b vdd vss flarix_core_gate
 
 * sampling unit 1, 370 fF
 xcs_unit1 unit1 vss flarix_core_bank
+cwire_unit1 unit1 vss 10f $ estimated wiring, goes once the core is drawn
 xgate_unit1_hp unit1 hp ph6 ph6b vdd vss flarix_core_gate
 xgate_unit1_mp unit1 mp ph1 ph1b vdd vss flarix_core_gate
 xgate_unit1_outp unit1 outp ph2 ph2b vdd vss flarix_core_gate
@@ -147,6 +146,7 @@ xgate_unit1_outn unit1 outn ph5 ph5b vdd vss flarix_core_gate
 
 * sampling unit 2, 370 fF
 xcs_unit2 unit2 vss flarix_core_bank
+cwire_unit2 unit2 vss 10f $ estimated wiring, goes once the core is drawn
 xgate_unit2_hp unit2 hp ph5 ph5b vdd vss flarix_core_gate
 xgate_unit2_mp unit2 mp ph6 ph6b vdd vss flarix_core_gate
 xgate_unit2_outp unit2 outp ph1 ph1b vdd vss flarix_core_gate
@@ -156,6 +156,7 @@ xgate_unit2_outn unit2 outn ph4 ph4b vdd vss flarix_core_gate
 
 * sampling unit 3, 370 fF
 xcs_unit3 unit3 vss flarix_core_bank
+cwire_unit3 unit3 vss 10f $ estimated wiring, goes once the core is drawn
 xgate_unit3_hp unit3 hp ph4 ph4b vdd vss flarix_core_gate
 xgate_unit3_mp unit3 mp ph5 ph5b vdd vss flarix_core_gate
 xgate_unit3_outp unit3 outp ph6 ph6b vdd vss flarix_core_gate
@@ -165,6 +166,7 @@ xgate_unit3_outn unit3 outn ph3 ph3b vdd vss flarix_core_gate
 
 * sampling unit 4, 370 fF
 xcs_unit4 unit4 vss flarix_core_bank
+cwire_unit4 unit4 vss 10f $ estimated wiring, goes once the core is drawn
 xgate_unit4_hp unit4 hp ph3 ph3b vdd vss flarix_core_gate
 xgate_unit4_mp unit4 mp ph4 ph4b vdd vss flarix_core_gate
 xgate_unit4_outp unit4 outp ph5 ph5b vdd vss flarix_core_gate
@@ -174,6 +176,7 @@ xgate_unit4_outn unit4 outn ph2 ph2b vdd vss flarix_core_gate
 
 * sampling unit 5, 370 fF
 xcs_unit5 unit5 vss flarix_core_bank
+cwire_unit5 unit5 vss 10f $ estimated wiring, goes once the core is drawn
 xgate_unit5_hp unit5 hp ph2 ph2b vdd vss flarix_core_gate
 xgate_unit5_mp unit5 mp ph3 ph3b vdd vss flarix_core_gate
 xgate_unit5_outp unit5 outp ph4 ph4b vdd vss flarix_core_gate
