@@ -18,27 +18,27 @@ xks nr vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 p
 * split tails, 17.8 times the bias diode
 xt1 sa vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=320 l=1 ad=92.8 as=92.8 pd=640.58 ps=640.58 nf=4
 xt2 sb vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=320 l=1 ad=92.8 as=92.8 pd=640.58 ps=640.58 nf=4
-* degeneration, fixed part
-xrfa sa n1 vss sky130_fd_pr__res_high_po w=10 l=3.37
-xrfb n5 sb vss sky130_fd_pr__res_high_po w=10 l=3.37
+* degeneration, fixed part, for Gm near 0.87 mS at code 8
+xrfa sa n1 vss sky130_fd_pr__res_high_po w=10 l=3.14
+xrfb n5 sb vss sky130_fd_pr__res_high_po w=10 l=3.14
 * trim segments, weights near 8 4 2 1
-* The weights sit a little off binary (1 : 2.06 : 4.23 : 7.66 with the switches) so that the steps in dB
-* stay under 0.5 dB at the top while codes 0 and 15 reach 2.6 dB from code 9.
-xr3a n1 n12 vss sky130_fd_pr__res_high_po w=10 l=4.87
-xr3b n12 n2 vss sky130_fd_pr__res_high_po w=10 l=4.87
-xr2 n2 n3 vss sky130_fd_pr__res_high_po w=10 l=5.21
-xr1a n3 n4 vss sky130_fd_pr__res_high_po w=10 l=5
-xr1b n3 n4 vss sky130_fd_pr__res_high_po w=10 l=5
-xr0a n4 n5 vss sky130_fd_pr__res_high_po w=10 l=4.8
-xr0b n4 n5 vss sky130_fd_pr__res_high_po w=10 l=4.8
-xr0c n4 n5 vss sky130_fd_pr__res_high_po w=10 l=4.8
-xr0d n4 n5 vss sky130_fd_pr__res_high_po w=10 l=4.8
+* The lengths sit a little off binary so that the steps in dB stay under 0.5 dB at the top while codes
+* 0 and 15 reach 2.6 dB from code 9.
+xr3a n1 n12 vss sky130_fd_pr__res_high_po w=10 l=4.67
+xr3b n12 n2 vss sky130_fd_pr__res_high_po w=10 l=4.67
+xr2 n2 n3 vss sky130_fd_pr__res_high_po w=10 l=5
+xr1a n3 n4 vss sky130_fd_pr__res_high_po w=10 l=4.82
+xr1b n3 n4 vss sky130_fd_pr__res_high_po w=10 l=4.82
+xr0a n4 n5 vss sky130_fd_pr__res_high_po w=10 l=4.63
+xr0b n4 n5 vss sky130_fd_pr__res_high_po w=10 l=4.63
+xr0c n4 n5 vss sky130_fd_pr__res_high_po w=10 l=4.63
+xr0d n4 n5 vss sky130_fd_pr__res_high_po w=10 l=4.63
 * trim switches, on-resistance a tenth of each segment
 * Widths scale inversely with the segment.
-xs3 n1 t3 n2 vss sky130_fd_pr__nfet_01v8_lvt w=11.3 l=0.15 ad=3.28 as=3.28 pd=23.18 ps=23.18 nf=1
-xs2 n2 t2 n3 vss sky130_fd_pr__nfet_01v8_lvt w=21 l=0.15 ad=6.09 as=6.09 pd=42.58 ps=42.58 nf=1
-xs1 n3 t1 n4 vss sky130_fd_pr__nfet_01v8_lvt w=44 l=0.15 ad=12.76 as=12.76 pd=88.58 ps=88.58 nf=1
-xs0 n4 t0 n5 vss sky130_fd_pr__nfet_01v8_lvt w=91.5 l=0.15 ad=26.54 as=26.54 pd=183.58 ps=183.58 nf=2
+xs3 n1 t3 n2 vss sky130_fd_pr__nfet_01v8_lvt w=11.75 l=0.15 ad=3.41 as=3.41 pd=24.08 ps=24.08 nf=1
+xs2 n2 t2 n3 vss sky130_fd_pr__nfet_01v8_lvt w=21.95 l=0.15 ad=6.37 as=6.37 pd=44.48 ps=44.48 nf=1
+xs1 n3 t1 n4 vss sky130_fd_pr__nfet_01v8_lvt w=45.5 l=0.15 ad=13.19 as=13.19 pd=91.58 ps=91.58 nf=1
+xs0 n4 t0 n5 vss sky130_fd_pr__nfet_01v8_lvt w=94.8 l=0.15 ad=27.49 as=27.49 pd=190.18 ps=190.18 nf=2
 * fixed loads, Vdsat 0.25 V, long for output resistance
 xl1 outp vbl vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58 nf=2
 xl2 outn vbl vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58 nf=2
