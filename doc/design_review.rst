@@ -40,7 +40,7 @@ test or run that covers it. Where the covering run is not built yet, it is liste
    * - R5
      - The loss at H moved the 2 MHz point to -1.34 dB, and to -1.85 dB at +4.5% of the ratio.
      - serious
-     - C/CS of about 15.3 with the loss at H included.
+     - C/CS of about 14.8 with the loss at H and the ADC's switched load included (R24).
      - response bench at every corner and over five mismatch samples; core bench at every corner
    * - R6
      - Gm, gm and the degeneration factor disagreed, so code 8 gave 23.5 dB.
@@ -69,10 +69,10 @@ test or run that covers it. Where the covering run is not built yet, it is liste
    * - R10
      - The untrimmed gain spreads over 5.2 dB across the passive crossings.
      - serious
-     - The trim spans -2.0 dB and +2.4 dB around code 8 in steps under 0.4 dB, about 4.4 dB in all.
-       The span is short of the planned +-2.5 dB (R14 keeps the steps under 0.4 dB), so the
-       crossings may not trim into the window.
-     - trim bench at the crossings, pending
+     - The trim reaches 2.67 dB below and 2.62 dB above code 9, its centre, in steps of at most
+       0.48 dB (gm bench at tt, schematic). Code 8 carries the nominal gain, so from it the codes
+       reach 2.32 dB down and 2.97 dB up.
+     - gm bench (trim_span_low, trim_span_high at tt); trim bench at the crossings, pending
    * - R11
      - With the clock held, every sequencer state is a valid DC solution.
      - serious
@@ -94,7 +94,9 @@ test or run that covers it. Where the covering run is not built yet, it is liste
    * - R14
      - Parallel trim branches make uneven steps.
      - serious
-     - Binary series segments, each shorted by a switch of about a tenth of its resistance.
+     - Series segments a little off binary, each shorted by a switch of about a tenth of its
+       resistance. The largest step is 0.480 dB at tt, 0.485 dB at ss_cold and 0.463 dB at ff_hot
+       (gm bench, schematic).
      - gm bench (gm_largest_step) at every corner; trim bench
    * - R15
      - The constant-gm current moves tails and loads out of saturation at the crossings.
@@ -138,3 +140,31 @@ test or run that covers it. Where the covering run is not built yet, it is liste
      - The cmloop deck gives initial guesses for the ring and the sampling units, and takes those for
        the bias and vcmc from a first operating point at the same corner.
      - cmloop bench, whose phase check fails the run if the state is lost
+   * - R22
+     - An ADC that clears its capacitor loads O with G_O R = 0.25 and widens the swing at H beyond
+       the headroom budget.
+     - serious
+     - The ADC keeps its charge while it holds. Every bench that includes benches/drive.spice loads
+       the output with a kit MIM capacitor between two kit transmission gates, tracking 50 ns in
+       every 100 ns. The clearing case was run once outside CI and is recorded in the README.
+     - trim bench (hd3_dbc) at every corner; the crossing runs are pending
+   * - R23
+     - The gain was centred without the ADC's loss, and series segments make the top step the largest.
+     - serious
+     - The charge-keeping ADC adds no DC loss, so code 8 stays near 20 dB (trim bench at tt, 20.00 dB
+       at code 8, schematic). The trim is centred at code 9 with segments a little off binary (R14).
+     - gm bench (trim_span_low, trim_span_high, gm_largest_step); trim bench at every corner
+   * - R24
+     - A continuous model with a plain conductance missed the 0.4 dB that the switched ADC load costs
+       at 2 MHz.
+     - serious
+     - The ring was centred by simulation with the switched load and 10 fF of estimated wiring on each
+       sampling unit, at CH, CM and CO of 60, 65 and 44 MIM units (C/CS about 14.8). The whole
+       circuit gives -0.99 dB to -1.05 dB at 2 MHz and 33.0 dB at 10 MHz at tt.
+     - response bench at every corner and over five mismatch samples
+   * - R28
+     - The ADC's sampling capacitor was treated as always connected.
+     - serious
+     - benches/drive.spice switches the capacitor as the ADC does, synchronous with clk. With the clock
+       stopped (cmloop) it stays tracking.
+     - function, response, trim, powerup and cmloop benches, which include benches/drive.spice

@@ -66,3 +66,27 @@ CMFB sense resistors under 20 R at ff_hot
 The sense resistors were sized at 265 kOhm, 20 R at tt. At ff_hot the switched-capacitor resistance
 rises to 14.3 kOhm with the low MIM, while res_high_po falls with its low corner, so they came to
 241 kOhm against 286 kOhm. They are now 330 kOhm at tt, about 300 kOhm at ff_hot.
+
+Binary trim segments left no margin
+-----------------------------------
+
+With binary series segments the gain goes as the inverse of the degeneration, so codes 0 and 15 reach
+2.6 dB from code 9 with a top step under 0.5 dB only for a segment ratio dR/X between about 0.058 and
+0.059, and the top step at ss_cold is 1% larger than at tt (gm bench, schematic). The segment lengths
+now sit a little off binary, fitted by simulation of the sixteen codes, which leaves about 0.02 dB on
+the upper span and on the largest step and 0.07 dB on the lower span at tt.
+
+Ring centred for a fixed ADC capacitor
+--------------------------------------
+
+With the ADC's capacitor switched as the converter samples it, the response at 2 MHz moved from
+-0.90 dB and -0.95 dB to -1.31 dB and -1.37 dB at codes 0 and 15 (response bench at tt, schematic, old
+counts). The ring was re-centred with the switched load and 10 fF of estimated wiring on each sampling
+unit, at CH, CM and CO of 60, 65 and 44 MIM units.
+
+Sampling unit wiring lowered the gain
+-------------------------------------
+
+The 10 fF of estimated wiring on each sampling unit raises CS by 2.5%, so R = 1/(fS CS) falls and the
+DC gain fell by 0.20 dB at every code (response bench at tt, schematic). The fixed part of the
+degeneration was shortened and the segments refitted, so that code 8 again gives 20.0 dB.

@@ -25,23 +25,49 @@ The complex poles come from switches and capacitors alone.
 
 The inverting loop closes around all three capacitors of each side, so a sampling capacitor visits six
 places (H+, M+, O+, H-, M-, O-) before it returns, and the move from O+ to H- inverts its charge. Six
-sampling units of 370 fF of MIM plus about 32 fF of switches, one phase apart, give every node one
-transfer in each 5 ns phase, so each node sees a switched-capacitor resistance R = 1/(fS CS) of about
-12.4 kOhm at 200 MHz. The loop
-(1 + sRC)^3 + 1 gives a real pole at 2/RC and a pair at 1/RC with Q = 1. The differential DC gain is
-Gm R, less the loss at H from the transconductor's output resistance and the CMFB's sense resistors.
-The design follows the third-order prototype of Lüleç's thesis, "A Continuous-Time Modelling and Design
-Approach for Oversampled Passive Switched-Capacitor Filters", sections 3.2 and 5.1.
+sampling units of 370 fF of MIM plus about 32 fF of switches and an estimated 10 fF of wiring, one
+phase apart, give every node one transfer in each 5 ns phase, so each node sees a switched-capacitor
+resistance R = 1/(fS CS) of about 12.1 kOhm at 200 MHz. The loop (1 + sRC)^3 + 1 gives a real pole
+at 2/RC and a pair at 1/RC with Q = 1. The differential DC gain is Gm R, less the loss at H from the
+transconductor's output resistance and the CMFB's sense resistors. The design follows the third-order
+prototype of Lüleç's thesis, "A Continuous-Time Modelling and Design Approach for Oversampled Passive
+Switched-Capacitor Filters", sections 3.2 and 5.1.
 
 The gain is trimmed at production test. The production script applies a DC differential step, reads
 the output at both levels, binary-searches the code whose gain lies nearest 20.0 dB, probes the
-neighbouring code and keeps the nearer one (`flarix/trim.py`).
+neighbouring code and keeps the nearer one (`flarix/trim.py`). The sixteen codes reach 2.67 dB below
+and 2.62 dB above code 9, the centre of the trim, in steps of at most 0.48 dB, while code 8 carries the
+nominal gain (gm bench at tt, schematic). The segment lengths sit a little off binary, because the
+gain goes as the inverse of the degeneration and binary segments could not meet both spans and the
+largest step with any margin.
+
+## ADC load
+
+The ADC samples outp and outn at 10 MS/s. It tracks for 50 ns of every 100 ns, from a rising edge of
+clk, and its 1 pF capacitor floats while it holds, so it returns to the next track with the charge of
+its last sample. The benches build it from a kit MIM capacitor between two kit transmission gates
+(benches/drive.spice), with bench sources on their gates. The ring's capacitors are centred with this
+load. With the clock stopped, as in the cmloop bench, the ADC stays tracking.
+
+An ADC that clears its capacitor before each track loads the ring far more. Two runs outside CI (whole
+circuit at tt, code 8, schematic, the trim's DC step of 10 mV over 2.4 us, one of them with a further
+switch that shorts both plates from 1 ns after each hold starts to 1 ns before the next track) gave the
+figures below. The clearing ADC loses 0.81 dB of averaged gain and 1.07 dB of sampled gain, and the
+output falls by 30% at every track start.
+
+| Figure | Charge-keeping ADC | Clearing ADC |
+|---|---|---|
+| DC gain, output averaged | 20.00 dB | 19.19 dB |
+| DC gain, as the ADC samples it at the end of a track | 19.99 dB | 18.92 dB |
+| Fall of the output at a track start | 0.3% | 30.0% |
+
+Such a converter needs the trim to read through it, or a buffer.
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| Transconductor | spice/flarix_gm.spice | nfet_01v8_lvt pair with cascodes, split tails, res_high_po degeneration with binary series trim segments, PMOS loads from a replica of the tails, a small PMOS pair steered by the CMFB |
+| Transconductor | spice/flarix_gm.spice | nfet_01v8_lvt pair with cascodes, split tails, res_high_po degeneration with near-binary series trim segments, PMOS loads from a replica of the tails, a small PMOS pair steered by the CMFB |
 | CMFB | spice/flarix_cmfb.spice | 330 kOhm res_high_po sense resistors bypassed by MIM capacitors, five-transistor error amplifier with diode loads |
 | Bias | spice/flarix_bias.spice | constant-gm beta multiplier with res_high_po, start-up branch |
 | Filter core | spice/flarix_core.spice | CH, CM, CO per side and six CS units, all cap_mim_m3_1 units of 6.65 um, 36 transmission gates |
