@@ -2,7 +2,7 @@
 # Run in batch by `make layout`, which writes build/layout/flarix_core.gds.
 
 # Capacitor units per side, 6.65 um cap_mim_m3_1 each
-set ring_units {h 60 m 66 o 45}
+set ring_units {h 60 m 65 o 44}
 set cs_units 4
 # Rows of ring units above and below the centre strip
 set rows 8

@@ -126,7 +126,6 @@ xco_outn_10 outn vss flarix_core_bank
 
 * sampling unit 0, 370 fF
 xcs_unit0 unit0 vss flarix_core_bank
-cwire_unit0 unit0 vss 10f $ estimated wiring, goes once the core is drawn
 xgate_unit0_hp unit0 hp ph1 ph1b vdd vss flarix_core_gate
 xgate_unit0_mp unit0 mp ph2 ph2b vdd vss flarix_core_gate
 xgate_unit0_outp unit0 outp ph3 ph3b vdd vss flarix_core_gate
@@ -136,7 +135,6 @@ xgate_unit0_outn unit0 outn ph6 ph6b vdd vss flarix_core_gate
 
 * sampling unit 1, 370 fF
 xcs_unit1 unit1 vss flarix_core_bank
-cwire_unit1 unit1 vss 10f $ estimated wiring, goes once the core is drawn
 xgate_unit1_hp unit1 hp ph6 ph6b vdd vss flarix_core_gate
 xgate_unit1_mp unit1 mp ph1 ph1b vdd vss flarix_core_gate
 xgate_unit1_outp unit1 outp ph2 ph2b vdd vss flarix_core_gate
@@ -146,7 +144,6 @@ xgate_unit1_outn unit1 outn ph5 ph5b vdd vss flarix_core_gate
 
 * sampling unit 2, 370 fF
 xcs_unit2 unit2 vss flarix_core_bank
-cwire_unit2 unit2 vss 10f $ estimated wiring, goes once the core is drawn
 xgate_unit2_hp unit2 hp ph5 ph5b vdd vss flarix_core_gate
 xgate_unit2_mp unit2 mp ph6 ph6b vdd vss flarix_core_gate
 xgate_unit2_outp unit2 outp ph1 ph1b vdd vss flarix_core_gate
@@ -156,7 +153,6 @@ xgate_unit2_outn unit2 outn ph4 ph4b vdd vss flarix_core_gate
 
 * sampling unit 3, 370 fF
 xcs_unit3 unit3 vss flarix_core_bank
-cwire_unit3 unit3 vss 10f $ estimated wiring, goes once the core is drawn
 xgate_unit3_hp unit3 hp ph4 ph4b vdd vss flarix_core_gate
 xgate_unit3_mp unit3 mp ph5 ph5b vdd vss flarix_core_gate
 xgate_unit3_outp unit3 outp ph6 ph6b vdd vss flarix_core_gate
@@ -166,7 +162,6 @@ xgate_unit3_outn unit3 outn ph3 ph3b vdd vss flarix_core_gate
 
 * sampling unit 4, 370 fF
 xcs_unit4 unit4 vss flarix_core_bank
-cwire_unit4 unit4 vss 10f $ estimated wiring, goes once the core is drawn
 xgate_unit4_hp unit4 hp ph3 ph3b vdd vss flarix_core_gate
 xgate_unit4_mp unit4 mp ph4 ph4b vdd vss flarix_core_gate
 xgate_unit4_outp unit4 outp ph5 ph5b vdd vss flarix_core_gate
@@ -176,7 +171,6 @@ xgate_unit4_outn unit4 outn ph2 ph2b vdd vss flarix_core_gate
 
 * sampling unit 5, 370 fF
 xcs_unit5 unit5 vss flarix_core_bank
-cwire_unit5 unit5 vss 10f $ estimated wiring, goes once the core is drawn
 xgate_unit5_hp unit5 hp ph2 ph2b vdd vss flarix_core_gate
 xgate_unit5_mp unit5 mp ph3 ph3b vdd vss flarix_core_gate
 xgate_unit5_outp unit5 outp ph4 ph4b vdd vss flarix_core_gate
