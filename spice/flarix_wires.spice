@@ -1,7 +1,7 @@
 * Estimated wire loads of the macro
 
 * Plain capacitors to vss, since the kit has no wire device. They go once a level is drawn and extracted.
-.subckt flarix_path_wires hp hn outp outn ph1 ph2 ph3 ph4 ph5 ph6 ph1b ph2b ph3b ph4b ph5b ph6b s1 s2 s3 s4 s5 s6 clk vbn vss
+.subckt flarix_path_wires hp hn outp outn ph1 ph2 ph3 ph4 ph5 ph6 ph1b ph2b ph3b ph4b ph5b ph6b s1 s2 s3 s4 s5 s6 clk vbn rail vss
 * transconductor to core, 60 um of metal 2
 chp hp vss 10f
 chn hn vss 10f
@@ -32,6 +32,8 @@ cs6 s6 vss 5f
 cclk clk vss 10f
 * bias line, 150 um
 cvbn vbn vss 20f
+* boosted rail, boost to generator, 100 um
+crail rail vss 15f
 .ends
 
 .subckt flarix_top_wires vcmc vss

@@ -1,0 +1,174 @@
+* Flarix boosted rail for the nfet phase lines
+
+* The reference is vbn plus about 1.1 times the drop on the bias resistor. The first falls with VT and
+* the second rises with the constant-gm overdrive, so the rail, 3.5 times the reference, stays within
+* a few percent over the corners. Every pMOS well on the rail is tied to the rail, which the keeper and
+* the pump hold at or above vdd.
+
+.subckt flarix_boost clk vbn outp outn rail vdd vss
+
+* Clock buffer
+xck1n ckb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ light load on the clock pin
+xck1p ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xck2n ck ckb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xck2p ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
+
+* Reference, a copy of the bias branch at 0.267 of its current
+xrsink rp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 nf=1 $ 4.8/18 of the bias device
+xrdiode rp rp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ long for matching
+xrsource ref rp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+* four units of the bias resistor, about 1.1 times its drop at this current
+xru1 ref r1 vss sky130_fd_pr__res_high_po w=1 l=8
+xru2 r1 cmref vss sky130_fd_pr__res_high_po w=1 l=8
+xru3 cmref r3 vss sky130_fd_pr__res_high_po w=1 l=8
+xru4 r3 rd vss sky130_fd_pr__res_high_po w=1 l=8
+xrcap ref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF against the comparator's kickback
+xrd rd rd vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 nf=1 $ current density of the bias device
+
+* Rail divider, 2/7 of the rail
+* The capacitors keep the ratio at the clock rate, so the comparator sees each pump step at once.
+xdt1 rail d1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xdt2 d1 d2 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xdt3 d2 d3 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xdt4 d3 d4 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xdt5 d4 d5 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xdt6 d5 d6 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xdt7 d6 d7 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xdt8 d7 d8 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xdt9 d8 d9 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xdt10 d9 tap vss sky130_fd_pr__res_high_po w=0.35 l=50
+xdb1 tap d11 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xdb2 d11 d12 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xdb3 d12 d13 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xdb4 d13 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
+xdct rail tap sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 2 to 5 against the resistors
+xdcb tap vss sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
+
+* Regulation comparator, clocked, deciding while clk is low
+* A continuous comparator at this current took about 10 ns to follow the rail, and the rail swung
+* 0.2 V while it did. pMOS inputs, since an nMOS pair near 0.64 V did not decide in 2.5 ns at ss_cold.
+xltail lt ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xlin lx tap lt vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+xlref ly ref lt vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+xlpp lp lq lx vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xlpq lq lp ly vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xlnp lp lq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xlnq lq lp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xlrp lp ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xlrq lq ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xlrx lx ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xlry ly ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* output inverters, equal loads on both sides whatever the latch holds
+* Driving the set-reset latch directly, the latch state loaded lp and lq unequally, and the
+* comparator held each decision until the rail was 0.15 V past its target.
+xlip1 lpb lp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xlip2 lpb lp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xliq1 lqb lq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xliq2 lqb lq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+* latch, req high while the rail is below its target
+* Written from vdd by one pfet on each side, since the floating middle of a stacked gate was kicked
+* 0.25 V past the rails by its inputs.
+xlset req lpb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ flips the latch at ss_cold
+xlclr reqb lqb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
+xlk1n req reqb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak beside the writers
+xlk1p req reqb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xlk2n reqb req vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xlk2p reqb req vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xlhold1 req vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ against the writers' kick on the weakly held nodes
+xlhold2 reqb vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* Ring common-mode detector, low at m1 once the mean of outp and outn passes cmref
+xmtail mt vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 nf=1 $ 2.5 uA
+xminp m1 outp mt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ gates only on the outputs
+xminn m1 outn mt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+xmref m2 cmref mt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xmdiode m2 m2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+xmmirror m1 m2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+* holds m1 high while the bias is still off
+xmhold m1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xmokn cmok m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xmokp cmok m1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+
+* Clock sampler
+* cmok reaches run only through two passes open on opposite clock levels, and a 60 nA leak pulls run
+* low, so a stopped clock at either level turns the boost off, and the operating point with the
+* clock held finds it off.
+xspass1 sm ckb cmok vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xspass2 run ck sm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xscap sm vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ 10 fF, several times run, so each transfer lands near vdd
+xsleak run vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xsen1n runb run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xsen1p runb run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xsen2n en runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xsen2p en runb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+
+* Keeper, on while the boost is off
+* With its gate at vdd it stays off, since the rail is never more than 0.8 V above vdd.
+xkeep rail en vdd rail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+
+* Pump clock, clk gated by en and req
+xgn1 gb ck gn1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xgn2 gn1 en gn2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xgn3 gn2 req vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+* Small capacitors hold the middles of the stacked gates of this block within the rails.
+xgc1 gn1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xgc2 gn2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xgp1 gb ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xgp2 gb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xgp3 gb req vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xgin g gb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xgip g gb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+
+* Non-overlapping bottom-plate phases, pa low and pb high while stopped
+* Overlapping phases let each charging switch stay on while its capacitor rises, which returned
+* the charge to vdd.
+xna1 na gb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ na = nor(gb, pb)
+xna2 na pb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xna3 na gb nap vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
+xna4 nap pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
+xnb1 nb g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ nb = nor(g, pa)
+xnb2 nb pa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xnb3 nb g nbp vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
+xnb4 nbp pa vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
+xnac nap vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xnbc nbp vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xia1 nai na vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xia2 nai na vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
+xib1 nbi nb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xib2 nbi nb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
+* transfer switch gates, a stage ahead of the bottom plates at both edges
+* Each switch conducts as its flying node starts to rise, so that node never climbs far above the rail
+* and forward biases its drain into the well on the rail. Gated after the bottom plate, the node rose
+* 1 V above the rail first. Switching early costs no charge, since what the rail lends the capacitor
+* at the start of the phase returns to it as the capacitor rises.
+xsan sa na vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
+xsap sa na vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nf=1
+xsbn sb nb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
+xsbp sb nb vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nf=1
+* bottom-plate drivers
+xpan pa nai vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ edges near 0.5 ns, slow enough for the transfer switch to follow
+xpap pa nai vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xpbn pb nbi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+xpbp pb nbi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+* Gate doubler
+* Unloaded, so its nodes swing from vdd to nearly twice vdd and turn the charging switches fully on.
+* Gated from the rail instead, they would stop near the rail less their threshold of about 1.3 V at
+* ss_cold, 1.1 V in all.
+xpxca ua pa sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, ten times the gates it drives
+xpxcb ub pb sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xpxna ua ub vdd vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xpxnb ub ua vdd vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+
+* Doubler
+xpca fa pa sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 0.15 pF, 0.13 pC a step at ss_cold, 60 mV on the rail at ff_hot
+xpcb fb pb sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xpna fa ub vdd vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ recharges its capacitor to vdd within 2 ns at ss_cold
+xpnb fb ua vdd vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+* transfer switches, gates at vss to conduct and at vdd to block, like the line drivers
+xppa rail sa fa rail sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 $ keeps pace with its capacitor's edge at ff_hot
+xppb rail sb fb rail sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+
+* Reservoir
+xres1 rail vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.6 pF
+xres2 rail vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+.ends flarix_boost
