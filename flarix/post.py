@@ -5,7 +5,9 @@ import os
 import sys
 from pathlib import Path
 
-from flarix import measure
+import numpy
+
+from flarix import measure, stress
 
 
 def differential(table, positive, negative):
@@ -102,6 +104,83 @@ def core(folder, arguments):
     print(f"h_to_out_1mhz = {at[1e6][1] / at[1e6][0]:.4f}")
 
 
+def print_stress(found, vectors, switch_cell, label=""):
+    worst, body = stress.measure(found, vectors, switch_cell)
+    print(f"stress_max_v = {worst.value:.4f}")
+    print(f"gate_body_max_v = {body.value:.4f}")
+    print(f"note: {label}largest thin-oxide stress {worst.value:.3f} V, {worst.pair} of {worst.device} at {worst.time * 1e9:.2f} ns")
+
+
+def stress_figures(folder, arguments):
+    """Device stress from the records a deck wrote, for benches that print it beside their own figures."""
+    found, _, _ = stress.devices([folder / name for name in arguments.netlist], arguments.cells)
+    records = sorted(folder.glob(arguments.raw))
+    if not records:
+        raise measure.MeasureError(f"no record matches {arguments.raw} in {folder}")
+    for record in records:
+        print_stress(found, stress.read_raw(record), arguments.switch_cell, f"{record.name}: ")
+
+
+def on_resistance(vectors, probe, line, start, settle, span):
+    """Largest on-resistance of one probe over the phases its line turns on after start.
+
+    Each reading divides the mean voltage across the switch by the mean current through it, from settle to
+    settle plus span after the line rises through half its high level, while the line stays above that half.
+    """
+    time = measure.column(vectors, "time")
+    level = stress.voltage(vectors, line)
+    current = measure.column(vectors, f"i(v.{probe}.vb)")
+    across = stress.voltage(vectors, f"{probe}.b") - stress.voltage(vectors, f"{probe}.a")
+    after = time >= start
+    if not numpy.any(after):
+        raise measure.MeasureError(f"the record ends before {start:g} s")
+    half = numpy.max(level[after]) / 2
+    up = numpy.nonzero(after[:-1] & (level[:-1] < half) & (level[1:] >= half))[0]
+    readings = []
+    for k in up:
+        rise = time[k] + (half - level[k]) * (time[k + 1] - time[k]) / (level[k + 1] - level[k])
+        first, last = rise + settle, rise + settle + span
+        if last > time[-1]:
+            continue
+        down = numpy.nonzero((time[1:] > rise) & (level[:-1] >= half) & (level[1:] < half))[0]
+        if len(down) and time[down[0] + 1] < last:
+            raise measure.MeasureError(f"{line} falls before {last * 1e9:.2f} ns, within the reading of {probe}")
+        amps = measure.mean(time, current, first, last)
+        if abs(amps) < 1e-9:
+            raise measure.MeasureError(f"{probe} carries no current from {first * 1e9:.2f} ns, its switch is open")
+        readings.append(measure.mean(time, across, first, last) / abs(amps))
+    if not readings:
+        raise measure.MeasureError(f"{line} turns on no whole phase after {start * 1e9:g} ns")
+    return max(readings), len(readings)
+
+
+def gate(folder, arguments):
+    vectors = stress.read_raw(folder / arguments.raw)
+    netlist = [folder / name for name in arguments.netlist]
+    found, _, _ = stress.devices(netlist, arguments.cells)
+    subckts, top = stress.parse(netlist)
+    if arguments.probe not in subckts or "on" not in subckts[arguments.probe].ports:
+        raise measure.MeasureError(f"the deck defines no subcircuit {arguments.probe} with a port on")
+    lines = {instance.name: dict(zip(subckts[arguments.probe].ports, instance.nodes))["on"]
+             for instance in top.instances if instance.cell == arguments.probe}
+    if not lines:
+        raise measure.MeasureError(f"no instance of {arguments.probe} in the deck")
+    worst = None
+    for probe, line in lines.items():
+        value, count = on_resistance(vectors, probe, line, arguments.start, arguments.settle, arguments.span)
+        if worst is None or value > worst[0]:
+            worst = (value, probe, count)
+    print(f"ron_max_kohm = {worst[0] / 1e3:.4f}")
+    print(f"note: largest on-resistance at {worst[1]}, worst of its {worst[2]} phases, {len(lines)} switches read")
+    time = measure.column(vectors, "time")
+    rail = stress.voltage(vectors, arguments.rail)
+    after = time >= arguments.start
+    print(f"rail_min_v = {numpy.min(rail[after]):.4f}")
+    print(f"rail_max_v = {numpy.max(rail[after]):.4f}")
+    print(f"rail_mean_v = {measure.mean(time, rail, arguments.start, time[-1]):.4f}")
+    print_stress(found, vectors, arguments.switch_cell)
+
+
 def codes(text):
     found = []
     for part in text.split(","):
@@ -135,10 +214,28 @@ def main(argv=None):
     one.add_argument("--amps", type=float, default=10e-6)
     one.add_argument("--step-window", default="1.5e-6:3e-6")
     one.add_argument("--window", default="2e-6:3e-6")
+    scope = ["flarix_boost", "flarix_phasegen", "flarix_core_gate"]
+    one = benches.add_parser("gate")
+    one.add_argument("--raw", default="gate.raw")
+    one.add_argument("--netlist", nargs="+", default=["run.sp", "cells.spice"])
+    one.add_argument("--cells", nargs="+", default=scope)
+    one.add_argument("--switch-cell", default="flarix_core_gate", help="its gate-to-body is printed apart")
+    one.add_argument("--probe", default="gate_probe", help="the deck's subcircuit around each switch read")
+    one.add_argument("--rail", default="rail")
+    one.add_argument("--start", type=float, default=100e-9, help="readings from this time, once the rail is up")
+    one.add_argument("--settle", type=float, default=2.5e-9)
+    one.add_argument("--span", type=float, default=1e-9)
+    one = benches.add_parser("stress")
+    one.add_argument("--raw", default="*.raw", help="records, a pattern in the folder")
+    one.add_argument("--netlist", nargs="+", default=["run.sp", "cells.spice"])
+    one.add_argument("--cells", nargs="+", default=scope)
+    one.add_argument("--switch-cell", default="flarix_core_gate", help="its gate-to-body is printed apart")
     arguments = parser.parse_args(argv)
+    benches_by_name = {"function": function, "response": response, "cmloop": cmloop, "gm": gm, "core": core,
+                       "gate": gate, "stress": stress_figures}
     try:
-        {"function": function, "response": response, "cmloop": cmloop, "gm": gm, "core": core}[arguments.bench](Path(arguments.folder), arguments)
-    except (measure.MeasureError, ValueError) as error:
+        benches_by_name[arguments.bench](Path(arguments.folder), arguments)
+    except (measure.MeasureError, stress.StressError, ValueError) as error:
         print(f"Error: {arguments.bench}: {error}", file=sys.stderr)
         return 1
     return 0
