@@ -181,7 +181,7 @@ def write_spice(path, source, instances):
         handle.write("\n".join(lines) + "\n")
 
 
-def write_nodeset(path, source, prefix, flops, gen_prefix=None):
+def write_nodeset(path, source, prefix, flops, gen_prefix=None, boost_prefix=None):
     expected = set(STATE_BITS) | set(SYNC_BITS)
     if set(flops) != expected:
         raise NetlistError("flops %s differ from %s" % (sorted(flops), sorted(expected)))
@@ -213,6 +213,8 @@ def write_nodeset(path, source, prefix, flops, gen_prefix=None):
                 lines.append(".nodeset v(%s.%s)=%s" % (inst, node, values[role]))
     if gen_prefix is not None:
         lines += phasegen_nodesets(gen_prefix)
+    if boost_prefix is not None:
+        lines += boost_nodesets(boost_prefix)
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
@@ -227,10 +229,29 @@ def phasegen_nodesets(gen_prefix):
         prev = 6 if k == 1 else k - 1
         inst = "%sxslice%d" % (gen_prefix, k)
         on = "state==%d" % k
+        lines.append(".nodeset v(%s.fbi)={state==%d ? vdd : 0}" % (inst, prev))
         lines.append(".nodeset v(%s.fb)={state==%d ? 0 : vdd}" % (inst, prev))
         lines.append(".nodeset v(%s.enb)={%s ? 0 : vdd}" % (inst, on))
         lines.append(".nodeset v(%s.en)={%s ? vdd : 0}" % (inst, on))
         lines.append(".nodeset v(%s.en2b)={%s ? 0 : vdd}" % (inst, on))
+    return lines
+
+
+# Boost nodes with the clock held low, the same in every state: the sampler has let run fall, so the boost
+# is off, the keeper holds the rail at vdd, and the comparator, below its target, requests the pump.
+BOOST_NODES = {
+    "ck": "0", "ckb": "{vdd}", "run": "0", "sm": "0", "runb": "{vdd}", "en": "0", "cmok": "{vdd}", "m1": "0",
+    "lp": "{vdd}", "lq": "0", "lpb": "0", "lqb": "{vdd}", "req": "{vdd}", "reqb": "0",
+    "gb": "{vdd}", "g": "0", "na": "0", "nai": "{vdd}", "nb": "{vdd}", "nbi": "0", "pa": "0", "pb": "{vdd}",
+    "sa": "{vdd}", "sb": "0", "fa": "{vdd}", "fb": "{vdd}", "ua": "{vdd}", "ub": "{vdd}",
+}
+
+
+def boost_nodesets(boost_prefix):
+    """Nodes of the flarix_boost instance, whose latches and pump would otherwise start Newton far off."""
+    lines = ["* Boost, held off with the clock stopped."]
+    for node, value in BOOST_NODES.items():
+        lines.append(".nodeset v(%s%s)=%s" % (boost_prefix, node, value))
     return lines
 
 
@@ -243,6 +264,8 @@ def main(argv=None):
                         help="hierarchical path of the flarix_seq instance, ending in a dot")
     parser.add_argument("--phasegen-prefix", default=None,
                         help="hierarchical path of the flarix_phasegen instance driven by it, ending in a dot")
+    parser.add_argument("--boost-prefix", default=None,
+                        help="hierarchical path of the flarix_boost instance beside it, ending in a dot")
     parser.add_argument("--cells", default=None, help="kit cell SPICE (default under $PDK_ROOT)")
     args = parser.parse_args(argv)
 
@@ -252,7 +275,7 @@ def main(argv=None):
         if not root:
             parser.error("PDK_ROOT is not set and --cells was not given")
         cells = os.path.join(root, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-    for name in ("prefix", "phasegen_prefix"):
+    for name in ("prefix", "phasegen_prefix", "boost_prefix"):
         value = getattr(args, name)
         if value and not value.endswith("."):
             parser.error("--%s must end with a dot" % name.replace("_", "-"))
@@ -264,7 +287,8 @@ def main(argv=None):
         instances, flops = build(design["modules"][TOP], cells)
         write_spice(args.spice, args.json, instances)
         gen_prefix = None if args.phasegen_prefix is None else args.phasegen_prefix.lower()
-        write_nodeset(args.nodeset, args.json, args.prefix.lower(), flops, gen_prefix)
+        boost_prefix = None if args.boost_prefix is None else args.boost_prefix.lower()
+        write_nodeset(args.nodeset, args.json, args.prefix.lower(), flops, gen_prefix, boost_prefix)
     except (NetlistError, OSError, ValueError) as err:
         # A stale netlist must not outlive a failed run.
         for stale in (args.spice, args.nodeset):

@@ -72,3 +72,38 @@ def test_nodeset_selects_one_state(module, tmp_path):
     assert ".nodeset v(xpath.xseq.xreg_s3.a_1108_47#)={state==3 ? vdd : 0}" in text
     assert ".nodeset v(xpath.xseq.xreg_s3.a_761_289#)={state==2 ? vdd : 0}" in text
     assert ".nodeset v(xpath.xgenerator.xslice3.en)={state==3 ? vdd : 0}" in text
+
+
+def test_nodeset_holds_the_clamp_and_the_boost_off(module, tmp_path):
+    _, flops = seqnet.build(module, KIT)
+    path = tmp_path / "nodeset.spice"
+    seqnet.write_nodeset(path, "test", "xpath.xseq.", flops, "xpath.xgenerator.", "xpath.xboost.")
+    text = path.read_text()
+    # slice 3 senses phase 2 through its clamp, so fbi is high only in state 2
+    assert ".nodeset v(xpath.xgenerator.xslice3.fbi)={state==2 ? vdd : 0}" in text
+    assert ".nodeset v(xpath.xboost.en)=0" in text
+    assert ".nodeset v(xpath.xboost.req)={vdd}" in text
+    # the rail is a port of the boost, so the nodeset must not name it inside the instance
+    assert "xpath.xboost.rail" not in text
+
+
+def test_nodeset_without_a_boost_names_none(module, tmp_path):
+    _, flops = seqnet.build(module, KIT)
+    path = tmp_path / "nodeset.spice"
+    seqnet.write_nodeset(path, "test", "xpath.xseq.", flops, "xpath.xgenerator.")
+    assert "xboost" not in path.read_text()
+
+
+def test_boost_prefix_needs_a_dot(tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        seqnet.main(["--json", str(ROOT / "build/seq/flarix_seq.json"), "--spice", str(tmp_path / "s.spice"),
+                     "--nodeset", str(tmp_path / "n.spice"), "--boost-prefix", "xpath.xboost", "--cells", str(KIT)])
+    assert "end with a dot" in capsys.readouterr().err
+
+
+def test_boost_nodes_are_inner_nodes_of_the_boost():
+    from flarix import stress
+    subckts, _ = stress.parse([ROOT / "tests/cases/stress_deck.sp", ROOT / "spice/flarix_boost.spice"])
+    boost = subckts["flarix_boost"]
+    inner = {node for instance in boost.instances for node in instance.nodes} - set(boost.ports)
+    assert set(seqnet.BOOST_NODES) <= inner
