@@ -66,3 +66,100 @@ CMFB sense resistors under 20 R at ff_hot
 The sense resistors were sized at 265 kOhm, 20 R at tt. At ff_hot the switched-capacitor resistance
 rises to 14.3 kOhm with the low MIM, while res_high_po falls with its low corner, so they came to
 241 kOhm against 286 kOhm. They are now 330 kOhm at tt, about 300 kOhm at ff_hot.
+
+Pump charging switches stopped a threshold below vdd
+----------------------------------------------------
+
+The boost's first doubler gated each thick-oxide charging nfet from the other flying capacitor, which
+the regulation holds near the rail. At ss_cold that gate sat about 2.3 V against a threshold of about
+1.3 V with the source near vdd, so each capacitor recharged only to 1.1 V to 1.3 V and the rail
+reached 2.0 V after 200 ns. A small unloaded doubler now drives those gates from vdd to nearly twice
+vdd (schematic runs of the gate bench's circuit at ss_cold, outside CI).
+
+Pump transfer switches weak at ss_cold
+--------------------------------------
+
+The thick pfets that pass each flying capacitor to the rail were gated by the other flying capacitor,
+which left them about 1.2 V of gate drive against a threshold near 1 V at ss_cold. Widened to 12 um,
+they still left the rail at 2.0 V after 200 ns. Their gates now swing from vss to vdd, which holds
+them off because the rail never exceeds vdd by their threshold. Gated by nand gates after each bottom
+plate, the flying node rose 1 V above the rail for about 2.5 ns in every 100 ns before its switch
+conducted, forward biasing its drain into the well on the rail. Each gate now switches a stage ahead
+of its bottom plate at both edges, which costs no charge, and with 12 um switches and bottom-plate
+edges near 0.5 ns the node stays within 0.35 V of the rail at ff_hot.
+
+Pump returned its charge to vdd
+-------------------------------
+
+With the two bottom plates switched by one inverter apart, each charging switch stayed on while its
+capacitor rose, and the boost drew 153 uA at ff_hot to deliver 27 uA. Non-overlapping phases from two
+nor gates brought it to about 110 uA (schematic runs at ff_hot, outside CI).
+
+Regulation rested with req at mid-rail
+--------------------------------------
+
+A continuous comparator of 5 uA with an inverter settled at the point where req sat near mid-rail,
+partly driving the pump with the gating logic conducting through. A Schmitt trigger after it made req
+a logic level, but the comparator took about 10 ns to follow the rail, which then swung 0.25 V. The
+comparator is now clocked and decides once a cycle while clk is low.
+
+Clocked comparator undecided at ss_cold
+---------------------------------------
+
+With nMOS inputs near 0.64 V the comparator did not decide within 2.5 ns at ss_cold, and with regular
+pMOS inputs their threshold near 0.9 V left too little drive. pfet_01v8_lvt inputs decide at every
+corner.
+
+Comparator held its last decision
+---------------------------------
+
+Its outputs drove the set-reset latch directly, and the latch's state loaded the two outputs unequally,
+so each decision stood until the rail was 0.15 V past its target at ff_hot. Two inverters now take
+equal loads whatever the latch holds.
+
+Reference lower than planned at ss_cold
+---------------------------------------
+
+The reference copies the bias current through a pfet mirror. At ss_cold the copying nfet's drain sat
+near 0.3 V against 0.59 V in the bias, so it carried less current, and the reference came out 0.675 V
+at ss_cold against 0.711 V at ff_hot with six resistor units. Four units put both near 0.63 V.
+
+Clock sampler stopped near 1.2 V
+--------------------------------
+
+The two passes of the clock sampler shared charge between a node of under 1 fF and run, so with the
+leak run settled near 1.2 V at tt. A 10 fF capacitor on the middle node lets each transfer land near
+vdd.
+
+Line sense coupled the boosted edges
+------------------------------------
+
+A thick-oxide inverter sensing the previous nfet line coupled each 2.2 V edge into its output, 0.3 V
+below vss and 0.15 V above vdd, which put 1.92 V on a thin gate at ss_cold (gate bench, ss_cold). A thin
+clamp with its gate at vdd now passes the line below vdd less its threshold to a thin inverter, and a
+weak keeper lifts the clamp's output to vdd while the line is high. The inverter is short, since at
+L = 0.5 um its gate coupled the clamp's fast edge 0.29 V below vss at ff_hot.
+
+Stacked gates kicked past the rails
+-----------------------------------
+
+The middles of stacked gates in the boost, its weakly held latch nodes and the transfer gates under
+the 2 V swing of the flying capacitors were kicked up to 0.25 V beyond the rails, 2.05 V from drain to
+source at tt. The latch is now written by one pfet on each side, small MIM capacitors hold the stack
+middles and the latch nodes, and the transfer gates have their own drivers.
+
+Thin-oxide stress at ff_hot, open
+---------------------------------
+
+At ff_hot vdd is 1.98 V, the rating itself, so any overshoot of a logic node beyond the rails counts
+against the 1.98 V row. The boost's and the generator's ordinary gates overshoot by 0.07 V to 0.1 V on
+fast edges. The same measurement on the generator as first landed, with its lines at vdd, gave 2.25 V
+at ff_hot (a schematic run outside CI). The gate stress row stays on the pending list.
+
+Held-clock operating point with the boost
+-----------------------------------------
+
+With the boost in flarix_path, the cmloop operating points fell into gmin stepping again, which drops
+the sequencer's nodeset. flarix.seqnet now writes a nodeset for the boost's latches and pump nodes, all
+set to the boost held off with the clock stopped. A first version named the rail inside the boost,
+which is a port, and ngspice refused the deck.

@@ -45,7 +45,8 @@ neighbouring code and keeps the nearer one (`flarix/trim.py`).
 | CMFB | spice/flarix_cmfb.spice | 330 kOhm res_high_po sense resistors bypassed by MIM capacitors, five-transistor error amplifier with diode loads |
 | Bias | spice/flarix_bias.spice | constant-gm beta multiplier with res_high_po, start-up branch |
 | Filter core | spice/flarix_core.spice | CH, CM, CO per side and six CS units, all cap_mim_m3_1 units of 6.65 um, 36 transmission gates |
-| Phase generator | spice/flarix_phasegen.spice | six non-overlap slices sensing the previous phase at its lines, and drivers |
+| Phase generator | spice/flarix_phasegen.spice | six non-overlap slices sensing the previous phase at its lines, and drivers, the nfet lines from the boosted rail |
+| Boost | spice/flarix_boost.spice | cross-coupled doubler of thick-oxide switches run by clk, gated once a cycle by a clocked comparator against a reference from vbn, held off with the rail at vdd until the mean of outp and outn passes about 0.6 V and the clock runs |
 | Sequencer | rtl/flarix_seq.sv | six-state one-hot ring that clears any illegal state within five clocks, with a two-flop reset synchroniser. `make` synthesises it with Yosys into sky130_fd_sc_hd cells and writes the transistor netlist that every whole-circuit run simulates (`flarix/seqnet.py`) |
 | Top level | spice/flarix_top.spice | flarix_path (everything but the CMFB) and flarix_top, with estimated wire loads in spice/flarix_wires.spice |
 
