@@ -163,3 +163,17 @@ With the boost in flarix_path, the cmloop operating points fell into gmin steppi
 the sequencer's nodeset. flarix.seqnet now writes a nodeset for the boost's latches and pump nodes, all
 set to the boost held off with the clock stopped. A first version named the rail inside the boost,
 which is a port, and ngspice refused the deck.
+
+Boost turned on during the supply ramp
+--------------------------------------
+
+In a schematic run of the powerup deck at ss_cold, code 15, the common-mode detector's output m1 was
+held up only by a long pfet, which does not conduct below about 0.9 V of supply. m1 floated, the
+inverter after it pulled it 0.4 V below vss as vdd rose, and the boost turned on at 137 ns with the
+ring at 0 V. The pump could not run without the bias, so the rail stayed near 0.6 V with the keeper
+off, and the ring only started once the detector corrected itself at about 300 ns. The pMOS passes of
+the clock sampler could not pull run below their threshold, and its leak needs the bias. A 10 fF
+capacitor from m1 to vdd now lifts m1 with the supply, and the passes are transmission gates. At
+ff_hot the detector's lvt devices still leaked m1 to mid-rail before the bias ran, and the boost
+turned on for 40 ns during the ramp. The detector's output is now also gated by a sense of the bias
+current, which holds the boost off until vbn carries current.

@@ -240,7 +240,7 @@ def phasegen_nodesets(gen_prefix):
 # Boost nodes with the clock held low, the same in every state: the sampler has let run fall, so the boost
 # is off, the keeper holds the rail at vdd, and the comparator, below its target, requests the pump.
 BOOST_NODES = {
-    "ck": "0", "ckb": "{vdd}", "run": "0", "sm": "0", "runb": "{vdd}", "en": "0", "cmok": "{vdd}", "m1": "0",
+    "ck": "0", "ckb": "{vdd}", "run": "0", "sm": "0", "runb": "{vdd}", "en": "0", "cmok": "{vdd}", "m1": "0", "bb": "0",
     "lp": "{vdd}", "lq": "0", "lpb": "0", "lqb": "{vdd}", "req": "{vdd}", "reqb": "0",
     "gb": "{vdd}", "g": "0", "na": "0", "nai": "{vdd}", "nb": "{vdd}", "nbi": "0", "pa": "0", "pb": "{vdd}",
     "sa": "{vdd}", "sb": "0", "fa": "{vdd}", "fb": "{vdd}", "ua": "{vdd}", "ub": "{vdd}",

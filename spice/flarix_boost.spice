@@ -85,16 +85,30 @@ xmref m2 cmref mt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4
 xmdiode m2 m2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 xmmirror m1 m2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 * holds m1 high while the bias is still off
+* The capacitor lifts m1 with vdd during the supply ramp. Held by the long pfet alone at ss_cold, m1
+* floated, the inverter after it pulled it 0.4 V below vss, and the boost turned on with the ring at 0 V.
 xmhold m1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xmokn cmok m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xmokp cmok m1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xmlift m1 vdd sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ 10 fF, several times the inverter's gate
+* bias sense, high at bb until the bias runs
+* At ff_hot the detector's lvt devices leaked m1 down to mid-rail during the supply ramp, before the
+* bias ran, and the boost turned on for 40 ns.
+xbsense bb vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ 9 uA once the bias runs, three times the hold at ff_hot
+xbhold bb vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xblift bb vdd sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+* cmok = nor(m1, bb)
+xmokn1 cmok m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xmokn2 cmok bb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xmokp1 cmok m1 cmokp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xmokp2 cmokp bb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 
 * Clock sampler
-* cmok reaches run only through two passes open on opposite clock levels, and a 60 nA leak pulls run
-* low, so a stopped clock at either level turns the boost off, and the operating point with the
-* clock held finds it off.
+* cmok reaches run only through two transmission gates open on opposite clock levels, and a 60 nA
+* leak pulls run low, so a stopped clock at either level turns the boost off, and the operating point
+* with the clock held finds it off. pMOS passes alone could not pull run below their threshold.
 xspass1 sm ckb cmok vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xsnass1 sm ck cmok vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xspass2 run ck sm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xsnass2 run ckb sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xscap sm vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ 10 fF, several times run, so each transfer lands near vdd
 xsleak run vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xsen1n runb run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
