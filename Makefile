@@ -7,7 +7,9 @@ NODESET := build/seq/flarix_seq_nodeset.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/flarix_core.gds
 STRESS := build/stress/gate_save.spice build/stress/powerup_save.spice
-STRESS_CELLS := flarix_boost flarix_phasegen flarix_core_gate
+# The gate bench holds lone switches, the powerup bench the whole core.
+STRESS_CELLS_gate := flarix_boost flarix_phasegen flarix_core_gate
+STRESS_CELLS_powerup := flarix_boost flarix_phasegen flarix_core
 NETLISTS := $(wildcard spice/*.spice) $(SEQ)
 
 .PHONY: all test signoff check typical plots clean layout layout-plot crossings
@@ -25,7 +27,7 @@ $(SEQ) $(NODESET) &: build/seq/flarix_seq.json flarix/seqnet.py Makefile
 # Nodes whose voltages the stress measurement reads, saved by the decks that print it
 build/stress/%_save.spice: benches/%.sp $(NETLISTS) flarix/stress.py
 	mkdir -p build/stress
-	$(PYTHON) -m flarix.stress --deck $< --netlist $(NETLISTS) --cells $(STRESS_CELLS) $(if $(filter gate,$*),--ammeters gate_probe) --out $@
+	$(PYTHON) -m flarix.stress --deck $< --netlist $(NETLISTS) --cells $(STRESS_CELLS_$*) $(if $(filter gate,$*),--ammeters gate_probe) --out $@
 
 test: all
 	$(PYTHON) -m pytest -q tests

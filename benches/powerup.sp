@@ -3,6 +3,8 @@ Flarix output common mode after a 200 ns supply ramp, codes 0 and 15, and a refe
 .param vdd=1.8 code=0 reset_release=200n vcm_level=0.9 reference_step=0 clock_on=1 reset_start=0 supply_start=0
 .include spice/flarix_top.spice
 .include benches/drive.spice
+* .save lines for the stress measurement, written by make from this deck
+.include build/stress/powerup_save.spice
 
 xdut inp inn outp outn clk rst_n t0 t1 t2 t3 vcm vdd 0 flarix_top
 
@@ -13,11 +15,13 @@ vsignaln sourcen 0 0.8
 
 .control
 set num_threads=1
+set filetype=binary
 save v(outp) v(outn)
 foreach trim_code 0 15
   alterparam code = $trim_code
   reset
   tran 0.1n 3u
+  write powerup_code{$trim_code}.raw
   let common = (v(outp) + v(outn)) / 2
   meas tran common_high max common from=1.2u to=3u
   meas tran common_low min common from=1.2u to=3u
