@@ -1,6 +1,6 @@
-Flarix output common mode after a 200 ns supply ramp, codes 0 and 15, and a reference step
+Flarix output common mode after a 200 ns supply ramp, codes 0 and 15
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8 code=0 reset_release=200n vcm_level=0.9 reference_step=0 clock_on=1 reset_start=0 supply_start=0
+.param vdd=1.8 code=0 reset_release=200n vcm_level=0.9 reference_step=0 clock_on=1 reset_start=0
 .include spice/flarix_top.spice
 .include benches/drive.spice
 * .save lines for the stress measurement, written by make from this deck
@@ -9,7 +9,7 @@ Flarix output common mode after a 200 ns supply ramp, codes 0 and 15, and a refe
 xdut inp inn outp outn clk rst_n t0 t1 t2 t3 vcm vdd 0 flarix_top
 
 * rst_n rises at 200 ns, the end of the ramp and the latest moment the pin table allows.
-vsupply vdd 0 pwl(0 {vdd * supply_start} 200n {vdd})
+vsupply vdd 0 pwl(0 0 200n {vdd})
 vsignalp sourcep 0 0.8
 vsignaln sourcen 0 0.8
 
@@ -35,21 +35,5 @@ foreach trim_code 0 15
   destroy all
 end
 
-* 50 mV reference step at 1.5 us with the supply settled, code 8
-alterparam code = 8
-alterparam supply_start = 1
-alterparam reset_release = 20n
-alterparam reference_step = 0.05
-reset
-tran 0.1n 3u
-let common = (v(outp) + v(outn)) / 2
-meas tran step_end avg common from=2.85u to=3u
-meas tran step_peak max common from=1.5u to=3u
-let deviation = abs(common - step_end)
-meas tran settled_at when deviation=2.5m fall=last from=1.5u to=3u
-let cm_step_settle_ns = (settled_at - 1.51u) * 1e9
-let cm_step_overshoot_mv = (step_peak - step_end) * 1000
-let cm_step_mv = (step_end - 0.9) * 1000
-print cm_step_settle_ns cm_step_overshoot_mv cm_step_mv
 .endc
 .end

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, and the first circuits added findings of their own
-(R18 to R20). Each finding keeps the failing case that showed it, its severity, what was done, and the
+(R18 to R20). A second review of the changed plan gave R21 to R28. Each finding keeps the failing case that showed it, its severity, what was done, and the
 test or run that covers it. Where the covering run is not built yet, it is listed in signoff/pending.
 
 .. list-table::
@@ -62,9 +62,10 @@ test or run that covers it. Where the covering run is not built yet, it is liste
    * - R9
      - A five-probe trim search is about 15 us of simulation in one command.
      - minor
-     - Each probe is one ngspice run of 2.4 us, and the command makes at most six runs. Outside CI, a
-       probe twice as long gave the same gain within 0.0001 dB at tt, code 8, and the HD3 of a 3 us
-       tone read over its last microsecond lay within 0.2 dB of the figure read from 1 us to 2 us.
+     - The trim keeps one part powered through libngspice, as a tester does, and applies the codes in
+       sequence, so each probe settles from the last instead of from power-up. A search takes about
+       9.3 us in one session, and a mismatch sample skips the tone. Each reading averages two whole
+       periods of the ADC. TRIM_SETTLE
      - the CI wall time recorded in the README
    * - R10
      - The untrimmed gain spreads over 5.2 dB across the passive crossings.
@@ -120,18 +121,20 @@ test or run that covers it. Where the covering run is not built yet, it is liste
        sweep of one gate outside CI), so the ring stops transferring charge around its 0.9 V common
        mode.
      - serious
-     - Not fixed in this landing. Wider gates do not help (110 kOhm at 1.5 times the width), and
-       neither does a body bias of the nfets in an isolated well (41 kOhm at 0.45 V). A
-       pfet_01v8_lvt of W = 16 um, L = 0.35 um gave 2.6 kOhm and a working filter at ss_cold in a
-       core-alone run outside CI (schematic), at the cost of 17% more switch capacitance on CS. This changes a device that
-       the specification names, so it waits for a decision.
-     - core bench and every whole-circuit bench at ss_cold, listed in signoff/pending
+     - The devices stay and the six nfet phase lines are driven from a boosted rail near 2.2 V
+       (flarix_boost, R21). Wider gates, a body bias in an isolated well and a pfet_01v8_lvt were
+       tried first and set aside (doc/failures.rst). The largest on-resistance from 0.45 V to 1.35 V
+       is now 1.05 kOhm at ss_cold with the generator's real line (gate bench, schematic), and the
+       ring filters at ss_cold (response bench, extracted core, -1.19 dB at 2 MHz).
+     - gate bench (gate_on_resistance) at every corner; every whole-circuit bench at ss_cold
    * - R19
      - The whole circuit costs about 46 s of CPU per simulated microsecond at tt, against the budget of
        30 s, most of it in the 242 transistors of the sequencer's kit cells.
      - minor
      - KLU and a looser truncation-error tolerance (trtol = 20) took a 0.6 us run from 45 s to 25 s,
-       with the output within 1e-4 of the default. The rest is recorded in the README's CI time.
+       with the output within 1e-4 of the default. The boost adds 86 transistors and the trim now
+       keeps one session. The cost is still over the budget and is recorded in the README with the CI
+       wall time.
      - the CI wall time recorded in the README
    * - R20
      - With the whole macro in the deck, the held-clock operating point needed gmin stepping, which
@@ -140,6 +143,17 @@ test or run that covers it. Where the covering run is not built yet, it is liste
      - The cmloop deck gives initial guesses for the ring and the sampling units, and takes those for
        the bias and vcmc from a first operating point at the same corner.
      - cmloop bench, whose phase check fails the run if the state is lost
+   * - R21
+     - A boost in proportion to vdd breaks the 1.98 V rating, a boosted line at power-up puts the
+       whole rail across gate oxide, and a pull-up with its well on the line forward biases.
+     - serious
+     - The rail is regulated near 2.2 V against a reference from the bias (2.16 V to 2.20 V mean over
+       the corners, gate bench), its pMOS wells sit on the rail, which the keeper holds at vdd or
+       above, and the boost stays off until the mean of outp and outn passes about 0.6 V, the bias
+       runs and the clock runs. Thin-oxide stress is 1.89 V at ss_cold and 1.93 V at tt, but 2.09 V
+       at ff_hot, where vdd is the 1.98 V rating itself and ordinary logic edges overshoot the rails
+       (open, on the pending list). Gate-to-body is printed apart and not counted.
+     - gate bench (gate_on_resistance, gate_stress) and powerup bench (powerup_stress) at every corner
    * - R22
      - An ADC that clears its capacitor loads O with G_O R = 0.25 and widens the swing at H beyond
        the headroom budget.
@@ -162,6 +176,32 @@ test or run that covers it. Where the covering run is not built yet, it is liste
        sampling unit, at CH, CM and CO of 60, 65 and 44 MIM units (C/CS about 14.8). The whole
        circuit gives -0.99 dB to -1.05 dB at 2 MHz and 33.0 dB at 10 MHz at tt.
      - response bench at every corner and over five mismatch samples
+   * - R25
+     - The core bench put ideal sources in place of IP blocks.
+     - minor
+     - The core bench now drives the extracted core from the transistor transconductor, CMFB, bias,
+       boost, generator and sequencer, with the ADC's switched load, at code 8. The phase on-time is
+       read at the switch gates from the boosted edge (4.51 ns at ss_cold, phasegen bench).
+     - core bench (core_response_2mhz) in signoff/flarix_core.toml at every corner; phasegen bench
+       (phase_on_time)
+   * - R26
+     - No bench held the binding rows on the extracted core, and a sampling unit wired across the
+       array could carry 30 fF more than estimated while DRC and LVS stay clean.
+     - serious
+     - The core is drawn by layout/flarix_core.tcl with each sampling unit beside its own six gates
+       and the ring nets as buses. signoff/flarix.toml simulates its extraction in every bench, and
+       signoff/flarix_core.toml holds DRC, LVS and the core bench. The six unit nets extract within
+       0.06 fF of each other. Their total of 32.7 fF misses the 10 fF wiring budget, most of it from
+       the generator cells themselves (pending list). A planted fault routes one unit net the long
+       way, adding 30 fF.
+     - unit_net_spread on the extraction and the planted layout fault; every binding row on the
+       extracted core
+   * - R27
+     - Holding rst_n low after the supply ramp leaves the output common mode unset.
+     - serious
+     - The pin table requires rst_n high by the end of the supply ramp, and the powerup bench releases
+       it at 200 ns, exactly the end of its ramp, with the 1 us still counted from there.
+     - powerup bench (cm_startup) at every corner
    * - R28
      - The ADC's sampling capacitor was treated as always connected.
      - serious

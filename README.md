@@ -41,28 +41,6 @@ nominal gain (gm bench at tt, schematic). The segment lengths sit a little off b
 gain goes as the inverse of the degeneration and binary segments could not meet both spans and the
 largest step with any margin.
 
-## ADC load
-
-The ADC samples outp and outn at 10 MS/s. It tracks for 50 ns of every 100 ns, from a rising edge of
-clk, and its 1 pF capacitor floats while it holds, so it returns to the next track with the charge of
-its last sample. The benches build it from a kit MIM capacitor between two kit transmission gates
-(benches/drive.spice), with bench sources on their gates. The ring's capacitors are centred with this
-load. With the clock stopped, as in the cmloop bench, the ADC stays tracking.
-
-An ADC that clears its capacitor before each track loads the ring far more. Two runs outside CI (whole
-circuit at tt, code 8, schematic, the trim's DC step of 10 mV over 2.4 us, one of them with a further
-switch that shorts both plates from 1 ns after each hold starts to 1 ns before the next track) gave the
-figures below. The clearing ADC loses 0.81 dB of averaged gain and 1.07 dB of sampled gain, and the
-output falls by 30% at every track start.
-
-| Figure | Charge-keeping ADC | Clearing ADC |
-|---|---|---|
-| DC gain, output averaged | 20.00 dB | 19.19 dB |
-| DC gain, as the ADC samples it at the end of a track | 19.99 dB | 18.92 dB |
-| Fall of the output at a track start | 0.3% | 30.0% |
-
-Such a converter needs the trim to read through it, or a buffer.
-
 ## Blocks
 
 | Block | File | Contents |
@@ -103,9 +81,22 @@ the ring at 2 MHz, and the ring's capacitors are centred with this load.
 | Sampling capacitor | 1 pF differential, across outp and outn while tracking |
 | Charge at reconnection | that of the last sample, kept while holding |
 
+The benches build this load from a kit MIM capacitor between two kit transmission gates
+(benches/drive.spice), with bench sources on their gates, tracking from a rising edge of clk. With the
+clock stopped, as in the cmloop bench, the ADC stays tracking.
+
 An ADC that clears its capacitor before each track draws 1 pF times the differential output at every
-sample, which costs DC gain and pulls the output down at each track start. Such a converter needs the trim
-to read through it, or a buffer.
+sample. Two runs outside CI (whole circuit at tt, code 8, schematic core, the trim's DC step of 10 mV
+over 2.4 us, one of them with a further switch that shorts both plates from 1 ns after each hold starts
+to 1 ns before the next track) gave the figures below. The clearing ADC loses 0.81 dB of averaged gain
+and 1.07 dB of sampled gain, and the output falls by 30% at every track start, so such a converter
+needs the trim to read through it, or a buffer.
+
+| Figure | Charge-keeping ADC | Clearing ADC |
+|---|---|---|
+| DC gain, output averaged | 20.00 dB | 19.19 dB |
+| DC gain, as the ADC samples it at the end of a track | 19.99 dB | 18.92 dB |
+| Fall of the output at a track start | 0.3% | 30.0% |
 
 ## Results
 
