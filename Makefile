@@ -68,11 +68,11 @@ CROSSING_CORNERS := slow_cross fast_cross
 
 crossings: $(addprefix build/crossings/,$(addsuffix .log,$(CROSSING_BENCHES)))
 	grep -h -E "^(row|[a-z]+ [a-z_]+:)" $^
-	! grep -h "the run failed" $^
+	! grep -h "ended with a missed row or a failed run" $^
 
 build/crossings/%.log: all $(LAYOUT) crossings/flarix_crossings.toml
 	mkdir -p build/crossings
 	rm -f $@
 	for corner in $(CROSSING_CORNERS); do \
-	  signoff sim crossings/flarix_crossings.toml $* --corner $$corner --samples 0 >> $@ 2>&1 || echo "$* $$corner: the run failed" >> $@; \
+	  signoff sim crossings/flarix_crossings.toml $* --corner $$corner --samples 0 >> $@ 2>&1 || echo "$* $$corner: signoff sim ended with a missed row or a failed run" >> $@; \
 	done
