@@ -18,10 +18,11 @@ xunit3 top vss sky130_fd_pr__cap_mim_m3_1 w=6.65 l=6.65
 
 .subckt flarix_core hp hn outp outn ph1 ph2 ph3 ph4 ph5 ph6 ph1b ph2b ph3b ph4b ph5b ph6b vdd vss
 
-* Every node totals about 14.8 CS with its gates (28 fF a node, 32 fF and 10 fF of wiring a sampling
-* unit). CH leaves 0.52 pF for the transconductor and CMFB at H, and CO leaves 2 pF a side for the ADC's
-* 1 pF differential sampling capacitor while it tracks. The counts were centred by simulation with the
-* ADC's switched load, since it tracks only half the time and loads the ring at 2 MHz.
+* Every node totals about 14.8 CS with its gates and its wiring. CH leaves 0.52 pF for the
+* transconductor and CMFB at H, and CO leaves 2 pF a side for the ADC's 1 pF differential sampling
+* capacitor while it tracks. The counts were centred by simulation with the ADC's switched load, since
+* it tracks only half the time and loads the ring at 2 MHz. Magic's extraction adds about 33 fF to each
+* sampling unit and 0.4 pF to 0.5 pF to each ring node, most of it the MIM units' own plate coupling.
 
 * CH, 60 units, 5.55 pF
 xch_hp_0 hp vss flarix_core_bank

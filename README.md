@@ -16,22 +16,31 @@ The complex poles come from switches and capacitors alone.
             +-------------+   |     +-----------------+   s1..s6   +------------+
    vcm ---->| flarix_cmfb |<--+     | flarix_phasegen |<-----------| flarix_seq |<-- clk, rst_n
             +-------------+         +-----------------+            +------------+
-            +-------------+
-            | flarix_bias |--> vbn
-            +-------------+
+            +-------------+                  ^ rail
+            | flarix_bias |--> vbn  +--------------+
+            +-------------+         | flarix_boost |<-- clk, vbn, outp/outn
+                                    +--------------+
 ```
 
 ## How it works
 
 The inverting loop closes around all three capacitors of each side, so a sampling capacitor visits six
 places (H+, M+, O+, H-, M-, O-) before it returns, and the move from O+ to H- inverts its charge. Six
-sampling units of 370 fF of MIM plus about 32 fF of switches and an estimated 10 fF of wiring, one
-phase apart, give every node one transfer in each 5 ns phase, so each node sees a switched-capacitor
-resistance R = 1/(fS CS) of about 12.1 kOhm at 200 MHz. The loop (1 + sRC)^3 + 1 gives a real pole
+sampling units of 370 fF of MIM plus about 32 fF of switches and 33 fF of extracted wiring, one phase
+apart, give every node one transfer in each 5 ns phase, so each node sees a switched-capacitor
+resistance R = 1/(fS CS) of about 11.5 kOhm at 200 MHz. The loop (1 + sRC)^3 + 1 gives a real pole
 at 2/RC and a pair at 1/RC with Q = 1. The differential DC gain is Gm R, less the loss at H from the
 transconductor's output resistance and the CMFB's sense resistors. The design follows the third-order
 prototype of Lüleç's thesis, "A Continuous-Time Modelling and Design Approach for Oversampled Passive
 Switched-Capacitor Filters", sections 3.2 and 5.1.
+
+The switches are transmission gates of nfet_01v8_lvt and pfet_01v8. At ss, -40 C and 1.62 V such a
+gate does not conduct around the 0.9 V common mode with its gates at the rails, so the six nfet phase
+lines swing from vss to a boosted rail near 2.2 V, regulated against the bias and nearly independent
+of vdd. The pfet lines stay at vdd. The boost stays off, with its rail at vdd, until the clock runs,
+the bias runs and the mean of outp and outn has passed about 0.6 V, so that no boosted gate sees the
+whole rail across its oxide while the ring charges at power-up. Every device that sees the whole rail
+is a thick-oxide g5v0d10v5 device or sits under a cascode.
 
 The gain is trimmed at production test. The production script applies a DC differential step, reads
 the output at both levels, binary-searches the code whose gain lies nearest 20.0 dB, probes the
@@ -48,7 +57,7 @@ largest step with any margin.
 | Transconductor | spice/flarix_gm.spice | nfet_01v8_lvt pair with cascodes, split tails, res_high_po degeneration with near-binary series trim segments, PMOS loads from a replica of the tails, a small PMOS pair steered by the CMFB |
 | CMFB | spice/flarix_cmfb.spice | 330 kOhm res_high_po sense resistors bypassed by MIM capacitors, five-transistor error amplifier with diode loads |
 | Bias | spice/flarix_bias.spice | constant-gm beta multiplier with res_high_po, start-up branch |
-| Filter core | spice/flarix_core.spice | CH, CM, CO per side and six CS units, all cap_mim_m3_1 units of 6.65 um, 36 transmission gates |
+| Filter core | spice/flarix_core.spice, layout/flarix_core.tcl | CH, CM, CO of 60, 65 and 44 cap_mim_m3_1 units of 6.65 um per side, six CS units of four, 36 transmission gates, drawn in Magic |
 | Phase generator | spice/flarix_phasegen.spice | six non-overlap slices sensing the previous phase at its lines, and drivers, the nfet lines from the boosted rail |
 | Boost | spice/flarix_boost.spice | cross-coupled doubler of thick-oxide switches run by clk, gated once a cycle by a clocked comparator against a reference from vbn, held off with the rail at vdd until the mean of outp and outn passes about 0.6 V and the clock runs |
 | Sequencer | rtl/flarix_seq.sv | six-state one-hot ring that clears any illegal state within five clocks, with a two-flop reset synchroniser. `make` synthesises it with Yosys into sky130_fd_sc_hd cells and writes the transistor netlist that every whole-circuit run simulates (`flarix/seqnet.py`) |
