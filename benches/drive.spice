@@ -23,11 +23,13 @@ vhold hold_source 0 pulse(0 {vdd * clock_on} 52n 100p 100p 49.9n 100n)
 rtrack track_source track 50
 rhold hold_source hold 50
 xadc adc_top adc_bottom sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
-* ADC switches, 3 kOhm worst at ss_cold, so 50 ns is eight time constants
-xadc_top_n outp track adc_top 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-xadc_top_p outp hold adc_top vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-xadc_bottom_n outn track adc_bottom 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-xadc_bottom_p outn hold adc_bottom vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+* ADC switches, near 1 kOhm worst at ss_cold, so 50 ns is about 25 time constants
+* A third of this width, 3 kOhm at ss_cold, settled to only eight time constants, and the charge that its
+* signal-dependent settling returned at each reconnection put the output's HD3 at -49 dBc at code 14.
+xadc_top_n outp track adc_top 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+xadc_top_p outp hold adc_top vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1
+xadc_bottom_n outn track adc_bottom 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+xadc_bottom_p outn hold adc_bottom vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1
 
 * receiver source impedance
 rsourcep sourcep inp 1k

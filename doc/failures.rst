@@ -178,7 +178,8 @@ Thin-oxide stress at ff_hot, open
 At ff_hot vdd is 1.98 V, the rating itself, so any overshoot of a logic node beyond the rails counts
 against the 1.98 V row. The boost's and the generator's ordinary gates overshoot by 0.07 V to 0.1 V on
 fast edges. The same measurement on the generator as first landed, with its lines at vdd, gave 2.25 V
-at ff_hot (a schematic run outside CI). The gate stress row stays on the pending list.
+at ff_hot (a schematic run outside CI). The gate stress row stays on the pending list, and so does the
+power-up stress row (below).
 
 Held-clock operating point with the boost
 -----------------------------------------
@@ -201,3 +202,30 @@ capacitor from m1 to vdd now lifts m1 with the supply, and the passes are transm
 ff_hot the detector's lvt devices still leaked m1 to mid-rail before the bias ran, and the boost
 turned on for 40 ns during the ramp. The detector's output is now also gated by a sense of the bias
 current, which holds the boost off until vbn carries current.
+
+ADC sampler distorted the output at ss_cold
+-------------------------------------------
+
+The first CI run of this landing found HD3 of -49.25 dBc at ss_cold, at code 14, against -50 dBc. A
+schematic run of the whole circuit at ss_cold, code 15, with the 1 MHz tone, read HD3 at every ring
+node: -51.9 dBc at H, -54.6 dBc at M and -48.7 dBc at the output, so the distortion arose at the
+output. The bench's ADC switches, kit transmission gates of 4 um and 8 um with their gates at vdd,
+reach about 3 kOhm at ss_cold and settle the 1 pF over only eight time constants in 50 ns. The charge
+that their signal-dependent settling left on the capacitor came back at every reconnection. Switches
+three times as wide gave -58.4 dBc at the output, and ideal 100 Ohm switches gave -57.6 dBc, in the
+same run. benches/drive.spice now uses the wider switches, and the README's ADC interface states the
+switch resistance that the filter needs.
+
+Boost logic kicked past the rails during power-up
+-------------------------------------------------
+
+The first CI run of this landing found power-up stress of 2.263 V at ff_hot and over 1.98 V at tt. In
+the powerup bench's record at ff_hot, code 0, g in the boost fell to -0.26 V while gb stood at 2.0 V,
+long after the ramp. When g fell, the pfet that it gates in the nor for nb turned on beside the
+output, drew the stack's middle node down, and coupled g below vss through the gate. With the pfets of
+both nor gates reordered so that the last input sits next to vdd, the same bench gave 2.220 V at
+ff_hot and 2.046 V at tt, now at the comparator's output inverters, where the latch's 0.1 ns edges
+reached lpb and lqb through the gate overlaps and lifted them 0.19 V past vdd. A MIM capacitor of
+about 8 fF on g, lpb and lqb gave 2.197 V at ff_hot, in a nor gate of the generator, and 1.978 V at
+tt, in the comparator's reset device. All three figures come from schematic runs of the powerup bench
+outside CI. ff_hot stays on the pending list, as for the gate bench.

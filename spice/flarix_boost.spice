@@ -65,6 +65,10 @@ xlip1 lpb lp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xlip2 lpb lp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xliq1 lqb lq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xliq2 lqb lq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+* The latch's 0.1 ns edges reached the outputs through the gate overlaps and lifted them 0.19 V past
+* vdd at ff_hot, so each output carries a small capacitor.
+xlcp lpb vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xlcq lqb vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * latch, req high while the rail is below its target
 * Written from vdd by one pfet on each side, since the floating middle of a stacked gate was kicked
 * 0.25 V past the rails by its inputs.
@@ -132,18 +136,21 @@ xgp2 gb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=
 xgp3 gb req vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xgin g gb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xgip g gb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xgcg g vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ against the input edge through the gate overlaps
 
 * Non-overlapping bottom-plate phases, pa low and pb high while stopped
 * Overlapping phases let each charging switch stay on while its capacitor rises, which returned
 * the charge to vdd.
 xna1 na gb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ na = nor(gb, pb)
 xna2 na pb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xna3 na gb nap vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
-xna4 nap pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
+* The input that moves last sits next to vdd in each pull-up stack. Beside the output, the pfet turning
+* on drew the stack's middle down and coupled g 0.26 V below vss at ff_hot.
+xna3 nap gb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
+xna4 na pb nap vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
 xnb1 nb g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ nb = nor(g, pa)
 xnb2 nb pa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xnb3 nb g nbp vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
-xnb4 nbp pa vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
+xnb3 nbp g vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
+xnb4 nb pa nbp vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
 xnac nap vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xnbc nbp vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xia1 nai na vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1

@@ -1,0 +1,163 @@
+Crossings
+=========
+
+The locked corners move process, supply, temperature and the passives together. The crossings set
+them against each other, so that a block meets the slow transistors with fast passives, and the other
+way round. ``make crossings`` runs the shortest bench of each block once at each crossing, outside CI,
+from crossings/flarix_crossings.toml, which includes signoff/flarix.toml and adds the two corners
+below. Every run simulates the extracted filter core with the other blocks as schematics, with no
+mismatch. The logs are written to build/crossings/BENCH.log.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - slow_cross
+     - ss
+     - 1.62 V
+     - -40 C
+     - low
+   * - fast_cross
+     - ff
+     - 1.62 V
+     - 85 C
+     - high
+
+The gain of the whole circuit rises with the transistors' current and falls with the resistors and the
+capacitors, so slow_cross asks the trim for the lowest codes and fast_cross for the highest.
+
+Runs
+----
+
+The runs below were made with ``make crossings`` on commit 7256be0, which had the narrower ADC
+switches in benches/drive.spice and the boost before its stacks were reordered and its comparator
+outputs loaded (doc/failures.rst). Those changes came after, and the runs of the blocks that they
+touch were not repeated, except where a second table says so.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Row
+     - Limit
+     - slow_cross
+     - fast_cross
+   * - bias
+     - bias_startup
+     - at most 500 ns
+     - 196 ns
+     - 177 ns
+   * - bias
+     - bias_current
+     - at least 20 uA
+     - 39.3 uA
+     - 37.5 uA
+   * - cmfb
+     - cmfb_alone_margin, codes 0 and 15
+     - reported
+     - 93.6 deg
+     - 95.2 deg
+   * - gm
+     - gm_largest_step
+     - at most 0.5 dB
+     - 0.44 dB
+     - 0.47 dB
+   * - gm
+     - trim_span_low, judged at tt
+     - at least 2.6 dB
+     - **2.47 dB**
+     - 2.65 dB
+   * - gm
+     - trim_span_high, judged at tt
+     - at least 2.6 dB
+     - **2.41 dB**
+     - **2.57 dB**
+   * - gm
+     - gm_headroom
+     - at least 50 mV
+     - **26.8 mV**
+     - 51.8 mV
+   * - gm
+     - gm_pair_hd3, code 8
+     - reported
+     - -70.5 dBc
+     - -75.5 dBc
+   * - phasegen
+     - generator_current
+     - at most 250 uA
+     - 161 uA
+     - 160 uA
+   * - phasegen
+     - phase_on_time
+     - at least 4.2 ns
+     - 4.51 ns
+     - 4.53 ns
+   * - phasegen
+     - phase_gap
+     - at least 150 ps
+     - 350 ps
+     - 325 ps
+   * - gate
+     - gate_on_resistance, 0.45 V to 1.35 V
+     - at most 1.5 kOhm
+     - 1.04 kOhm
+     - 0.72 kOhm
+   * - gate
+     - gate_stress
+     - at most 1.98 V
+     - 1.89 V
+     - 1.74 V
+   * - trim
+     - gain after trim
+     - 19.5 to 20.5 dB
+     - 19.97 dB, code 2
+     - TRIM_FAST_OLD
+   * - trim
+     - hd3 at the trimmed code
+     - at most -50 dBc
+     - -51.4 dBc, code 2
+     - TRIM_FAST_HD3_OLD
+   * - response
+     - response_2mhz, codes 0 and 15
+     - -1.6 to -0.4 dB
+     - -1.27 dB, -1.22 dB
+     - -1.19 dB, -1.15 dB
+   * - response
+     - rejection_10mhz
+     - at least 30 dB
+     - 32.9 dB
+     - 33.8 dB
+   * - powerup
+     - cm_startup, codes 0 and 15
+     - at most 50 mV
+     - 15.1 mV
+     - 3.1 mV
+   * - powerup
+     - powerup_stress
+     - at most 1.98 V
+     - 1.80 V
+     - 1.84 V
+
+Misses
+------
+
+The trim's spans are planned at tt (trim_span_low and trim_span_high carry corners = tt), and the
+crossings shrink them to 2.41 dB to 2.65 dB. The trim search itself still found a code inside 0 to 15
+with the gain in its window at both crossings, which is what the spans are for. The response bench
+shows the untrimmed range of the whole circuit there: codes 0 and 15 give 19.46 dB and 24.28 dB at
+slow_cross, and 14.81 dB and 20.03 dB at fast_cross. Code 15 at fast_cross lies 0.53 dB above the
+lower edge of the gain window, and code 0 at slow_cross 1.04 dB below its upper edge, which is the
+margin the trim keeps at the crossings.
+
+The transconductor's headroom falls to 26.8 mV at slow_cross, where the constant-gm current and the
+pair's VGS both rise. It misses the plan's 50 mV at ss_cold and ff_hot too, and stands on the pending
+list under gm_headroom. The pair still gives -70.5 dBc alone at code 8 there, and the trim bench's HD3
+at the trimmed code meets its row at both crossings.
+
+With the narrower ADC switches, HD3 at slow_cross was -51.4 dBc, 1.4 dB inside its row. The same
+switches caused the -49.25 dBc at ss_cold that the first CI run of this landing found
+(doc/failures.rst).
