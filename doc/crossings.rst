@@ -115,12 +115,12 @@ touch were not repeated, except where a second table says so.
      - gain after trim
      - 19.5 to 20.5 dB
      - 19.97 dB, code 2
-     - TRIM_FAST_OLD
+     - not finished
    * - trim
      - hd3 at the trimmed code
      - at most -50 dBc
      - -51.4 dBc, code 2
-     - TRIM_FAST_HD3_OLD
+     - not finished
    * - response
      - response_2mhz, codes 0 and 15
      - -1.6 to -0.4 dB
@@ -142,6 +142,86 @@ touch were not repeated, except where a second table says so.
      - 1.80 V
      - 1.84 V
 
+The trim run at fast_cross on commit 7256be0 was stopped before it finished, once the runs below had
+started.
+
+Runs on commit f9d01b5
+----------------------
+
+After the ADC switches were widened and the boost's logic was loaded, ``signoff sim
+crossings/flarix_crossings.toml BENCH --corner CROSSING --samples 0`` was run again on commit f9d01b5
+for the benches below, in clones of that commit. The bias, cmfb and gm benches hold neither change and
+were not run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Row
+     - Limit
+     - slow_cross
+     - fast_cross
+   * - trim
+     - gain after trim
+     - 19.5 to 20.5 dB
+     - 19.97 dB, code 2
+     - 20.06 dB, code 15
+   * - trim
+     - hd3 at the trimmed code
+     - at most -50 dBc
+     - -63.1 dBc, code 2
+     - -53.7 dBc, code 15
+   * - gate
+     - gate_on_resistance, 0.45 V to 1.35 V
+     - at most 1.5 kOhm
+     - 1.02 kOhm
+     - 0.72 kOhm
+   * - gate
+     - gate_stress
+     - at most 1.98 V
+     - 1.89 V
+     - 1.72 V
+   * - phasegen
+     - generator_current
+     - at most 250 uA
+     - 164 uA
+     - 165 uA
+   * - phasegen
+     - phase_on_time
+     - at least 4.2 ns
+     - 4.51 ns
+     - 4.53 ns
+   * - phasegen
+     - phase_gap
+     - at least 150 ps
+     - 350 ps
+     - 325 ps
+   * - powerup
+     - cm_startup, codes 0 and 15
+     - at most 50 mV
+     - 15.3 mV
+     - 4.4 mV
+   * - powerup
+     - powerup_stress
+     - at most 1.98 V
+     - 1.76 V
+     - 1.77 V
+   * - response
+     - response_2mhz, codes 0 and 15
+     - -1.6 to -0.4 dB
+     - -1.25 dB, -1.18 dB
+     - -1.19 dB, -1.14 dB
+   * - response
+     - rejection_10mhz
+     - at least 30 dB
+     - 33.7 dB
+     - 34.2 dB
+
+At fast_cross the boosted rail sits near 2.0 V rather than 2.2 V (gate bench, 2.006 V mean). Both
+parts of its reference fall there: the threshold with ff and heat, and the bias resistor's drop,
+which goes as the inverse of the resistor at constant gm, with the resistors high. The gates still
+reach 0.72 kOhm there.
+
 Misses
 ------
 
@@ -153,11 +233,12 @@ slow_cross, and 14.81 dB and 20.03 dB at fast_cross. Code 15 at fast_cross lies 
 lower edge of the gain window, and code 0 at slow_cross 1.04 dB below its upper edge, which is the
 margin the trim keeps at the crossings.
 
-The transconductor's headroom falls to 26.8 mV at slow_cross, where the constant-gm current and the
-pair's VGS both rise. It misses the plan's 50 mV at ss_cold and ff_hot too, and stands on the pending
+The transconductor's headroom falls to 26.8 mV at slow_cross, where the constant-gm current rises
+with the low resistors and the thresholds rise with ss and the cold. It misses the plan's 50 mV at ss_cold and ff_hot too, and stands on the pending
 list under gm_headroom. The pair still gives -70.5 dBc alone at code 8 there, and the trim bench's HD3
 at the trimmed code meets its row at both crossings.
 
 With the narrower ADC switches, HD3 at slow_cross was -51.4 dBc, 1.4 dB inside its row. The same
 switches caused the -49.25 dBc at ss_cold that the first CI run of this landing found
-(doc/failures.rst).
+(doc/failures.rst). With the wider ones it is -63.1 dBc there. The least margin is now at fast_cross,
+-53.7 dBc at code 15, where the trim asks for the least degeneration and the headroom is 51.8 mV.

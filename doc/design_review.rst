@@ -65,15 +65,19 @@ test or run that covers it. Where the covering run is not built yet, it is liste
      - The trim keeps one part powered through libngspice, as a tester does, and applies the codes in
        sequence, so each probe settles from the last instead of from power-up. A search takes about
        9.3 us in one session, and a mismatch sample skips the tone. Each reading averages two whole
-       periods of the ADC. TRIM_SETTLE
+       periods of the ADC. A search with every settling time 1.5 times as long (``python3 -m flarix.trim
+       --stretch 1.5`` at tt on the extracted core, outside CI) found the same code, 9, with the gain 0.019 dB
+       lower and HD3 within 0.4 dB of the normal search.
      - the CI wall time recorded in the README
    * - R10
      - The untrimmed gain spreads over 5.2 dB across the passive crossings.
      - serious
      - The trim reaches 2.67 dB below and 2.62 dB above code 9, its centre, in steps of at most
        0.48 dB (gm bench at tt, schematic). Code 8 carries the nominal gain, so from it the codes
-       reach 2.32 dB down and 2.97 dB up.
-     - gm bench (trim_span_low, trim_span_high at tt); trim bench at the crossings, pending
+       reach 2.32 dB down and 2.97 dB up. At the crossings the trim found code 2 at slow_cross and
+       code 15 at fast_cross, each inside the gain window (doc/crossings.rst).
+     - gm bench (trim_span_low, trim_span_high at tt); trim bench at every corner and at the
+       crossings (make crossings, outside CI)
    * - R11
      - With the clock held, every sequencer state is a valid DC solution.
      - serious
@@ -102,8 +106,10 @@ test or run that covers it. Where the covering run is not built yet, it is liste
    * - R15
      - The constant-gm current moves tails and loads out of saturation at the crossings.
      - serious
-     - Tails sized for a Vdsat of about 0.09 V and loads for about 0.25 V.
-     - gm bench (gm_headroom) at every corner; the crossing runs are pending
+     - Tails sized for a Vdsat of about 0.09 V and loads for about 0.25 V. The smallest margin is
+       33 mV at ss_cold (the pair), 43 mV at ff_hot (the cascode) and 26.8 mV at slow_cross, against
+       the plan's 50 mV, which stays on the pending list (gm_headroom).
+     - gm bench (gm_headroom) at every corner and at the crossings (doc/crossings.rst)
    * - R16
      - The CM loop has little gain at low frequency, and must charge 17 pC a side at power-up.
      - minor
@@ -133,8 +139,9 @@ test or run that covers it. Where the covering run is not built yet, it is liste
      - minor
      - KLU and a looser truncation-error tolerance (trtol = 20) took a 0.6 us run from 45 s to 25 s,
        with the output within 1e-4 of the default. The boost adds 86 transistors and the trim now
-       keeps one session. The cost is still over the budget and is recorded in the README with the CI
-       wall time.
+       keeps one session. With the extracted core, the boost and the switched ADC load the function
+       bench now costs about 125 s of CPU per simulated microsecond at tt, and CI runs far over its
+       30 minutes. The cost stands on the pending list (simulation_cost).
      - the CI wall time recorded in the README
    * - R20
      - With the whole macro in the deck, the held-clock operating point needed gmin stepping, which
@@ -160,8 +167,10 @@ test or run that covers it. Where the covering run is not built yet, it is liste
      - serious
      - The ADC keeps its charge while it holds. Every bench that includes benches/drive.spice loads
        the output with a kit MIM capacitor between two kit transmission gates, tracking 50 ns in
-       every 100 ns. The clearing case was run once outside CI and is recorded in the README.
-     - trim bench (hd3_dbc) at every corner; the crossing runs are pending
+       every 100 ns. The clearing case was run once outside CI and is recorded in the README. The
+       ADC's switches are wide enough to settle a track over about 26 time constants at ss_cold,
+       since narrower ones distorted the output (doc/failures.rst).
+     - trim bench (hd3_dbc) at every corner and at the crossings (doc/crossings.rst)
    * - R23
      - The gain was centred without the ADC's loss, and series segments make the top step the largest.
      - serious
@@ -173,8 +182,10 @@ test or run that covers it. Where the covering run is not built yet, it is liste
        at 2 MHz.
      - serious
      - The ring was centred by simulation with the switched load and 10 fF of estimated wiring on each
-       sampling unit, at CH, CM and CO of 60, 65 and 44 MIM units (C/CS about 14.8). The whole
-       circuit gives -0.99 dB to -1.05 dB at 2 MHz and 33.0 dB at 10 MHz at tt.
+       sampling unit, at CH, CM and CO of 60, 65 and 44 MIM units (C/CS about 14.8). On the
+       extracted core the whole circuit gives -1.11 dB to -1.16 dB at 2 MHz at tt, -1.11 dB to
+       -1.13 dB at ss_cold and -1.18 dB to -1.25 dB at ff_hot, and 34.1 dB or more at 10 MHz
+       (response bench, codes 0 and 15, CI run of commit f9d01b5).
      - response bench at every corner and over five mismatch samples
    * - R25
      - The core bench put ideal sources in place of IP blocks.

@@ -207,14 +207,15 @@ ADC sampler distorted the output at ss_cold
 -------------------------------------------
 
 The first CI run of this landing found HD3 of -49.25 dBc at ss_cold, at code 14, against -50 dBc. A
-schematic run of the whole circuit at ss_cold, code 15, with the 1 MHz tone, read HD3 at every ring
-node: -51.9 dBc at H, -54.6 dBc at M and -48.7 dBc at the output, so the distortion arose at the
-output. The bench's ADC switches, kit transmission gates of 4 um and 8 um with their gates at vdd,
-reach about 3 kOhm at ss_cold and settle the 1 pF over only eight time constants in 50 ns. The charge
-that their signal-dependent settling left on the capacitor came back at every reconnection. Switches
-three times as wide gave -58.4 dBc at the output, and ideal 100 Ohm switches gave -57.6 dBc, in the
-same run. benches/drive.spice now uses the wider switches, and the README's ADC interface states the
-switch resistance that the filter needs.
+run of the whole circuit at ss_cold, code 15, with the 1 MHz tone, read HD3 at every ring
+node: -51.9 dBc at H, -54.6 dBc at M and -48.7 dBc at the output, so the distortion arose at the output.
+These runs were made outside CI on the extracted core. The bench's ADC switches, kit transmission gates
+of 4 um and 8 um with their gates at vdd, reach about 3 kOhm at ss_cold and settle the 1 pF over only
+eight time constants in 50 ns. The charge that their signal-dependent settling left on the capacitor
+came back at every reconnection. Switches three times as wide gave -58.4 dBc at the output, and ideal
+100 Ohm switches gave -57.6 dBc, in runs of the same deck. benches/drive.spice now uses the wider
+switches, and the README's ADC interface states the switch resistance that the filter needs. The trim
+bench at ss_cold then gave -61.7 dBc at code 14.
 
 Boost logic kicked past the rails during power-up
 -------------------------------------------------
@@ -227,5 +228,6 @@ both nor gates reordered so that the last input sits next to vdd, the same bench
 ff_hot and 2.046 V at tt, now at the comparator's output inverters, where the latch's 0.1 ns edges
 reached lpb and lqb through the gate overlaps and lifted them 0.19 V past vdd. A MIM capacitor of
 about 8 fF on g, lpb and lqb gave 2.197 V at ff_hot, in a nor gate of the generator, and 1.978 V at
-tt, in the comparator's reset device. All three figures come from schematic runs of the powerup bench
-outside CI. ff_hot stays on the pending list, as for the gate bench.
+tt, in the comparator's reset device. The figures after the first come from runs of the powerup bench
+outside CI, on the extracted core and with the earlier, narrower ADC switches. ff_hot stays on the
+pending list, as for the gate bench.

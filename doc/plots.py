@@ -26,7 +26,7 @@ def function_plot():
     axis.plot(time, differential(table, "v(inp)", "v(inn)") * 1e3 * 10, label="input x 10")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("differential (mV)")
-    axis.set_title("Whole circuit at tt, code 8, schematic")
+    axis.set_title("Whole circuit at tt, code 8, extracted core")
     axis.legend(loc="lower left")
     axis.grid(True, alpha=0.3)
     figure.tight_layout()

@@ -45,8 +45,9 @@ is a thick-oxide g5v0d10v5 device or sits under a cascode.
 The gain is trimmed at production test. The production script applies a DC differential step, reads
 the output at both levels, binary-searches the code whose gain lies nearest 20.0 dB, probes the
 neighbouring code and keeps the nearer one (`flarix/trim.py`). The sixteen codes reach 2.67 dB below
-and 2.62 dB above code 9, the centre of the trim, in steps of at most 0.48 dB, while code 8 carries the
-nominal gain (gm bench at tt, schematic). The segment lengths sit a little off binary, because the
+and 2.62 dB above code 9, the centre of the trim, in steps of at most 0.48 dB, and code 8 carries the
+nominal gain with the ring's stand-in resistor (gm bench at tt, schematic). On the extracted core the
+trim finds code 9 at tt (19.94 dB). The segment lengths sit a little off binary, because the
 gain goes as the inverse of the degeneration and binary segments could not meet both spans and the
 largest step with any margin.
 
@@ -113,52 +114,96 @@ needs the trim to read through it, or a buffer.
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with junction areas and estimated wire
-loads, no layout), from `signoff run signoff/flarix.toml` on this landing. Corners are tt (1.8 V, 27 C),
-ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and
-capacitors low). The trim code is given beside each trimmed figure.
+The figures below come from `signoff run signoff/flarix.toml` and `signoff run
+signoff/flarix_core.toml` in a run of `.ci/run` on a clean clone of commit f9d01b5. Every whole-circuit
+bench simulates the extracted filter core (Magic, capacitance only) with the other blocks as
+schematics, marked "extracted core". A block bench that has no core in it simulates schematics alone,
+marked "schematic". Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and
+capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The trim code is given
+beside each trimmed figure. The crossings are in doc/crossings.rst.
 
-| Figure | Limit | tt | ss_cold | ff_hot |
+| Figure (bench, netlist) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Gain at 500 kHz, code 8, whole circuit (function) | 16 to 24 dB | 20.15 dB | not run | not run |
-| DC gain after trim (trim) | 19.5 to 20.5 dB | 19.97 dB, code 8 | **19.42 dB, code 15** | 20.25 dB, code 0 |
-| Response at 2 MHz, codes 0 and 15 (response) | -1.6 to -0.4 dB | -0.90, -0.95 dB | **-5.41, -7.36 dB** | -0.98, -1.04 dB |
-| Rejection at 10 MHz, codes 0 and 15 (response) | at least 30 dB | 35.7 dB | 37.1 dB | 35.5 dB |
-| HD3, 100 mVpp at 1 MHz, trimmed code (trim) | at most -50 dBc | -62.5 dBc, code 8 | **-24.5 dBc, code 15** | -61.5 dBc, code 0 |
-| CM loop phase margin, six held phases, every code (cmloop) | at least 55 deg | 93.9 deg | 95.5 deg | 92.9 deg |
-| Output CM error from 1 us after the supply ramp (powerup) | at most 50 mV | 0.6 mV | 49.0 mV | 14.0 mV |
-| Supply current (function) | at most 1.2 mA | 0.85 mA | not run | not run |
-| Gain after trim, five mismatch samples (trim) | 19.5 to 20.5 dB | 19.92 to 20.15 dB | | |
-| Response at 2 MHz, five mismatch samples (response) | -1.6 to -0.4 dB | -0.89 to -0.97 dB | | |
-| Output offset before trim, sigma of five samples (trim) | reported | 13.8 mV | | |
-| Input noise, 10 kHz to 2 MHz, an estimate from .noise (noise) | at most 30 uVrms | 15.2 uVrms | 13.6 uVrms | 15.9 uVrms |
-| Bias start-up after a 200 ns ramp (bias) | at most 500 ns | 116 ns | 194 ns | 89 ns |
-| Sequencer and generator current (phasegen) | at most 250 uA | 67 uA | 58 uA | 81 uA |
+| Gain at 500 kHz, code 8 (function, extracted core) | 16 to 24 dB | 19.75 dB | 17.65 dB | 21.88 dB |
+| Supply current (function, extracted core) | at most 1.2 mA | 1.04 mA | | |
+| DC gain after trim (trim, extracted core) | 19.5 to 20.5 dB | 19.94 dB, code 9 | 20.00 dB, code 14 | 20.00 dB, code 2 |
+| HD3, 100 mVpp at 1 MHz, trimmed code (trim, extracted core) | at most -50 dBc | -64.6 dBc, code 9 | -61.7 dBc, code 14 | -64.6 dBc, code 2 |
+| Response at 2 MHz, codes 0 and 15 (response, extracted core) | -1.6 to -0.4 dB | -1.11, -1.16 dB | -1.11, -1.13 dB | -1.18, -1.25 dB |
+| Rejection at 10 MHz, codes 0 and 15 (response, extracted core) | at least 30 dB | 34.2 dB | 34.1 dB | 34.1 dB |
+| CM loop phase margin, six held phases, every code (cmloop, extracted core) | at least 55 deg | 93.7 deg | 95.1 deg | 93.2 deg |
+| Output CM error from 1 us after the supply ramp, codes 0 and 15 (powerup, extracted core) | at most 50 mV | 1.5 mV | 39.5 mV | 16.4 mV |
+| Thin-oxide stress through power-up (powerup, extracted core) | at most 1.98 V | 1.979 V | 1.772 V | **2.197 V** |
+| Gain after trim, five mismatch samples (trim, extracted core) | 19.5 to 20.5 dB | 19.81 to 20.16 dB, codes 9 and 10 | | |
+| Response at 2 MHz, codes 0 and 15, five mismatch samples (response, extracted core) | -1.6 to -0.4 dB | -1.09 to -1.17 dB | | |
+| Output offset before trim, sigma of five samples (trim, extracted core) | reported | 15.0 mV | | |
+| Input noise, 10 kHz to 2 MHz, an estimate from .noise (noise, schematic) | at most 30 uVrms | 14.7 uVrms | 13.2 uVrms | 15.5 uVrms |
+| Bias start-up after a 200 ns ramp (bias, schematic) | at most 500 ns | 116 ns | 194 ns | 89 ns |
+| Bias current 2 us after the ramp (bias, schematic) | at least 20 uA | 40.7 uA | 28.3 uA | 56.5 uA |
+| Sequencer and generator current (phasegen, schematic) | at most 250 uA | 180 uA | 157 uA | 202 uA |
+| Shortest phase on-time at the gates (phasegen, schematic) | at least 4.2 ns | 4.56 ns | 4.51 ns | 4.64 ns |
+| Smallest gap between phases (phasegen, schematic) | at least 150 ps | 306 ps | 348 ps | 243 ps |
+| Gate on-resistance, 0.45 V to 1.35 V (gate, schematic) | at most 1.5 kOhm | 0.79 kOhm | 1.03 kOhm | 0.55 kOhm |
+| Thin-oxide stress, boost, generator and gates (gate, schematic) | at most 1.98 V | 1.912 V | 1.890 V | **2.104 V** |
+| Largest trim step (gm, schematic) | at most 0.5 dB | 0.48 dB | 0.48 dB | 0.46 dB |
+| Trim reach below and above code 9 (gm, schematic) | at least 2.6 dB | 2.67 dB, 2.62 dB | | |
+| Headroom of pair, cascodes, tails and loads (gm, schematic) | at least 50 mV | 55.1 mV | **33.2 mV** | **43.1 mV** |
+| Transconductance at code 8 (gm, schematic) | reported | 0.874 mS | 0.764 mS | 1.003 mS |
+| HD3 of the pair alone, code 8 (gm, schematic) | reported | -76.6 dBc | -70.3 dBc | -81.7 dBc |
+| CM margin of transconductor and CMFB alone (cmfb, schematic) | reported | 93.9 deg | 93.8 deg | 93.3 deg |
+| CM settling after a 50 mV step of vcm (cmstep, extracted core) | reported | 508 ns | 519 ns | 1442 ns |
+| Response at 2 MHz, code 8 (core in flarix_core.toml, extracted core) | -1.6 to -0.4 dB | -1.13 dB | -1.11 dB | -1.20 dB |
+| Wiring of a sampling-unit net, largest (unitnets, extraction) | at most 10 fF | **32.7 fF** | | |
+| Wiring spread of the six sampling-unit nets (unitnets, extraction) | at most 2 fF | 0.05 fF | | |
 
-The bold figures miss. At ss_cold the transmission gates of nfet_01v8_lvt and pfet_01v8 do not conduct
-between about 0.8 V and 1.05 V, so the ring stops transferring charge around its 0.9 V common mode
-(doc/design_review.rst, R18). The real-number model, the logic bench and the flow are
-not built yet, and the filter core is not drawn. Each open item is listed in signoff/pending, which CI
-prints.
+signoff's own report calls every one of these rows "on the schematic", since the blocks around the core
+have no layout yet. The bold figures miss, and each stands in signoff/pending with its reason. At ff_hot vdd is 1.98 V,
+the rating itself, so any overshoot of a logic node past the rails fails the two stress rows. The
+sampling-unit nets carry 32.7 fF, most of it from the generator cells themselves. The core's row in
+flarix_core.toml stands on its schematic item, since the blocks around the core in its bench are not
+drawn yet. The transconductor's headroom misses the plan's 50 mV at ss_cold and ff_hot. The
+real-number model, the logic bench and the flow are not built yet. The common mode settled after a
+step of vcm in 1442 ns at ff_hot in this run, where the first CI run of this landing, before the ADC
+switches and the boost changed, gave 438 ns to 524 ns over the three corners. That row has no limit, and the cause was not looked
+for.
 
-Every whole-circuit run simulates 3 us or less, and the trim command makes at most six runs (five at
-tt). The probes of one mismatch sample share one draw, since every run of a sample loads the same
-seeded models: the offset read at each probe of a sample stays within a few millivolts. The bias
-bench's 100 us ramp is the only longer run, and simulates the bias block alone in about a second.
+Every whole-circuit run simulates 3 us or less, except the trim, which keeps one part powered
+through libngspice for 9.3 us, or 7.3 us for a mismatch sample, which skips the tone. A search with
+every settling time 1.5 times as long found the same code at tt (doc/design_review.rst, R9).
 
-The whole circuit takes about 46 s of CPU per simulated microsecond at tt (the function bench run
-alone, 3 us in 145 s including model loading), against a budget of 30 s (doc/design_review.rst, R19). A whole `signoff run` took
-23 minutes of wall time on 8 cores (9,990 s of CPU), inside CI's aim of 30 minutes.
+The whole circuit takes 770 s of CPU for the function bench's 3 us at tt (256 s per simulated
+microsecond), read with /usr/bin/time while the machine carried about 1.3 runs per core. The same
+bench alone took 376 s (125 s per microsecond) before this landing's last changes, against the plan's
+budget of 30 s (doc/design_review.rst, R19). The run of `.ci/run` that gave the figures above took
+7,127 s of wall time on 8 cores, with other runs sharing the machine for much of it, and the first CI
+run of this landing, which stopped after signoff/flarix.toml, took 4,994 s. Both are far over CI's aim
+of 30 minutes, and the cost stands on the pending list (simulation_cost).
 
 ![Whole circuit at tt](doc/plots/function_tt.png)
 
-The plot is the function bench at tt, code 8 (schematic), drawn by `make plots` from the records of the
-last signoff run.
+The plot is the function bench at tt, code 8, on the extracted core, drawn by `make plots` from the
+records of that run.
+
+## Layout
+
+The filter core is drawn by one Magic script, layout/flarix_core.tcl, from the kit's device generators,
+and `make layout` writes build/layout/flarix_core.gds. Each sampling unit of four MIM units sits beside
+its own six transmission gates in the centre strip, the six ring nets run as buses along it, and the CH,
+CM and CO units of both sides lie above and below in a common-centroid array, interleaved about the
+centre line, with dummy units in a column at each end and a row along each outer edge. The core
+measures 46,185 um2. `signoff run signoff/flarix_core.toml` runs DRC in the kit's KLayout deck and
+Magic's full rules, LVS by Magic's extraction and Netgen against spice/flarix_core.spice, and the
+extraction that every bench of signoff/flarix.toml then simulates in place of the schematic core. The
+other blocks are not drawn yet.
+
+![Filter core layout](doc/plots/flarix_core_layout.png)
+
+The plot is drawn by `make layout-plot` from the GDS with KLayout.
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45,
-Yosys, the sky130A kit under `$PDK_ROOT`, Python 3 with NumPy, and pytest. Only a run whose last line
+The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45 and
+libngspice, Yosys, Magic, Netgen, KLayout, the sky130A kit under `$PDK_ROOT`, Python 3 with NumPy, and
+pytest. Only a run whose last line
 is SIGNOFF PASS is signed off. This landing ends SIGNOFF OPEN, with every miss on the pending list.
 
 | Command | What it does |
@@ -166,6 +211,9 @@ is SIGNOFF PASS is signed off. This landing ends SIGNOFF OPEN, with every miss o
 | `make` | synthesises the sequencer and writes its transistor netlist and nodeset under build/seq |
 | `make typical` | the main job: the whole circuit at tt, printing its figures and the rows it meets |
 | `make check` | the test command: the project's tests, then `signoff run` on each configuration in signoff/ |
+| `make layout` | draws the filter core in Magic into build/layout/flarix_core.gds |
+| `make layout-plot` | draws doc/plots/flarix_core_layout.png from that GDS |
+| `make crossings` | the shortest bench of each block at the two crossings, outside CI, logs in build/crossings |
 | `signoff sim signoff/flarix.toml BENCH --corner tt` | one bench at one corner while designing |
 
 `.ci/run` installs what CI needs and runs `make check`.
@@ -174,3 +222,4 @@ is SIGNOFF PASS is signed off. This landing ends SIGNOFF OPEN, with every miss o
 
 - doc/design_review.rst: the findings of the design review, their fixes and the runs that cover them.
 - doc/failures.rst: the design failures met so far, with cause and fix.
+- doc/crossings.rst: the runs at the crossings of process, supply, temperature and passives.
