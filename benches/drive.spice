@@ -23,7 +23,7 @@ vhold hold_source 0 pulse(0 {vdd * clock_on} 52n 100p 100p 49.9n 100n)
 rtrack track_source track 50
 rhold hold_source hold 50
 xadc adc_top adc_bottom sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
-* ADC switches, near 1 kOhm worst at ss_cold, so 50 ns is about 25 time constants
+* ADC switches, 0.95 kOhm worst at ss_cold, so 50 ns is about 26 time constants
 * A third of this width, 3 kOhm at ss_cold, settled to only eight time constants, and the charge that its
 * signal-dependent settling returned at each reconnection put the output's HD3 at -49 dBc at code 14.
 xadc_top_n outp track adc_top 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1

@@ -155,16 +155,16 @@ beside each trimmed figure. The crossings are in doc/crossings.rst.
 | Wiring of a sampling-unit net, largest (unitnets, extraction) | at most 10 fF | **32.7 fF** | | |
 | Wiring spread of the six sampling-unit nets (unitnets, extraction) | at most 2 fF | 0.05 fF | | |
 
-signoff's own report calls every one of these rows "on the schematic", since the blocks around the core
-have no layout yet. The bold figures miss, and each stands in signoff/pending with its reason. At ff_hot vdd is 1.98 V,
-the rating itself, so any overshoot of a logic node past the rails fails the two stress rows. The
-sampling-unit nets carry 32.7 fF, most of it from the generator cells themselves. The core's row in
-flarix_core.toml stands on its schematic item, since the blocks around the core in its bench are not
-drawn yet. The transconductor's headroom misses the plan's 50 mV at ss_cold and ff_hot. The
-real-number model, the logic bench and the flow are not built yet. The common mode settled after a
-step of vcm in 1442 ns at ff_hot in this run, where the first CI run of this landing, before the ADC
-switches and the boost changed, gave 438 ns to 524 ns over the three corners. That row has no limit, and the cause was not looked
-for.
+signoff's own report calls every row above but the two read from the extraction "on the schematic",
+since the blocks around the core have no layout yet. The bold figures miss, and each stands in
+signoff/pending with its reason. At ff_hot vdd is 1.98 V, the rating itself, so any overshoot of a logic
+node past the rails fails the two stress rows. The sampling-unit nets carry 32.7 fF, most of it from the
+generator cells themselves. The core's row in flarix_core.toml stands on its schematic item, since the
+blocks around the core in its bench are not drawn yet. The transconductor's headroom misses the plan's
+50 mV at ss_cold and ff_hot. The real- number model, the logic bench and the flow are not built yet. The
+common mode settled after a step of vcm in 1442 ns at ff_hot in this run, where the first CI run of this
+landing, before the ADC switches and the boost changed, gave 438 ns to 524 ns over the three corners.
+That row has no limit, and the cause was not looked for.
 
 Every whole-circuit run simulates 3 us or less, except the trim, which keeps one part powered
 through libngspice for 9.3 us, or 7.3 us for a mismatch sample, which skips the tone. A search with
