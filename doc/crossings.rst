@@ -5,8 +5,8 @@ The locked corners move process, supply, temperature and the passives together. 
 them against each other, so that a block meets the slow transistors with fast passives, and the other
 way round. ``make crossings`` runs the shortest bench of each block once at each crossing, outside CI,
 from crossings/flarix_crossings.toml, which includes signoff/flarix.toml and adds the two corners
-below. Every run simulates the extracted filter core with the other blocks as schematics, with no
-mismatch. The logs are written to build/crossings/BENCH.log.
+below, with no mismatch. Every whole-circuit bench (trim, response, powerup) simulates the extracted
+filter core with the other blocks as schematics, and the other benches simulate schematics alone. The logs are written to build/crossings/BENCH.log.
 
 .. list-table::
    :header-rows: 1
@@ -33,10 +33,10 @@ capacitors, so slow_cross asks the trim for the lowest codes and fast_cross for 
 Runs
 ----
 
-The runs below were made with ``make crossings`` on commit 7256be0, which had the narrower ADC
-switches in benches/drive.spice and the boost before its stacks were reordered and its comparator
-outputs loaded (doc/failures.rst). Those changes came after, and the runs of the blocks that they
-touch were not repeated, except where a second table says so.
+The runs below were made with ``make crossings`` on commit 7256be0. The ADC switches in
+benches/drive.spice were widened and the boost's logic was changed after it (doc/failures.rst), and
+the bias, cmfb and gm benches hold neither change, so their runs stand. The other benches were run
+again on commit f9d01b5, in the second table.
 
 .. list-table::
    :header-rows: 1
@@ -86,72 +86,13 @@ touch were not repeated, except where a second table says so.
      - reported
      - -70.5 dBc
      - -75.5 dBc
-   * - phasegen
-     - generator_current
-     - at most 250 uA
-     - 161 uA
-     - 160 uA
-   * - phasegen
-     - phase_on_time
-     - at least 4.2 ns
-     - 4.51 ns
-     - 4.53 ns
-   * - phasegen
-     - phase_gap
-     - at least 150 ps
-     - 350 ps
-     - 325 ps
-   * - gate
-     - gate_on_resistance, 0.45 V to 1.35 V
-     - at most 1.5 kOhm
-     - 1.04 kOhm
-     - 0.72 kOhm
-   * - gate
-     - gate_stress
-     - at most 1.98 V
-     - 1.89 V
-     - 1.74 V
-   * - trim
-     - gain after trim
-     - 19.5 to 20.5 dB
-     - 19.97 dB, code 2
-     - not finished
-   * - trim
-     - hd3 at the trimmed code
-     - at most -50 dBc
-     - -51.4 dBc, code 2
-     - not finished
-   * - response
-     - response_2mhz, codes 0 and 15
-     - -1.6 to -0.4 dB
-     - -1.27 dB, -1.22 dB
-     - -1.19 dB, -1.15 dB
-   * - response
-     - rejection_10mhz
-     - at least 30 dB
-     - 32.9 dB
-     - 33.8 dB
-   * - powerup
-     - cm_startup, codes 0 and 15
-     - at most 50 mV
-     - 15.1 mV
-     - 3.1 mV
-   * - powerup
-     - powerup_stress
-     - at most 1.98 V
-     - 1.80 V
-     - 1.84 V
-
-The trim run at fast_cross on commit 7256be0 was stopped before it finished, once the runs below had
-started.
 
 Runs on commit f9d01b5
 ----------------------
 
-After the ADC switches were widened and the boost's logic was loaded, ``signoff sim
-crossings/flarix_crossings.toml BENCH --corner CROSSING --samples 0`` was run again on commit f9d01b5
-for the benches below, in clones of that commit. The bias, cmfb and gm benches hold neither change and
-were not run again.
+``signoff sim crossings/flarix_crossings.toml BENCH --corner CROSSING --samples 0`` was run for the
+benches below in clones of commit f9d01b5. On commit 7256be0 the trim had given -51.4 dBc at
+slow_cross, code 2, and its run at fast_cross was stopped before it finished.
 
 .. list-table::
    :header-rows: 1
@@ -227,15 +168,15 @@ Misses
 
 The trim's spans are planned at tt (trim_span_low and trim_span_high carry corners = tt), and the
 crossings shrink them to 2.41 dB to 2.65 dB. The trim search itself still found a code inside 0 to 15
-with the gain in its window at both crossings, which is what the spans are for. The response bench
-shows the untrimmed range of the whole circuit there: codes 0 and 15 give 19.46 dB and 24.28 dB at
-slow_cross, and 14.81 dB and 20.03 dB at fast_cross. Code 15 at fast_cross lies 0.53 dB above the
-lower edge of the gain window, and code 0 at slow_cross 1.04 dB below its upper edge, which is the
-margin the trim keeps at the crossings.
+with the gain in its window at both crossings, which is what the spans are for. The response bench shows
+the untrimmed range of the whole circuit there, in the runs on commit f9d01b5: codes 0 and 15 give 19.46
+dB and 24.28 dB at slow_cross, and 14.81 dB and 20.03 dB at fast_cross. Code 15 at fast_cross lies 0.53
+dB above the lower edge of the gain window, and code 0 at slow_cross 1.04 dB below its upper edge, which
+is the margin the trim keeps at the crossings.
 
 The transconductor's headroom falls to 26.8 mV at slow_cross, where the constant-gm current rises
-with the low resistors and the thresholds rise with ss and the cold. It misses the plan's 50 mV at ss_cold and ff_hot too, and stands on the pending
-list under gm_headroom. The pair still gives -70.5 dBc alone at code 8 there, and the trim bench's HD3
+with the low resistors and the thresholds rise with ss and the cold. It misses the plan's 50 mV at
+ss_cold and ff_hot too, and stands on the pending list under gm_headroom. The pair still gives -70.5 dBc alone at code 8 there, and the trim bench's HD3
 at the trimmed code meets its row at both crossings.
 
 With the narrower ADC switches, HD3 at slow_cross was -51.4 dBc, 1.4 dB inside its row. The same

@@ -210,8 +210,8 @@ The first CI run of this landing found HD3 of -49.25 dBc at ss_cold, at code 14,
 run of the whole circuit at ss_cold, code 15, with the 1 MHz tone, read HD3 at every ring
 node: -51.9 dBc at H, -54.6 dBc at M and -48.7 dBc at the output, so the distortion arose at the output.
 These runs were made outside CI on the extracted core. The bench's ADC switches, kit transmission gates
-of 4 um and 8 um with their gates at vdd, reach about 3 kOhm at ss_cold and settle the 1 pF over only
-eight time constants in 50 ns. The charge that their signal-dependent settling left on the capacitor
+of 4 um and 8 um with their gates at vdd, reach about 3 kOhm at ss_cold, three times the 0.95 kOhm
+swept for the wider gates below, and settle the 1 pF over only eight time constants in 50 ns. The charge that their signal-dependent settling left on the capacitor
 came back at every reconnection. Switches three times as wide gave -58.4 dBc at the output, and ideal
 100 Ohm switches gave -57.6 dBc, in runs of the same deck. benches/drive.spice now uses the wider
 switches, and the README's ADC interface states the switch resistance that the filter needs. The trim

@@ -136,7 +136,7 @@ xgp2 gb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=
 xgp3 gb req vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xgin g gb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xgip g gb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xgcg g vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ against the input edge through the gate overlaps
+xgcg g vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 8 fF against the kicks of the nor gates it drives
 
 * Non-overlapping bottom-plate phases, pa low and pb high while stopped
 * Overlapping phases let each charging switch stay on while its capacitor rises, which returned

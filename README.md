@@ -95,9 +95,10 @@ the ring at 2 MHz, and the ring's capacitors are centred with this load.
 The benches build this load from a kit MIM capacitor between two kit transmission gates
 (benches/drive.spice), with bench sources on their gates, tracking from a rising edge of clk. With the
 clock stopped, as in the cmloop bench, the ADC stays tracking. The switch resistance is that of these
-gates at ss_cold, read from an operating-point sweep (0.95 kOhm at 0.9 V). Gates of a third of this
-width, near 3 kOhm, left a signal-dependent settling error on the capacitor that returned at each
-reconnection and put the output's HD3 at -49 dBc at ss_cold (doc/failures.rst).
+gates at ss_cold, read from an operating-point sweep of one gate on the kit's models outside CI (0.95
+kOhm at 0.9 V). Gates of a third of this width, near 3 kOhm, left a signal-dependent settling error on
+the capacitor that returned at each reconnection and put the output's HD3 at -49 dBc at ss_cold
+(doc/failures.rst).
 
 An ADC that clears its capacitor before each track draws 1 pF times the differential output at every
 sample. Two runs outside CI (whole circuit at tt, code 8, schematic core, the trim's DC step of 10 mV
