@@ -140,7 +140,8 @@ test or run that covers it. Where the covering run is not built yet, it is liste
      - KLU and a looser truncation-error tolerance (trtol = 20) took a 0.6 us run from 45 s to 25 s,
        with the output within 1e-4 of the default. The boost adds 86 transistors and the trim now
        keeps one session. With the extracted core, the boost and the switched ADC load the function
-       bench now costs about 125 s of CPU per simulated microsecond at tt, and CI runs far over its
+       bench now costs about 125 s of CPU per simulated microsecond at tt (the bench alone on the
+       extracted core, a run outside CI), and CI runs far over its
        30 minutes. The cost stands on the pending list (simulation_cost).
      - the CI wall time recorded in the README
    * - R20

@@ -26,13 +26,13 @@ The complex poles come from switches and capacitors alone.
 
 The inverting loop closes around all three capacitors of each side, so a sampling capacitor visits six
 places (H+, M+, O+, H-, M-, O-) before it returns, and the move from O+ to H- inverts its charge. Six
-sampling units of 370 fF of MIM plus about 32 fF of switches and 33 fF of extracted wiring, one phase
-apart, give every node one transfer in each 5 ns phase, so each node sees a switched-capacitor
-resistance R = 1/(fS CS) of about 11.5 kOhm at 200 MHz. The loop (1 + sRC)^3 + 1 gives a real pole
-at 2/RC and a pair at 1/RC with Q = 1. The differential DC gain is Gm R, less the loss at H from the
-transconductor's output resistance and the CMFB's sense resistors. The design follows the third-order
-prototype of Lüleç's thesis, "A Continuous-Time Modelling and Design Approach for Oversampled Passive
-Switched-Capacitor Filters", sections 3.2 and 5.1.
+sampling units of 370 fF of MIM plus about 32 fF of switches and 33 fF of extracted wiring (the unitnets
+bench of the CI run), one phase apart, give every node one transfer in each 5 ns phase, so each node
+sees a switched-capacitor resistance R = 1/(fS CS) of about 11.5 kOhm at 200 MHz. The loop (1 + sRC)^3 +
+1 gives a real pole at 2/RC and a pair at 1/RC with Q = 1. The differential DC gain is Gm R, less the
+loss at H from the transconductor's output resistance and the CMFB's sense resistors. The design follows
+the third-order prototype of Lüleç's thesis, "A Continuous-Time Modelling and Design Approach for
+Oversampled Passive Switched-Capacitor Filters", sections 3.2 and 5.1.
 
 The switches are transmission gates of nfet_01v8_lvt and pfet_01v8. At ss, -40 C and 1.62 V such a
 gate does not conduct around the 0.9 V common mode with its gates at the rails, so the six nfet phase
@@ -190,11 +190,11 @@ The filter core is drawn by one Magic script, layout/flarix_core.tcl, from the k
 and `make layout` writes build/layout/flarix_core.gds. Each sampling unit of four MIM units sits beside
 its own six transmission gates in the centre strip, the six ring nets run as buses along it, and the CH,
 CM and CO units of both sides lie above and below in a common-centroid array, interleaved about the
-centre line, with dummy units in a column at each end and a row along each outer edge. The core
-measures 46,185 um2. `signoff run signoff/flarix_core.toml` runs DRC in the kit's KLayout deck and
-Magic's full rules, LVS by Magic's extraction and Netgen against spice/flarix_core.spice, and the
-extraction that every bench of signoff/flarix.toml then simulates in place of the schematic core. The
-other blocks are not drawn yet.
+centre line, with dummy units in a column at each end and a row along each outer edge. The core measures
+46,185 um2 (signoff's area figure in the CI run). `signoff run signoff/flarix_core.toml` runs DRC in the
+kit's KLayout deck and Magic's full rules, LVS by Magic's extraction and Netgen against
+spice/flarix_core.spice, and the extraction that every bench of signoff/flarix.toml then simulates in
+place of the schematic core. The other blocks are not drawn yet.
 
 ![Filter core layout](doc/plots/flarix_core_layout.png)
 
