@@ -12,11 +12,11 @@ STRESS_CELLS_gate := flarix_boost flarix_phasegen flarix_core_gate
 STRESS_CELLS_powerup := flarix_boost flarix_phasegen flarix_core
 NETLISTS := $(wildcard spice/*.spice) $(SEQ)
 
-.PHONY: all test signoff check typical plots clean layout layout-plot crossings
+.PHONY: all test signoff check typical plots clean layout layout-plot crossings logic flow
 
-all: $(SEQ) $(NODESET) $(STRESS)
+all: $(SEQ) $(NODESET) $(STRESS) build/seq/flarix_seq.v
 
-build/seq/flarix_seq.json: rtl/flarix_seq.sv rtl/flarix_seq.ys
+build/seq/flarix_seq.json build/seq/flarix_seq.v &: rtl/flarix_seq.sv rtl/flarix_seq.ys
 	mkdir -p build/seq
 	yosys -q -l build/seq/yosys.log -s rtl/flarix_seq.ys
 
@@ -40,6 +40,10 @@ check: test signoff
 # The whole circuit at the typical corner
 typical: all
 	signoff sim signoff/flarix.toml function --corner tt
+
+# Sequencer bench and reset test in Icarus, on the RTL and the gate netlist
+logic: all
+	$(PYTHON) -m flarix.logic
 
 clean:
 	rm -rf build

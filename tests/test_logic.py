@@ -1,0 +1,93 @@
+import stat
+
+import pytest
+
+from flarix import logic
+
+BENCH_OUTPUT = """\
+rotations = 166
+illegal_states = 58
+recovery_worst_clocks = 5
+checks = 1937
+failures = 3
+benches/flarix_seq_bench.sv:203: $finish called at 10009000 (1ps)
+"""
+
+RESET_OUTPUT = """\
+unknown at 31000 ps: PULSED s2 = x
+powerup_unknowns = 6
+reset_samples = 2184
+reset_unknowns = 1
+"""
+
+
+def test_known_bench_summary():
+    assert logic.summary(BENCH_OUTPUT, logic.BENCH_SUMMARY) == {"checks": 1937, "illegal_states": 58, "failures": 3}
+
+
+def test_known_reset_summary():
+    values = logic.summary(RESET_OUTPUT, logic.RESET_SUMMARY)
+    assert values == {"powerup_unknowns": 6, "reset_samples": 2184, "reset_unknowns": 1}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    BENCH_OUTPUT.replace("failures = 3\n", ""),
+    BENCH_OUTPUT.replace("failures = 3", "failures = three"),
+    BENCH_OUTPUT.replace("failures = 3", "failures = -3"),
+    BENCH_OUTPUT.replace("failures = 3", "failures = 3.5"),
+    BENCH_OUTPUT + "failures = 0\n",
+    BENCH_OUTPUT.replace("checks = 1937", "checks = 0"),
+    BENCH_OUTPUT.replace("illegal_states = 58", "illegal_states = 12"),
+])
+def test_missing_or_garbled_bench_summary_fails(text):
+    with pytest.raises(logic.LogicError):
+        logic.summary(text, logic.BENCH_SUMMARY)
+
+
+def test_reset_test_without_unknowns_at_power_up_fails():
+    with pytest.raises(logic.LogicError):
+        logic.summary(RESET_OUTPUT.replace("powerup_unknowns = 6", "powerup_unknowns = 0"), logic.RESET_SUMMARY)
+
+
+def fake_tools(folder, vvp_output, vvp_exit=0):
+    """An iverilog that writes an empty image and a vvp that prints the given text, in shell builtins alone."""
+    folder.mkdir()
+    scripts = {
+        "iverilog": 'while [ $# -gt 0 ]; do if [ "$1" = -o ]; then : > "$2"; fi; shift; done\n',
+        "vvp": f"printf '%s' '{vvp_output}'\nexit {vvp_exit}\n",
+    }
+    for name, body in scripts.items():
+        path = folder / name
+        path.write_text("#!/bin/sh\n" + body)
+        path.chmod(path.stat().st_mode | stat.S_IXUSR)
+    return str(folder)
+
+
+def run_main(monkeypatch, tmp_path, path):
+    monkeypatch.setenv("PATH", path)
+    return logic.main(["--work", str(tmp_path / "work"), "--netlist", "rtl"])
+
+
+def test_missing_simulator_fails(monkeypatch, tmp_path):
+    (tmp_path / "empty").mkdir()
+    assert run_main(monkeypatch, tmp_path, str(tmp_path / "empty")) != 0
+
+
+def test_silent_run_fails(monkeypatch, tmp_path, capsys):
+    assert run_main(monkeypatch, tmp_path, fake_tools(tmp_path / "tools", "")) != 0
+    assert "failures =" not in capsys.readouterr().out
+
+
+def test_run_that_ends_early_fails(monkeypatch, tmp_path, capsys):
+    output = "rotations = 166\nbench stopped by its watchdog after 20000 clocks\n"
+    assert run_main(monkeypatch, tmp_path, fake_tools(tmp_path / "tools", output, vvp_exit=1)) != 0
+    assert "failures =" not in capsys.readouterr().out
+
+
+def test_good_run_prints_both_figures(monkeypatch, tmp_path, capsys):
+    path = fake_tools(tmp_path / "tools", BENCH_OUTPUT + RESET_OUTPUT)
+    assert run_main(monkeypatch, tmp_path, path) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "failures = 3" in lines
+    assert "reset_unknowns = 1" in lines
