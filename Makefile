@@ -45,6 +45,10 @@ typical: all
 logic: all
 	$(PYTHON) -m flarix.logic
 
+# Stock OpenROAD flow of the sequencer, outputs and logs in build/flow
+flow:
+	$(PYTHON) -m flarix.flow
+
 clean:
 	rm -rf build
 

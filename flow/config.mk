@@ -1,0 +1,22 @@
+# Stock OpenROAD flow of the sequencer, read by the flow's own Makefile with FLARIX_ROOT set
+export DESIGN_NAME = flarix_seq
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(FLARIX_ROOT)/rtl/flarix_seq.sv
+export SDC_FILE = $(FLARIX_ROOT)/flow/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# Repair at both ends of the supply and temperature range
+LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.05
+
+# Ten cells in a small die
+export DIE_AREA = 0 0 60 60
+export CORE_AREA = 8.28 8.16 51.52 51.68
+export PLACE_DENSITY = 0.4
+
+export NUM_CORES = 2
+export OR_SEED = 1
