@@ -14,7 +14,7 @@ module flarix_seq_bench;
 
     logic clk = 1'b0;
     logic clock_on = 1'b1;
-    logic rst_n = 1'b0;
+    logic rst_n = 1'bx;
     wire s1, s2, s3, s4, s5, s6;
     wire [6:1] state = {s6, s5, s4, s3, s2, s1};
 
@@ -110,6 +110,8 @@ module flarix_seq_bench;
     // Reset at power-up and rotation
     task automatic run_rotation;
         logic [6:1] previous;
+        #0.5;
+        rst_n = 1'b0;
         repeat (3) next_edge;
         check(state == 6'b000001, "s1 not set while reset is held at power-up");
         @(negedge clk);

@@ -1,10 +1,7 @@
-"""Stock OpenROAD flow of the phase sequencer.
+"""Stock OpenROAD flow of the phase sequencer, with its violations and the slack at each of its corners.
 
-Runs the flow in $FLOW_HOME on flow/config.mk through routing, the final report and the flow's KLayout DRC,
-with every output under build/flow, then times the final database at each of the flow's corners with one
-corner loaded at a time. It prints the violations (routing DRC, antenna, KLayout DRC, slew and capacitance)
-and the worst of setup and hold slack at each corner. A failed step, a missing report or an unread line
-ends the bench with a non-zero exit.
+Each corner is timed on the final database with its Liberty alone loaded. A failed step, a missing report
+or an unread line ends the bench with a non-zero exit.
 
     python3 -m flarix.flow [--work build/flow]
 """

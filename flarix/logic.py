@@ -1,8 +1,7 @@
-"""Logic bench of the phase sequencer in Icarus.
+"""Logic bench and reset test of the phase sequencer in Icarus, on the RTL and the gate netlist.
 
-Runs the self-checking bench and the reset test on the RTL and on the synthesised gate netlist with the
-kit's cell models, and prints failures and reset_unknowns once for each netlist. A tool that is missing,
-a compile or run that fails, or a summary that is missing or garbled ends the bench with a non-zero exit.
+failures and reset_unknowns are printed once for each netlist. A missing tool, a failed compile or run,
+or a missing or garbled summary ends the bench with a non-zero exit.
 
     python3 -m flarix.logic [--work DIR] [--netlist rtl gates]
 """

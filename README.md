@@ -214,6 +214,8 @@ is SIGNOFF PASS is signed off. This landing ends SIGNOFF OPEN, with every miss o
 | `make check` | the test command: the project's tests, then `signoff run` on each configuration in signoff/ |
 | `make layout` | draws the filter core in Magic into build/layout/flarix_core.gds |
 | `make layout-plot` | draws doc/plots/flarix_core_layout.png from that GDS |
+| `make logic` | the sequencer's self-checking bench and reset test in Icarus, on the RTL and the gate netlist |
+| `make flow` | the sequencer through the kit's stock OpenROAD flow, outputs and logs in build/flow |
 | `make crossings` | the shortest bench of each block at the two crossings, outside CI, logs in build/crossings |
 | `signoff sim signoff/flarix.toml BENCH --corner tt` | one bench at one corner while designing |
 
