@@ -46,7 +46,7 @@ logic: all
 	$(PYTHON) -m flarix.logic
 
 # Stock OpenROAD flow of the sequencer, outputs and logs in build/flow
-flow:
+flow: build/seq/flarix_seq.v
 	$(PYTHON) -m flarix.flow
 
 clean:

@@ -3,6 +3,8 @@ export DESIGN_NAME = flarix_seq
 export PLATFORM = sky130hd
 
 export VERILOG_FILES = $(FLARIX_ROOT)/rtl/flarix_seq.sv
+# The gate netlist that make writes and every whole-circuit run simulates, in place of the flow's own synthesis
+export SYNTH_NETLIST_FILES = $(FLARIX_ROOT)/build/seq/flarix_seq.v
 export SDC_FILE = $(FLARIX_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
