@@ -120,7 +120,9 @@ test or run that covers it. Where the covering run is not built yet, it is liste
      - minor
      - The first state bit loads only when the others before the last are all low, and the reset is
        released through two flops.
-     - the logic bench, pending
+     - logic bench in Icarus, on the RTL and on the gate netlist: all 58 illegal states deposited in
+       the state register, each legal within five clocks; the release after reset; a planted fault
+       that drops the recovery term (754 failures)
    * - R18
      - At ss, -40 C and 1.62 V the transmission gates of nfet_01v8_lvt and pfet_01v8 do not conduct
        between about 0.8 V and 1.05 V (120 kOhm at 0.93 V against the budget of 1.5 kOhm, from a DC
@@ -141,8 +143,10 @@ test or run that covers it. Where the covering run is not built yet, it is liste
        with the output within 1e-4 of the default. The boost adds 86 transistors and the trim now
        keeps one session. With the extracted core, the boost and the switched ADC load the function
        bench now costs about 125 s of CPU per simulated microsecond at tt (the bench alone on the
-       extracted core, a run outside CI), and CI runs far over its
-       30 minutes. The cost stands on the pending list (simulation_cost).
+       extracted core, a run outside CI), and CI runs far over its 30 minutes. Runs of 0.4 us outside
+       CI put half of the time in the sequencer's cells. Device bypass saved a quarter but moved the
+       function bench's gain by 0.21 dB, and Gear integration and a looser abstol saved nothing
+       (doc/failures.rst). The cost stands on the pending list (simulation_cost).
      - the CI wall time recorded in the README
    * - R20
      - With the whole macro in the deck, the held-clock operating point needed gmin stepping, which

@@ -60,6 +60,37 @@ and Gear integration. Dropping the step limit, using KLU and setting trtol = 20 
 46 s per microsecond with the output within 1e-4 of the default. It is still over the budget of 30 s
 (finding R19).
 
+With the extracted core, the boost and the ADC's switches the cost rose to about 110 s per microsecond.
+The function deck of the CI run at tt was cut to 0.4 us and run by hand outside CI, with one change at
+a time. The deck as it stands took 44 s, with 4.8 Newton iterations per time point and three quarters
+of the time in loading the devices. The sequencer's kit cells (242 transistors) took half of it, since
+the same deck with ideal pulses in place of the sequencer took 22 s. The boost took a seventh of it
+(38 s without it). Neither can leave a whole-circuit run, so they only show where the time goes. Three
+settings of the simulator were tried.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 44
+
+   * - Setting
+     - CPU for 0.4 us
+     - Outcome
+   * - as in CI (KLU, trtol = 20)
+     - 44 s
+     - reference
+   * - device bypass (bypass = 1)
+     - 33 s
+     - rejected, since the function bench's 3 us at tt gave 19.54 dB against 19.75 dB
+   * - Gear integration
+     - 57 s
+     - slower
+   * - abstol of 1e-10 A and 1e-9 A
+     - 66 s, 67 s
+     - no fewer iterations (25,249 and 25,195 against 25,358), and slower under the load of the
+       other runs
+
+The cost therefore stays over its budget, and simulation_cost stays on the pending list.
+
 CMFB sense resistors under 20 R at ff_hot
 -----------------------------------------
 
