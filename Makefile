@@ -12,9 +12,9 @@ STRESS_CELLS_gate := flarix_boost flarix_phasegen flarix_core_gate
 STRESS_CELLS_powerup := flarix_boost flarix_phasegen flarix_core
 NETLISTS := $(wildcard spice/*.spice) $(SEQ)
 
-.PHONY: all test signoff check typical plots clean layout layout-plot crossings
+.PHONY: all test signoff check typical plots clean layout layout-plot crossings model model-sweep
 
-all: $(SEQ) $(NODESET) $(STRESS)
+all: $(SEQ) $(NODESET) $(STRESS) model
 
 build/seq/flarix_seq.json: rtl/flarix_seq.sv rtl/flarix_seq.ys
 	mkdir -p build/seq
@@ -36,6 +36,22 @@ signoff: all $(LAYOUT)
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check: test signoff
+
+# Real-number model, compiled with lossless parameters; the model bench compiles it again at each corner
+MODEL_SOURCES := model/flarix_model.sv model/flarix_model_tb.sv
+
+model: build/model/ideal/flarix_model.vvp
+
+build/model/ideal/flarix_model.vvp: $(MODEL_SOURCES) flarix/model.py
+	$(PYTHON) -m flarix.model ideal build/model/ideal
+
+# The model's response from 100 kHz to 50 MHz at the parameters of a model bench run at tt, outside CI.
+# The default record is that of `signoff sim signoff/flarix.toml model --corner tt`, which the next signoff sim
+# of that bench empties, and the sweep fails on a record of another corner.
+MODEL_RECORD ?= build/signoff/flarix.sim.model/spec/model/tt/model_record.json
+
+model-sweep: model
+	$(PYTHON) -m flarix.model sweep --record $(MODEL_RECORD) --corner tt --out doc/model_response_tt.txt
 
 # The whole circuit at the typical corner
 typical: all

@@ -241,3 +241,10 @@ def test_trim_law_follows_the_inverse_of_gm(tmp_path):
 def test_model_stops_without_its_stimulus(ideal_model):
     with pytest.raises(model.ModelError):
         model.run_tool(["vvp", "-n", str(ideal_model.executable), "+samples=none.txt"], ideal_model.folder, "the model")
+
+
+def test_sweep_of_a_record_of_another_corner_fails(tmp_path):
+    record = tmp_path / "record.json"
+    record.write_text(json.dumps({"corner": "ss_cold", "parameters": model.ideal().record()}))
+    assert model.main(["sweep", "--record", str(record), "--corner", "tt", "--out", str(tmp_path / "out.txt")]) == 1
+    assert not (tmp_path / "out.txt").exists()
