@@ -162,7 +162,7 @@ signoff/pending with its reason. At ff_hot vdd is 1.98 V, the rating itself, so 
 node past the rails fails the two stress rows. The sampling-unit nets carry 32.7 fF, most of it from the
 generator cells themselves. The core's row in flarix_core.toml stands on its schematic item, since the
 blocks around the core in its bench are not drawn yet. The transconductor's headroom misses the plan's
-50 mV at ss_cold and ff_hot. The real- number model, the logic bench and the flow are not built yet. The
+50 mV at ss_cold and ff_hot. The logic bench and the flow are not built yet. The
 common mode settled after a step of vcm in 1442 ns at ff_hot in this run, where the first CI run of this
 landing, before the ADC switches and the boost changed, gave 438 ns to 524 ns over the three corners.
 That row has no limit, and the cause was not looked for.
@@ -183,6 +183,52 @@ of 30 minutes, and the cost stands on the pending list (simulation_cost).
 
 The plot is the function bench at tt, code 8, on the extracted core, drawn by `make plots` from the
 records of that run.
+
+## Real-number model
+
+The model (model/flarix_model.sv, in Icarus) moves charge phase by phase as the circuit does. The
+transconductor pushes i = Gm v - G3 v^3 into H+ and the negative into H-, less the loss G_H at each H
+node, and the current integrates on the H island, CH with the unit that sits there, in ten steps of each
+5 ns phase. At each phase boundary the six units leave their places with their island's voltage and
+share charge at the next place, and the ADC's capacitor joins O+ and O- for ten phases in twenty and keeps
+its charge while it holds. Gm follows the series law of the trim between codes 0, 8 and 15, with 1/Gm
+linear in the code.
+
+The model bench (`python3 -m flarix.model`) takes the parameters from two block runs at the corner. The
+transconductor, CMFB and bias run with both outputs held at 0.9 V, as in the gm bench. AC gives Gm and the
+output admittance, whose real part is G_H and whose imaginary part is the capacitance that the
+transconductor and CMFB add at H, and a DC sweep over 150 mV each way gives the cubic term. The simulated
+core, which is the extraction, runs alone with every gate held open and every net held at 0.9 V, and AC
+reads the capacitance of each ring node and sampling unit to everything else, with the estimated wiring
+outside the core and a kit capacitor of the ADC's size. The model's DC gain is read with the production
+trim's step and timing, and compared with that step of the whole circuit on one powered part at code 8.
+The response is referred to a step held 4 us. IM3 is read at 100 kHz from two tones at 14.0 and 27.9 MHz
+of 100 mVpp differential each, relative to the output that a 100 kHz tone of the same amplitude gives.
+The model takes the coupling between ring nets as capacitance to ground, and the ADC switches' own
+capacitance is left out.
+
+The figures below come from `signoff sim signoff/flarix.toml model --corner CORNER`, one run at each
+corner. The transistor gain simulates the extracted core with the other blocks as schematics, the
+parameters come from the transconductor's schematic and the extracted core, and every other figure is the
+model's, at code 8.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| DC gain, transistors (trim step, extracted core) | reported | 19.594 dB | 17.496 dB | 21.736 dB |
+| DC gain, model (trim step) | reported | 19.667 dB | 17.548 dB | 21.830 dB |
+| Distance of the model from the transistors | at most 0.3 dB | 0.073 dB | 0.052 dB | 0.094 dB |
+| Response at 2 MHz (model) | reported | -1.22 dB | -1.15 dB | -1.31 dB |
+| Rejection at 10 MHz (model) | reported | 34.7 dB | 34.9 dB | 34.6 dB |
+| IM3 at 100 kHz, two tones of 100 mVpp (model) | reported | -69.7 dBc | -64.1 dBc | -74.7 dBc |
+| Gm at codes 0, 8, 15 (gm block run, schematic) | reported | 0.668, 0.874, 1.233 mS | 0.583, 0.764, 1.082 mS | 0.772, 1.003, 1.401 mS |
+| G_H R at code 8 (gm block run, schematic) | at most 0.15 | 0.119 | 0.091 | **0.160** |
+| Sampling unit CS (core block run, extracted) | reported | 430.7 fF | 486.9 fF | 378.6 fF |
+| Node totals over CS, H, M, O (extracted core) | about 14.8 | 15.3, 15.2, 15.1 | 15.3, 15.3, 15.1 | 15.3, 15.2, 15.1 |
+
+At tt the model's 2 MHz point lies 0.06 dB to 0.11 dB below that of the response bench at codes 0 and 15
+in the CI run of the Results, and its 10 MHz rejection 0.5 dB above. G_H R at ff_hot is over the plan's
+0.15 and stands on the pending list. `make model-sweep` runs the model from 100 kHz to 50 MHz at the parameters
+of the tt run and writes doc/model_response_tt.txt.
 
 ## Layout
 
@@ -214,6 +260,8 @@ is SIGNOFF PASS is signed off. This landing ends SIGNOFF OPEN, with every miss o
 | `make check` | the test command: the project's tests, then `signoff run` on each configuration in signoff/ |
 | `make layout` | draws the filter core in Magic into build/layout/flarix_core.gds |
 | `make layout-plot` | draws doc/plots/flarix_core_layout.png from that GDS |
+| `make model` | compiles the real-number model in Icarus with lossless parameters |
+| `make model-sweep` | the model's response from 100 kHz to 50 MHz at the parameters of the last model bench run at tt |
 | `make crossings` | the shortest bench of each block at the two crossings, outside CI, logs in build/crossings |
 | `signoff sim signoff/flarix.toml BENCH --corner tt` | one bench at one corner while designing |
 
