@@ -12,9 +12,9 @@ STRESS_CELLS_gate := flarix_boost flarix_phasegen flarix_core_gate
 STRESS_CELLS_powerup := flarix_boost flarix_phasegen flarix_core
 NETLISTS := $(wildcard spice/*.spice) $(SEQ)
 
-.PHONY: all test signoff check typical plots clean layout layout-plot crossings logic flow
+.PHONY: all test signoff check typical plots clean layout layout-plot crossings logic flow model model-sweep datasheet
 
-all: $(SEQ) $(NODESET) $(STRESS) build/seq/flarix_seq.v
+all: $(SEQ) $(NODESET) $(STRESS) build/seq/flarix_seq.v model
 
 build/seq/flarix_seq.json build/seq/flarix_seq.v &: rtl/flarix_seq.sv rtl/flarix_seq.ys
 	mkdir -p build/seq
@@ -36,6 +36,22 @@ signoff: all $(LAYOUT)
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check: test signoff
+
+# Real-number model, compiled with lossless parameters; the model bench compiles it again at each corner
+MODEL_SOURCES := model/flarix_model.sv model/flarix_model_tb.sv
+
+model: build/model/ideal/flarix_model.vvp
+
+build/model/ideal/flarix_model.vvp: $(MODEL_SOURCES) flarix/model.py
+	$(PYTHON) -m flarix.model ideal build/model/ideal
+
+# The model's response from 100 kHz to 50 MHz at the parameters of a model bench run at tt, outside CI.
+# The default record is that of `signoff sim signoff/flarix.toml model --corner tt`, which the next signoff sim
+# of that bench empties, and the sweep fails on a record of another corner.
+MODEL_RECORD ?= build/signoff/flarix.sim.model/spec/model/tt/model_record.json
+
+model-sweep: model
+	$(PYTHON) -m flarix.model sweep --record $(MODEL_RECORD) --corner tt --out doc/model_response_tt.txt
 
 # The whole circuit at the typical corner
 typical: all
@@ -84,3 +100,7 @@ build/crossings/%.log: all $(LAYOUT) crossings/flarix_crossings.toml
 	for corner in $(CROSSING_CORNERS); do \
 	  signoff sim crossings/flarix_crossings.toml $* --corner $$corner --samples 0 >> $@ 2>&1 || echo "$* $$corner: signoff sim ended with a missed row or a failed run" >> $@; \
 	done
+
+# Results table of doc/datasheet.rst from the records of the last signoff run of both configurations
+datasheet:
+	$(PYTHON) doc/datasheet.py --run "$(RUN)"

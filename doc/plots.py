@@ -1,5 +1,7 @@
 """Plots for the README from the records of the last signoff run (make plots)."""
 
+import csv
+import json
 import sys
 from pathlib import Path
 
@@ -33,11 +35,74 @@ def function_plot():
     figure.savefig(OUT / "function_tt.png")
 
 
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+def record(path):
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no such record")
+    return json.loads(path.read_text())
+
+
+def values(row):
+    """Figures of one row at each corner, from the run's values.csv."""
+    path = RUN / "values.csv"
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no such file")
+    found = {}
+    with path.open(newline="") as stream:
+        for line in csv.DictReader(stream):
+            if line["row"] == row:
+                found.setdefault(line["where"], []).append(float(line["value"]))
+    return found
+
+
+def response_plot():
+    figure, axis = plt.subplots(figsize=(6, 3.5), dpi=100)
+    passband, stopband = values("response_2mhz"), values("rejection_10mhz")
+    for corner, colour in zip(CORNERS, ("C0", "C1", "C2")):
+        response = record(RUN / "model" / corner / "model_record.json")["model"]["response"]
+        axis.semilogx([point["hz"] / 1e6 for point in response], [point["db"] for point in response], "-", color=colour,
+                      label=f"model, {corner}")
+        points = [(2.0, value) for value in passband.get(corner, [])] + [(10.0, -value) for value in stopband.get(corner, [])]
+        axis.semilogx([hz for hz, _ in points], [db for _, db in points], "o", color=colour, fillstyle="none")
+    axis.plot([], [], "ko", fillstyle="none", label="transistors, codes 0 and 15")
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("response (dB)")
+    axis.set_title("Response relative to DC, model at code 8, extracted core")
+    axis.set_ylim(-80, 5)
+    axis.legend(loc="lower left", fontsize=8)
+    axis.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "response_corners.png")
+
+
+def trim_plot():
+    figure, axis = plt.subplots(figsize=(6, 3.5), dpi=100)
+    axis.axhspan(19.5, 20.5, color="0.9", label="gain window")
+    for corner, colour in zip(CORNERS, ("C0", "C1", "C2")):
+        trim = record(RUN / "trim" / corner / "trim_record.json")
+        probes = sorted((probe["code"], probe["gain_db"]) for probe in trim["probes"])
+        axis.plot([code for code, _ in probes], [gain for _, gain in probes], "o-", color=colour, label=f"{corner}, probes")
+        axis.plot([trim["code"]], [trim["gain_db"]], "*", color=colour, markersize=14)
+    axis.plot([], [], "k*", markersize=10, label="code kept")
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("DC gain (dB)")
+    axis.set_title("Production trim per corner, extracted core")
+    axis.set_xticks(range(16))
+    axis.legend(loc="upper left", fontsize=8)
+    axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "trim_corners.png")
+
+
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     try:
         function_plot()
-    except measure.MeasureError as error:
+        response_plot()
+        trim_plot()
+    except (measure.MeasureError, KeyError, json.JSONDecodeError) as error:
         print(f"plots: {error}; run signoff run signoff/flarix.toml first", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,167 @@
+Flarix datasheet
+================
+
+Flarix is a channel-select low-pass filter for the baseband of a narrowband receiver, built as a SKY130
+hard macro. A source-degenerated transconductor turns the differential input into current, and a
+third-order passive switched-capacitor ring filters it with a 2 MHz band edge at a 200 MHz clock. The
+output drives the ADC's 1 pF differential sampling capacitor directly. The complex poles come from
+switches and capacitors alone, so the filter has no amplifier in its signal path beyond the input
+transconductor. The DC gain of 20 dB is set at production test by a 4-bit code.
+
+The band edge follows fS CS / C and the gain follows Gm R with R = 1/(fS CS), so both track the clock
+and the capacitor ratio. The process spread of the gain is left to the trim, while the shape of the
+response depends on ratios of MIM capacitors and on the clock alone.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30
+
+   * - Quantity
+     - Range
+   * - Supply vdd
+     - 1.62 V to 1.98 V
+   * - Temperature
+     - -40 C to 85 C
+   * - Clock clk
+     - 200 MHz, rail to rail
+   * - Input common mode
+     - 0.8 V
+   * - Common-mode reference vcm
+     - 0.9 V, from the ADC
+   * - Differential input for the distortion figure
+     - 100 mVpp at 1 MHz
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 60
+
+   * - Pin
+     - Direction
+     - Function
+   * - inp, inn
+     - input
+     - differential signal, common mode 0.8 V
+   * - outp, outn
+     - output
+     - filtered differential output, common mode 0.9 V, to the ADC's sampling capacitor
+   * - clk
+     - input
+     - 200 MHz clock
+   * - rst_n
+     - input
+     - sequencer reset, active low, high by the end of the supply ramp
+   * - t0, t1, t2, t3
+     - input
+     - gain trim code, binary, t3 the MSB, code 15 the highest gain
+   * - vcm
+     - input
+     - 0.9 V common-mode reference
+   * - vdd, vss
+     - supply
+     - 1.62 V to 1.98 V, ground
+
+rst_n must be high by the end of the supply ramp. With the sequencer stopped no charge moves from the
+transconductor to the output, and the output common mode cannot settle. The reset is released into
+the sequencer through two flops, so the first phase starts two clocks after rst_n rises.
+
+ADC interface
+-------------
+
+The output is designed for an ADC that samples outp and outn at 10 MS/s, one sample every 20 clocks and
+synchronous with clk. It tracks for 50 ns of every 100 ns, and its capacitor returns to the next track
+holding the charge of its last sample. The ring's capacitors are centred with this load, so the
+response figures below hold for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 40
+
+   * - Parameter
+     - Value
+   * - Sampling rate
+     - 10 MS/s, fS / 20, synchronous with clk
+   * - Track time
+     - 50 ns of every 100 ns
+   * - Sampling capacitor
+     - 1 pF differential, across outp and outn while tracking
+   * - Charge at reconnection
+     - that of the last sample, kept while holding
+   * - Sampling switch
+     - at most about 0.95 kOhm a side from 0.5 V to 1.3 V
+
+An ADC that clears its capacitor before each track costs about 0.8 dB of averaged gain, and the output
+then falls by about 30% at every track start. Such a converter needs the trim to read through it, or a
+buffer. These two figures come from a run outside CI at tt on the schematic core, recorded in the
+README.
+
+Gain trim
+---------
+
+The code on t0 to t3 shortens the transconductor's degeneration in near-binary series segments. The
+gain rises with the code, and code 9 sits at the centre of the range at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 40
+
+   * - Property
+     - Value (gm bench at tt, schematic)
+   * - Codes
+     - 16, binary, gain rising with the code
+   * - Reach below code 9
+     - 2.67 dB
+   * - Reach above code 9
+     - 2.62 dB
+   * - Largest step
+     - 0.48 dB
+
+The production test finds the code as follows. With the part powered and clocked, the tester holds the
+input common mode at 0.8 V and applies a DC differential input of +10 mV and then -10 mV, waiting for
+the output to settle at each level and averaging it over two ADC periods. The gain at a code is the
+change of the differential output over the change of the input. The tester binary-searches the code
+whose gain lies nearest 20.0 dB, also reads the neighbouring code, since a plain search can end a
+whole step short, and keeps the nearer of the two. The output offset is read at code 8 before the trim
+and is not corrected.
+
+The first reading settles for 1.2 us from power-up, a change of level for 1.0 us and a change of
+code for 0.7 us. A search of five or six probes therefore takes about 9 us of test time. The script
+that runs the search is flarix/trim.py, and its figures in the table below come from the transistors
+of the whole circuit with the extracted core at each corner.
+
+Performance
+-----------
+
+Every row below is held by ``signoff run`` at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+-40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
+Rows that are judged at tt alone give no figure at the other corners. A cell gives the figure at that
+corner, or the range of the figures printed there, such as those of two trim codes or of the
+mismatch samples. The netlist column says what was simulated.
+
+- extracted core: the whole circuit, with the filter core as extracted from its layout by Magic
+  (capacitance only) and the other blocks as schematics.
+- schematic: a block bench on schematics alone.
+- extraction: a figure read from the extracted netlist itself.
+- model: the real-number SystemVerilog model in Icarus, with its parameters from block simulations at
+  that corner.
+- RTL in Icarus and routed layout: the sequencer's logic bench and its stock OpenROAD flow, which no
+  corner of the table bears on.
+
+The codes column gives the trim codes behind the figure. A trimmed figure carries the code that the
+production trim found at that corner beside it. The status is that of ``signoff run``, and a missed row
+stands on the project's pending list with its reason.
+
+.. include:: datasheet_results.rst
+
+Plots
+-----
+
+.. image:: plots/flarix_core_layout.png
+   :alt: Filter core layout
+
+The filter core as drawn, from ``make layout-plot``.
