@@ -67,8 +67,9 @@ Pins
      - 1.62 V to 1.98 V, ground
 
 rst_n must be high by the end of the supply ramp. With the sequencer stopped no charge moves from the
-transconductor to the output, and the output common mode cannot settle. The reset is released into
-the sequencer through two flops, so the first phase starts two clocks after rst_n rises.
+transconductor to the output, and the output common mode cannot settle. While rst_n is low the sequencer holds its first state, and
+since the release passes through two flops, the ring leaves that state two clocks after rst_n rises
+(logic bench).
 
 ADC interface
 -------------

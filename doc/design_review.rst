@@ -19,14 +19,15 @@ test or run that covers it. Where the covering run is not built yet, it is liste
      - serious
      - The inverting loop closes around all three capacitors of each side, with six phases and six
        interleaved sampling units (flarix_core, flarix_phasegen, flarix_seq).
-     - response bench (rej_10mhz_db) at every corner; the model's response record is pending
+     - response bench (rej_10mhz_db) at every corner; the model bench's response record from 100 kHz
+       to 50 MHz at every corner, and its long sweep at tt (make model-sweep)
    * - R2
      - H swings 1.27 times the output, so at code 15 at ff_hot the pair leaves saturation.
      - serious
      - HD3 is judged at the code that the production trim finds, and the H window of 0.55 V to 1.25 V
        is budgeted for the trimmed gain.
      - trim bench (hd3_dbc at the trimmed code) at every corner; gm bench (gm_headroom) at every
-       corner; the crossing runs are pending
+       corner; the crossing runs (doc/crossings.rst)
    * - R3
      - Harmonics were added in power, so the HD3 budget came out at -50.0 dBc.
      - serious
@@ -46,7 +47,8 @@ test or run that covers it. Where the covering run is not built yet, it is liste
      - Gm, gm and the degeneration factor disagreed, so code 8 gave 23.5 dB.
      - serious
      - Degeneration factor near 3, Gm 0.85 mS per output at code 8.
-     - gm bench (gm_code0, gm_code8, gm_code15) at every corner
+     - gm bench (gm_code0, gm_code8, gm_code15) at every corner; the model bench's transconductor
+       run, whose Gm at the same codes sets the model's gain
    * - R7
      - A second pole near the CM loop's crossover left about 10 degrees of margin.
      - serious
@@ -162,8 +164,8 @@ test or run that covers it. Where the covering run is not built yet, it is liste
      - The rail is regulated near 2.2 V against a reference from the bias (2.16 V to 2.20 V mean over
        the corners, gate bench), its pMOS wells sit on the rail, which the keeper holds at vdd or
        above, and the boost stays off until the mean of outp and outn passes about 0.6 V, the bias
-       runs and the clock runs. Thin-oxide stress is 1.89 V at ss_cold and 1.93 V at tt, but 2.09 V
-       at ff_hot, where vdd is the 1.98 V rating itself and ordinary logic edges overshoot the rails
+       runs and the clock runs. Thin-oxide stress in the gate bench is 1.89 V at ss_cold and 1.91 V at
+       tt, but 2.10 V at ff_hot, where vdd is the 1.98 V rating itself and ordinary logic edges overshoot the rails
        (open, on the pending list). Gate-to-body is printed apart and not counted.
      - gate bench (gate_on_resistance, gate_stress) and powerup bench (powerup_stress) at every corner
    * - R22

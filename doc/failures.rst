@@ -262,3 +262,52 @@ about 8 fF on g, lpb and lqb gave 2.197 V at ff_hot, in a nor gate of the genera
 tt, in the comparator's reset device. The figures after the first come from runs of the powerup bench
 outside CI, on the extracted core and with the earlier, narrower ADC switches. ff_hot stays on the
 pending list, as for the gate bench.
+
+Loss at H over its budget at ff_hot
+-----------------------------------
+
+The model bench's transconductor run reads G_H R at code 8 as 0.119 at tt, 0.091 at ss_cold and 0.160
+at ff_hot, against the plan's 0.15, from `signoff sim signoff/flarix.toml model` at each corner. Both
+factors rise at ff_hot. G_H is 12.1 uS there against 10.2 uS at tt, and R = 1/(fS CS) is 13.2 kOhm
+against 11.6 kOhm, since the MIM is low. Which devices lower the output resistance was not looked
+into. The response rows still hold at ff_hot, so nothing was changed, and the budget stands on the
+pending list (loss_at_h).
+
+Model read its step gain high
+-----------------------------
+
+The model's first DC reading lay 0.024 dB above Gm R in the lossless case. The mean over the reading
+window interpolated its last point across the change of level, so part of the new level leaked into
+the old one. The model bench now averages over whole held phases only, and the lossless ring reads Gm R
+exactly once settled (tests/test_model.py).
+
+Icarus refused the model's arrays and the bench's references
+------------------------------------------------------------
+
+Icarus 13 has no unpacked array parameters, so the model takes each ring node and sampling unit as its
+own real parameter and gathers them by index in small functions. It also has no ref ports, so the reset
+test picks each copy's state by a function, and it refuses a force from an automatic variable, so the
+logic bench forces one module-level variable onto the six state nets. In the gate netlist a forced flop
+output is held through one rising edge and released 1 ns after it, since a released net at once takes
+its flop's output again.
+
+Power-up reset missed by the RTL
+--------------------------------
+
+A variable set to 0 in its declaration makes no event at time zero, so the RTL's negedge reset did not
+fire for a reset held low from power-up, while the kit's cell models did. Both logic benches now start
+rst_n unknown and drive it low 0.5 ns later, as at the start of the supply ramp.
+
+Flow's fanout count crashed OpenROAD
+------------------------------------
+
+sta::max_fanout_violation_count crashed OpenROAD with signal 11 when no fanout limit was set. The flow's
+timing script counts slew and capacitance violations only.
+
+Flow synthesised its own netlist
+--------------------------------
+
+The first flow script let the stock flow synthesise the RTL, which gave or4 and nor2 cells where the
+netlist of every whole-circuit run has or3 and nor3. The flow now takes the netlist that make writes
+(SYNTH_NETLIST_FILES), so the routed block holds the simulated cells with the clock tree and hold
+buffers that the flow adds.
