@@ -159,8 +159,39 @@ stands on the project's pending list with its reason.
 
 .. include:: datasheet_results.rst
 
+Signoff's own status calls the simulated rows "on the schematic", since the blocks around the core have
+no layout yet, although every whole-circuit bench simulates the extracted core. The core's own row in
+its configuration (core_response_2mhz) stands on the pending list for that reason alone, and its
+figures lie inside the limit. The rows that miss are the thin-oxide stress at ff_hot, where vdd is the
+1.98 V rating itself, the transconductor's headroom against the plan's 50 mV margin, and the wiring of
+the sampling-unit nets, and each stands on the pending list with its reason.
+
+Behavioural model
+-----------------
+
+A real-number SystemVerilog model (model/flarix_model.sv, run in Icarus) moves charge between the ring
+capacitors phase by phase as the six sampling units rotate. It takes Gm and its cubic term at codes 0, 8
+and 15, the loss at H, and the capacitance of every ring node and sampling unit from block simulations
+at the same corner, the last from the extracted core. Its DC gain lies within 0.1 dB of the transistors'
+at every corner (model_agreement above), so it can stand in for records too long for a transistor run.
+Its IM3 for two 100 mVpp tones at 14.0 MHz and 27.9 MHz, which fall at 100 kHz, is in the table above as
+model_im3. doc/model_response_tt.txt holds the model's response from 100 kHz to 50 MHz at tt, written
+by ``make model-sweep`` from the tt record of the same run. The model treats the coupling between ring
+nets as capacitance to ground and has no charge injection.
+
 Plots
 -----
+
+.. image:: plots/response_corners.png
+   :alt: Response per corner
+
+The model's response at each corner at code 8, with the response bench's transistor figures at 2 MHz
+and 10 MHz for codes 0 and 15, from the run named above.
+
+.. image:: plots/trim_corners.png
+   :alt: Trim per corner
+
+The codes that the production trim probed at each corner on the transistors, and the code it kept.
 
 .. image:: plots/flarix_core_layout.png
    :alt: Filter core layout

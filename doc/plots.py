@@ -58,21 +58,26 @@ def values(row):
 
 
 def response_plot():
-    figure, axis = plt.subplots(figsize=(6, 3.5), dpi=100)
+    figure, (whole, passband_axis) = plt.subplots(1, 2, figsize=(8, 3.5), dpi=100)
     passband, stopband = values("response_2mhz"), values("rejection_10mhz")
     for corner, colour in zip(CORNERS, ("C0", "C1", "C2")):
         response = record(RUN / "model" / corner / "model_record.json")["model"]["response"]
-        axis.semilogx([point["hz"] / 1e6 for point in response], [point["db"] for point in response], "-", color=colour,
-                      label=f"model, {corner}")
         points = [(2.0, value) for value in passband.get(corner, [])] + [(10.0, -value) for value in stopband.get(corner, [])]
-        axis.semilogx([hz for hz, _ in points], [db for _, db in points], "o", color=colour, fillstyle="none")
-    axis.plot([], [], "ko", fillstyle="none", label="transistors, codes 0 and 15")
-    axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("response (dB)")
-    axis.set_title("Response relative to DC, model at code 8, extracted core")
-    axis.set_ylim(-80, 5)
-    axis.legend(loc="lower left", fontsize=8)
-    axis.grid(True, which="both", alpha=0.3)
+        for axis in (whole, passband_axis):
+            axis.semilogx([point["hz"] / 1e6 for point in response], [point["db"] for point in response], "-", color=colour,
+                          label=f"model, {corner}")
+            axis.semilogx([hz for hz, _ in points], [db for _, db in points], "o", color=colour, fillstyle="none")
+    whole.plot([], [], "ko", fillstyle="none", label="transistors, codes 0 and 15")
+    whole.set_ylim(-80, 5)
+    whole.set_title("Model at code 8 and transistors")
+    whole.legend(loc="lower left", fontsize=8)
+    passband_axis.set_xlim(0.09, 3)
+    passband_axis.set_ylim(-2, 1)
+    passband_axis.set_title("Passband")
+    for axis in (whole, passband_axis):
+        axis.set_xlabel("frequency (MHz)")
+        axis.set_ylabel("response relative to DC (dB)")
+        axis.grid(True, which="both", alpha=0.3)
     figure.tight_layout()
     figure.savefig(OUT / "response_corners.png")
 

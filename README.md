@@ -116,12 +116,13 @@ needs the trim to read through it, or a buffer.
 ## Results
 
 The figures below come from `signoff run signoff/flarix.toml` and `signoff run
-signoff/flarix_core.toml` in a run of `.ci/run` on a clean clone of commit f9d01b5. Every whole-circuit
+signoff/flarix_core.toml` in a run of `.ci/run` on a clean clone of commit 58a1672. Every whole-circuit
 bench simulates the extracted filter core (Magic, capacitance only) with the other blocks as
 schematics, marked "extracted core". A block bench that has no core in it simulates schematics alone,
 marked "schematic". Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and
 capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The trim code is given
-beside each trimmed figure. The crossings are in doc/crossings.rst.
+beside each trimmed figure. The model's figures come from the real-number model in Icarus, marked
+"model". The crossings are in doc/crossings.rst, and doc/datasheet.rst gives every row of the run.
 
 | Figure (bench, netlist) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -155,34 +156,46 @@ beside each trimmed figure. The crossings are in doc/crossings.rst.
 | Response at 2 MHz, code 8 (core in flarix_core.toml, extracted core) | -1.6 to -0.4 dB | -1.13 dB | -1.11 dB | -1.20 dB |
 | Wiring of a sampling-unit net, largest (unitnets, extraction) | at most 10 fF | **32.7 fF** | | |
 | Wiring spread of the six sampling-unit nets (unitnets, extraction) | at most 2 fF | 0.05 fF | | |
+| Model DC gain against the transistors' step, code 8 (model, model and extracted core) | at most 0.3 dB | 0.073 dB | 0.052 dB | 0.094 dB |
+| IM3 at 100 kHz, tones at 14.0 and 27.9 MHz, code 8 (model, model) | reported | -69.7 dBc | -64.1 dBc | -74.7 dBc |
+| Logic bench mismatches, RTL and gate netlist (logic, Icarus) | at most 0 | 0 | | |
+| Outputs unknown after reset (logic, Icarus) | at most 0 | 0 | | |
+| Routing and DRC violations (flow, stock OpenROAD flow) | at most 0 | 0 | | |
+| Worst slack at ss_n40C_1v60 and ff_n40C_1v95, 5% derate (flow, routed) | at least 0 ns | 0.362 ns, 0.099 ns | | |
 
-signoff's own report calls every row above but the two read from the extraction "on the schematic",
-since the blocks around the core have no layout yet. The bold figures miss, and each stands in
+signoff's own report calls every simulated row above but the two read from the extraction "on the
+schematic", since the blocks around the core have no layout yet, and the model's rows too. The bold figures miss, and each stands in
 signoff/pending with its reason. At ff_hot vdd is 1.98 V, the rating itself, so any overshoot of a logic
 node past the rails fails the two stress rows. The sampling-unit nets carry 32.7 fF, most of it from the
 generator cells themselves. The core's row in flarix_core.toml stands on its schematic item, since the
 blocks around the core in its bench are not drawn yet. The transconductor's headroom misses the plan's
-50 mV at ss_cold and ff_hot. The logic bench and the flow are not built yet. The
-common mode settled after a step of vcm in 1442 ns at ff_hot in this run, where the first CI run of this
-landing, before the ADC switches and the boost changed, gave 438 ns to 524 ns over the three corners.
-That row has no limit, and the cause was not looked for.
+50 mV at ss_cold and ff_hot. The common mode settled after a step of vcm in 1442 ns at ff_hot in this
+run, where an earlier CI run, before the ADC switches and the boost changed, gave 438 ns to 524 ns over
+the three corners. That row has no limit, and the cause was not looked for. All four planted faults
+were caught (the phase line driver returned to vdd, a sampling-unit net routed the long way, a trim
+segment drawn twice its length, and the sequencer's recovery term dropped).
 
 Every whole-circuit run simulates 3 us or less, except the trim, which keeps one part powered
 through libngspice for 9.3 us, or 7.3 us for a mismatch sample, which skips the tone. A search with
 every settling time 1.5 times as long found the same code at tt (doc/design_review.rst, R9).
 
-The whole circuit takes 770 s of CPU for the function bench's 3 us at tt (256 s per simulated
-microsecond), read with /usr/bin/time while the machine carried about 1.3 runs per core. The same
-bench alone took 376 s (125 s per microsecond) before this landing's last changes, against the plan's
-budget of 30 s (doc/design_review.rst, R19). The run of `.ci/run` that gave the figures above took
-7,127 s of wall time on 8 cores, with other runs sharing the machine for much of it, and the first CI
-run of this landing, which stopped after signoff/flarix.toml, took 4,994 s. Both are far over CI's aim
-of 30 minutes, and the cost stands on the pending list (simulation_cost).
+The function deck cut to 0.4 us took 44 s of CPU at tt (about 110 s per simulated microsecond), run by
+hand outside CI with two or three other runs on the machine, against the plan's budget of 30 s
+(doc/design_review.rst, R19). Half of it is the sequencer's kit cells (doc/failures.rst). The run of
+`.ci/run` that gave the figures above took 5,490 s of wall time on 8 cores, of which signoff/flarix.toml's
+rows took 4,938 s, far over CI's aim of 30 minutes, and the cost stands on the pending list
+(simulation_cost).
 
 ![Whole circuit at tt](doc/plots/function_tt.png)
 
-The plot is the function bench at tt, code 8, on the extracted core, drawn by `make plots` from the
-records of that run.
+![Response per corner](doc/plots/response_corners.png)
+
+![Trim per corner](doc/plots/trim_corners.png)
+
+The plots are drawn by `make plots` from the records of that run: the function bench at tt, code 8, on
+the extracted core; the model bench's response at each corner, at code 8, with the response bench's
+transistor figures at 2 MHz and 10 MHz for codes 0 and 15; and the trim's probes at each corner, with
+the code it kept.
 
 ## Real-number model
 
@@ -207,8 +220,8 @@ of 100 mVpp differential each, relative to the output that a 100 kHz tone of the
 The model takes the coupling between ring nets as capacitance to ground, and the ADC switches' own
 capacitance is left out.
 
-The figures below come from `signoff sim signoff/flarix.toml model --corner CORNER`, one run at each
-corner. The transistor gain simulates the extracted core with the other blocks as schematics, the
+The figures below come from the model bench in the CI run of the Results, and equal those of earlier
+runs of `signoff sim signoff/flarix.toml model` at each corner to the last digit. The transistor gain simulates the extracted core with the other blocks as schematics, the
 parameters come from the transconductor's schematic and the extracted core, and every other figure is the
 model's, at code 8.
 
@@ -227,8 +240,9 @@ model's, at code 8.
 
 At tt the model's 2 MHz point lies 0.06 dB to 0.11 dB below that of the response bench at codes 0 and 15
 in the CI run of the Results, and its 10 MHz rejection 0.5 dB above. G_H R at ff_hot is over the plan's
-0.15 and stands on the pending list. `make model-sweep` runs the model from 100 kHz to 50 MHz at the parameters
-of the tt run and writes doc/model_response_tt.txt.
+0.15 and stands on the pending list (loss_at_h). `make model-sweep` runs the model from 100 kHz to
+50 MHz at the parameters of a tt record and writes doc/model_response_tt.txt. Run on the CI run's tt
+record, it gave the committed file unchanged.
 
 ## Layout
 
@@ -249,9 +263,9 @@ The plot is drawn by `make layout-plot` from the GDS with KLayout.
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45 and
-libngspice, Yosys, Magic, Netgen, KLayout, the sky130A kit under `$PDK_ROOT`, Python 3 with NumPy, and
-pytest. Only a run whose last line
-is SIGNOFF PASS is signed off. This landing ends SIGNOFF OPEN, with every miss on the pending list.
+libngspice, Yosys, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD with the stock OpenROAD flow under
+`$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, Python 3 with NumPy, and pytest. Only a run whose last
+line is SIGNOFF PASS is signed off. This landing ends SIGNOFF OPEN, with every miss on the pending list.
 
 | Command | What it does |
 |---|---|
@@ -264,6 +278,8 @@ is SIGNOFF PASS is signed off. This landing ends SIGNOFF OPEN, with every miss o
 | `make flow` | the sequencer through the kit's stock OpenROAD flow, outputs and logs in build/flow |
 | `make model` | compiles the real-number model in Icarus with lossless parameters |
 | `make model-sweep` | the model's response from 100 kHz to 50 MHz at the parameters of the last model bench run at tt |
+| `make plots` | draws the plots of doc/plots from the records of the last signoff run (needs matplotlib) |
+| `make datasheet RUN="..."` | writes doc/datasheet_results.rst from the records of the last signoff run of both configurations, naming that run |
 | `make crossings` | the shortest bench of each block at the two crossings, outside CI, logs in build/crossings |
 | `signoff sim signoff/flarix.toml BENCH --corner tt` | one bench at one corner while designing |
 
@@ -271,6 +287,7 @@ is SIGNOFF PASS is signed off. This landing ends SIGNOFF OPEN, with every miss o
 
 ## Documents
 
+- doc/datasheet.rst: the macro as a receiver designer uses it, with every row at every corner.
 - doc/design_review.rst: the findings of the design review, their fixes and the runs that cover them.
 - doc/failures.rst: the design failures met so far, with cause and fix.
 - doc/crossings.rst: the runs at the crossings of process, supply, temperature and passives.
