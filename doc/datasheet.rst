@@ -77,7 +77,8 @@ ADC interface
 The output is designed for an ADC that samples outp and outn at 10 MS/s, one sample every 20 clocks and
 synchronous with clk. It tracks for 50 ns of every 100 ns, and its capacitor returns to the next track
 holding the charge of its last sample. The ring's capacitors are centred with this load, so the
-response figures below hold for it.
+response figures below hold for it. The switch resistance in the table is that of the kit gates that the
+benches use, read at ss_cold from an operating-point sweep of one gate outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -112,7 +113,7 @@ gain rises with the code, and code 9 sits at the centre of the range at tt.
    :widths: 40 40
 
    * - Property
-     - Value (gm bench at tt, schematic)
+     - Value (gm bench at tt, schematic, in the run named under Performance)
    * - Codes
      - 16, binary, gain rising with the code
    * - Reach below code 9
@@ -172,8 +173,9 @@ Behavioural model
 A real-number SystemVerilog model (model/flarix_model.sv, run in Icarus) moves charge between the ring
 capacitors phase by phase as the six sampling units rotate. It takes Gm and its cubic term at codes 0, 8
 and 15, the loss at H, and the capacitance of every ring node and sampling unit from block simulations
-at the same corner, the last from the extracted core. Its DC gain lies within 0.1 dB of the transistors'
-at every corner (model_agreement above), so it can stand in for records too long for a transistor run.
+at the same corner, the last from the extracted core. In the run named under Performance its DC gain lay
+within 0.1 dB of the transistors' step on the extracted core at every corner (model_agreement above), so
+it can stand in for records too long for a transistor run.
 Its IM3 for two 100 mVpp tones at 14.0 MHz and 27.9 MHz, which fall at 100 kHz, is in the table above as
 model_im3. doc/model_response_tt.txt holds the model's response from 100 kHz to 50 MHz at tt, written
 by ``make model-sweep`` from the tt record of the same run. The model treats the coupling between ring

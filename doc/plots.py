@@ -1,6 +1,5 @@
 """Plots for the README from the records of the last signoff run (make plots)."""
 
-import csv
 import json
 import sys
 from pathlib import Path
@@ -10,6 +9,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from datasheet import DatasheetError, values  # noqa: E402
 from flarix import measure  # noqa: E402
 
 RUN = Path("build/signoff/flarix/spec")
@@ -44,22 +44,17 @@ def record(path):
     return json.loads(path.read_text())
 
 
-def values(row):
-    """Figures of one row at each corner, from the run's values.csv."""
-    path = RUN / "values.csv"
-    if not path.is_file():
-        raise measure.MeasureError(f"{path}: no such file")
+def by_corner(entries):
     found = {}
-    with path.open(newline="") as stream:
-        for line in csv.DictReader(stream):
-            if line["row"] == row:
-                found.setdefault(line["where"], []).append(float(line["value"]))
+    for where, value in entries:
+        found.setdefault(where, []).append(value)
     return found
 
 
 def response_plot():
     figure, (whole, passband_axis) = plt.subplots(1, 2, figsize=(8, 3.5), dpi=100)
-    passband, stopband = values("response_2mhz"), values("rejection_10mhz")
+    measured = values(RUN.parent)
+    passband, stopband = by_corner(measured.get("response_2mhz", [])), by_corner(measured.get("rejection_10mhz", []))
     for corner, colour in zip(CORNERS, ("C0", "C1", "C2")):
         response = record(RUN / "model" / corner / "model_record.json")["model"]["response"]
         points = [(2.0, value) for value in passband.get(corner, [])] + [(10.0, -value) for value in stopband.get(corner, [])]
@@ -107,7 +102,7 @@ def main():
         function_plot()
         response_plot()
         trim_plot()
-    except (measure.MeasureError, KeyError, json.JSONDecodeError) as error:
+    except (measure.MeasureError, DatasheetError, KeyError, json.JSONDecodeError) as error:
         print(f"plots: {error}; run signoff run signoff/flarix.toml first", file=sys.stderr)
         return 1
     return 0

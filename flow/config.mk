@@ -2,11 +2,9 @@
 export DESIGN_NAME = flarix_seq
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(FLARIX_ROOT)/rtl/flarix_seq.sv
 # The gate netlist that make writes and every whole-circuit run simulates, in place of the flow's own synthesis
 export SYNTH_NETLIST_FILES = $(FLARIX_ROOT)/build/seq/flarix_seq.v
 export SDC_FILE = $(FLARIX_ROOT)/flow/constraint.sdc
-export SYNTH_HDL_FRONTEND = slang
 
 # Repair at both ends of the supply and temperature range
 LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
