@@ -7,7 +7,8 @@ module flarix_seq_bench;
     // Sample point after each rising edge, past the kit models' unit delays and before the falling edge
     localparam real SETTLE = 1.5;
     localparam int ROTATION_CLOCKS = 1000;
-    localparam int RECOVERY_LIMIT = 6;
+    // Clocks from a deposited register value to a legal state
+    localparam int RECOVERY_LIMIT = 1;
     localparam int ORDER_CLOCKS = 12;
     localparam int SYNC_CLOCKS = 2;
     localparam int WATCHDOG_CLOCKS = 20000;
@@ -21,9 +22,14 @@ module flarix_seq_bench;
     int checks = 0;
     int failures = 0;
     int rotations = 0;
-    int illegal_states = 0;
+    int register_values = 0;
+    int illegal_values = 0;
     int recovery_worst = 0;
-    logic [6:1] deposit = 6'b0;
+    int non_neighbour_cycles = 0;
+    int watched_clocks = 0;
+    logic [2:0] deposit = 3'b0;
+    logic [6:1] deposited_state;
+    logic [6:1] legal_outputs = 6'b0;
 
     flarix_seq dut (.clk(clk), .rst_n(rst_n), .s1(s1), .s2(s2), .s3(s3), .s4(s4), .s5(s5), .s6(s6));
 
@@ -47,6 +53,19 @@ module flarix_seq_bench;
         return {value[5:1], value[6]};
     endfunction
 
+    // Two hot outputs that are not k and k + 1 (mod 6), or more than two, or an unknown
+    function automatic bit non_neighbours(logic [6:1] value);
+        int hot;
+        if (^value === 1'bx) return 1;
+        hot = 0;
+        for (int place = 1; place <= 6; place++) hot += value[place];
+        if (hot > 2) return 1;
+        if (hot < 2) return 0;
+        for (int place = 1; place <= 6; place++)
+            if (value[place] && value[place % 6 + 1]) return 0;
+        return 1;
+    endfunction
+
     task automatic check(bit ok, string what);
         checks++;
         if (!ok) begin
@@ -54,6 +73,21 @@ module flarix_seq_bench;
             if (failures <= 30) $display("fail at %0t ps: %s (state %b)", $realtime, what, state);
         end
     endtask
+
+    // The six codes of the Johnson count
+    function automatic bit legal_count(logic [2:0] value);
+        return (^value !== 1'bx) && value != 3'b010 && value != 3'b101;
+    endfunction
+
+    // Every clock counts once, sampled where the bench reads the state, once reset has set the outputs.
+    always @(posedge clk) begin
+        #(SETTLE);
+        if (rst_n !== 1'bx) watched_clocks++;
+        if (rst_n !== 1'bx && non_neighbours(state)) begin
+            non_neighbour_cycles++;
+            check(0, "outputs that are not neighbours");
+        end
+    end
 
     task automatic next_edge;
         @(posedge clk);
@@ -82,27 +116,28 @@ module flarix_seq_bench;
         check(0, $sformatf("state %b not reached", wanted));
     endtask
 
-    // Deposit an illegal state between edges, then take the next edge.
+    // Deposit a value of the count register between edges, then take the next edge.
     // The RTL keeps a released variable's forced value until the next edge assigns it. In the gate netlist
     // the flops' outputs are held through the edge, so that the flops take their inputs from the deposited
-    // state, and released once they have switched.
-    task automatic deposit_and_step(logic [6:1] value);
+    // value, and released once they have switched.
+    task automatic deposit_and_step(logic [2:0] value);
         @(negedge clk);
         #0.5;
         deposit = value;
-`ifdef GATES
-        force {dut.s6, dut.s5, dut.s4, dut.s3, dut.s2, dut.s1} = deposit;
+        force dut.count_q = deposit;
         #0.1;
-        check(state === value, $sformatf("state %b not deposited", value));
+        check(dut.count_q === value, $sformatf("count %b not deposited", value));
+        if (non_neighbours(state)) non_neighbour_cycles++;
+        check(!non_neighbours(state), $sformatf("count %b sets outputs that are not neighbours", value));
+        check(one_hot(state) || !legal_count(value), $sformatf("legal count %b does not set one output", value));
+        deposited_state = state;
+`ifdef GATES
         @(posedge clk);
         #1.0;
-        release {dut.s6, dut.s5, dut.s4, dut.s3, dut.s2, dut.s1};
+        release dut.count_q;
         #(SETTLE - 1.0);
 `else
-        force dut.state_q = deposit;
-        #0.1;
-        release dut.state_q;
-        check(state === value, $sformatf("state %b not deposited", value));
+        release dut.count_q;
         next_edge;
 `endif
     endtask
@@ -162,31 +197,37 @@ module flarix_seq_bench;
         release_and_count(what);
     endtask
 
-    // Every illegal state must clear to a legal one that rotates in order.
-    task automatic run_illegal_states;
+    // Every value of the count register must reach a legal state within the limit and then rotate in order.
+    // A legal value must step to its successor at once.
+    task automatic run_register_values;
         logic [6:1] previous;
-        for (int code = 0; code < 64; code++) begin
-            logic [6:1] value;
+        for (int code = 0; code < 8; code++) begin
+            logic [2:0] value;
             int clocks;
-            value = code[5:0];
-            if (one_hot(value)) continue;
-            illegal_states++;
+            value = code[2:0];
+            register_values++;
+            if (!legal_count(value)) illegal_values++;
             deposit_and_step(value);
-            check(state[6:2] === value[5:1], $sformatf("from %b the ring did not move one place", value));
             clocks = 1;
-            while (!one_hot(state) && clocks < RECOVERY_LIMIT + 1) begin
+            if (legal_count(value)) begin
+                legal_outputs |= deposited_state;
+                check(state == successor(deposited_state), $sformatf("legal count %b did not step to its successor", value));
+            end
+            // An illegal count may set one output alone, so legality is read from the register itself.
+            while (!(one_hot(state) && legal_count(dut.count_q)) && clocks < RECOVERY_LIMIT + 1) begin
                 next_edge;
                 clocks++;
             end
-            check(one_hot(state) && clocks <= RECOVERY_LIMIT, $sformatf("from %b no legal state within %0d clocks", value, RECOVERY_LIMIT));
+            check(one_hot(state) && legal_count(dut.count_q) && clocks <= RECOVERY_LIMIT, $sformatf("from count %b no legal state within %0d clocks", value, RECOVERY_LIMIT));
             if (clocks > recovery_worst) recovery_worst = clocks;
             for (int clock = 0; clock < ORDER_CLOCKS; clock++) begin
                 previous = state;
                 next_edge;
-                check(one_hot(state) && state == successor(previous), $sformatf("after recovery from %b: %b does not follow %b", value, state, previous));
+                check(one_hot(state) && state == successor(previous), $sformatf("after count %b: %b does not follow %b", value, state, previous));
             end
         end
-        check(illegal_states == 58, $sformatf("%0d illegal states visited, not 58", illegal_states));
+        check(legal_outputs == 6'b111111, $sformatf("the six legal counts set outputs %b, not each output once", legal_outputs));
+        check(register_values == 8 && illegal_values == 2, $sformatf("%0d register values and %0d illegal ones visited, not 8 and 2", register_values, illegal_values));
     endtask
 
     initial begin
@@ -195,10 +236,13 @@ module flarix_seq_bench;
         run_short_reset(0.5, 1.5, 6'b000100, "1.5 ns pulse between edges");
         run_short_reset(0.5, 4.0, 6'b100000, "4 ns pulse between edges");
         run_short_reset(4.0, 2.0, 6'b010000, "2 ns pulse across an edge");
-        run_illegal_states;
+        run_register_values;
 
         $display("rotations = %0d", rotations);
-        $display("illegal_states = %0d", illegal_states);
+        $display("register_values = %0d", register_values);
+        $display("illegal_values = %0d", illegal_values);
+        $display("watched_clocks = %0d", watched_clocks);
+        $display("non_neighbour_cycles = %0d", non_neighbour_cycles);
         $display("recovery_worst_clocks = %0d", recovery_worst);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);

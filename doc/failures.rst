@@ -311,3 +311,30 @@ The first flow script let the stock flow synthesise the RTL, which gave or4 and 
 netlist of every whole-circuit run has or3 and nor3. The flow now takes the netlist that make writes
 (SYNTH_NETLIST_FILES), so the routed block holds the simulated cells with the clock tree and hold
 buffers that the flow adds.
+
+Illegal sequencer states joined opposite nodes
+----------------------------------------------
+
+The one-hot ring cleared an illegal state by loading s1 only when s1 to s5 were low, but it shifted
+every hot bit meanwhile. From 001001 it stepped through 010010, 100100 and 001000, so phases 1 and 4,
+then 2 and 5, then 3 and 6 were on together for 5 ns each. Each generator slice waits only for its
+predecessor, so two sampling units tied each node to its opposite side. The sequencer is now a three-bit
+Johnson count. Four of its outputs decode all three bits and two decode two, so each of the six legal
+codes sets one output and each of the illegal codes 010 and 101 sets one output too. The middle bit
+takes a majority term that loads a legal code from either illegal one at the next edge. The netlist has
+five flops and 196 kit transistors, where the ring had eight flops and 242.
+
+Synthesis mapped a power-gating cell
+------------------------------------
+
+Given the Johnson count, ABC took the isolation cell lpflow_isobufsrc_1 for one output and a clock
+inverter for the feedback. The first is meant for power-gated domains and the second for clock trees,
+so neither belongs in plain logic. The synthesis script now keeps ABC off the lpflow and clk cells.
+
+Recovery judged from the outputs
+--------------------------------
+
+The first logic bench for the Johnson count took a one-hot output as a legal state. The illegal codes
+010 and 101 each set one output, so a plain Johnson count that swaps them forever passed the recovery
+check and was caught only by the order check that follows. The bench now reads legality from the count
+register itself, and the planted fault recovery_term_dropped fails the recovery check as well.

@@ -25,7 +25,7 @@ CELL_MODELS = ("primitives.v", "sky130_fd_sc_hd.v")
 GATE_DEFINES = ("-DGATES", "-DFUNCTIONAL", "-DUNIT_DELAY=#0.3")
 
 # Summary lines of each bench, and the least value that shows the bench ran
-BENCH_SUMMARY = {"checks": 1, "illegal_states": 58, "failures": 0}
+BENCH_SUMMARY = {"checks": 1, "register_values": 8, "illegal_values": 2, "watched_clocks": 1000, "non_neighbour_cycles": 0, "failures": 0}
 RESET_SUMMARY = {"powerup_unknowns": 1, "reset_samples": 1, "reset_unknowns": 0}
 
 
@@ -112,6 +112,7 @@ def main(argv=None):
 
     for netlist, bench, reset in results:
         print(f"{netlist} netlist: {bench['checks']} checks, {bench['failures']} failed, "
+              f"{bench['non_neighbour_cycles']} clocks with outputs that are not neighbours, "
               f"{reset['reset_samples']} output samples after reset, {reset['reset_unknowns']} unknown")
     for netlist, bench, reset in results:
         print(f"failures = {bench['failures']}")

@@ -36,9 +36,28 @@ FLOP_NODES = {
     },
 }
 
-# Flops named by the net on their Q pin.
-STATE_BITS = {"s1": 1, "s2": 2, "s3": 3, "s4": 4, "s5": 5, "s6": 6}
+# Flops named by the net on their Q pin, and the Johnson code of each state, bit 0 first
+COUNT_BITS = {"count_q_0": 0, "count_q_1": 1, "count_q_2": 2}
+CODES = {1: 0b000, 2: 0b001, 3: 0b011, 4: 0b111, 5: 0b110, 6: 0b100}
 SYNC_BITS = ("sync1_q", "sync2_q")
+
+
+def states_with_bit(bit, ahead=0):
+    """States whose code, or the code of the state `ahead` places on, has the bit set."""
+    return [k for k in sorted(CODES) if CODES[(k - 1 + ahead) % 6 + 1] >> bit & 1]
+
+
+def high_in(states):
+    """A deck expression that is vdd when the deck's state parameter is one of the given states."""
+    if not states:
+        return "0"
+    return "{%s > 0 ? vdd : 0}" % "+".join("(state==%d)" % k for k in states)
+
+
+def low_in(states):
+    if not states:
+        return "{vdd}"
+    return "{%s > 0 ? 0 : vdd}" % "+".join("(state==%d)" % k for k in states)
 
 
 class NetlistError(Exception):
@@ -182,7 +201,7 @@ def write_spice(path, source, instances):
 
 
 def write_nodeset(path, source, prefix, flops, gen_prefix=None, boost_prefix=None):
-    expected = set(STATE_BITS) | set(SYNC_BITS)
+    expected = set(COUNT_BITS) | set(SYNC_BITS)
     if set(flops) != expected:
         raise NetlistError("flops %s differ from %s" % (sorted(flops), sorted(expected)))
     lines = [
@@ -190,23 +209,18 @@ def write_nodeset(path, source, prefix, flops, gen_prefix=None, boost_prefix=Non
         "* Holds the sequencer in state {state} (1 to 6, a .param of the deck) with its reset",
         "* synchroniser released. Valid only with clk held low and rst_n high.",
     ]
-    for qname in list(SYNC_BITS) + sorted(STATE_BITS, key=STATE_BITS.get):
+    for qname in list(SYNC_BITS) + sorted(COUNT_BITS, key=COUNT_BITS.get):
         ctype = flops[qname]
         if ctype not in FLOP_NODES:
             raise NetlistError("no storage nodes known for flop cell %s" % ctype)
         if qname in SYNC_BITS:
-            now = next_ = "1"
+            values = {"q": "{vdd}", "qb": "0", "d": "{vdd}", "db": "0"}
         else:
-            k = STATE_BITS[qname]
-            now = "state==%d" % k
-            next_ = "state==%d" % (6 if k == 1 else k - 1)
-        values = {
-            "q": "{%s ? vdd : 0}" % now, "qb": "{%s ? 0 : vdd}" % now,
-            "d": "{%s ? vdd : 0}" % next_, "db": "{%s ? 0 : vdd}" % next_,
-            "clkb": "{vdd}", "clkd": "0",
-        }
-        if qname in SYNC_BITS:
-            values.update({"q": "{vdd}", "qb": "0", "d": "{vdd}", "db": "0"})
+            # The master is transparent with clk low, so it holds the next state's bit.
+            now = states_with_bit(COUNT_BITS[qname])
+            following = states_with_bit(COUNT_BITS[qname], ahead=1)
+            values = {"q": high_in(now), "qb": low_in(now), "d": high_in(following), "db": low_in(following)}
+        values.update({"clkb": "{vdd}", "clkd": "0"})
         inst = "%sxreg_%s" % (prefix, qname)
         for role in ("q", "qb", "d", "db", "clkb", "clkd"):
             for node in FLOP_NODES[ctype][role]:

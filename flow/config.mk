@@ -13,7 +13,7 @@ export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.05
 
-# Ten cells in a small die
+# Fourteen cells in a small die
 export DIE_AREA = 0 0 60 60
 export CORE_AREA = 8.28 8.16 51.52 51.68
 export PLACE_DENSITY = 0.4

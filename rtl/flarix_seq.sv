@@ -1,7 +1,9 @@
-// Six-state one-hot sequencer for the phase generator.
-// The state is a shift register s1 to s6 that moves one place per rising clk edge, and s1 is loaded
-// only when s1 to s5 are all low, so the hot bit nearest s1 reaches s6 alone and any illegal state
-// clears within five clocks. Reset asserts at once and is released through a two-flop synchroniser.
+// Six-state sequencer for the phase generator.
+// The state is a three-bit Johnson count whose six codes each decode to one output s1 to s6, and the two
+// codes outside the count, 010 and 101, decode to one output each, so no register value sets two outputs.
+// The middle bit takes the majority of the low bit, itself and the inverted high bit, so that either
+// illegal code loads a legal one at the next rising clk edge. Reset asserts at once and is released
+// through a two-flop synchroniser.
 
 module flarix_seq (
     input  logic clk,
@@ -30,22 +32,29 @@ module flarix_seq (
         end
     end
 
-    // State ring
-    logic [6:1] state_q;
+    // Johnson count, s1 to s6 at 000, 001, 011, 111, 110, 100
+    // The middle bit's majority term takes 010 to 111 and 101 to 000, and equals count_q[0] on the six
+    // legal codes.
+    logic [2:0] count_q;
 
     always_ff @(posedge clk or negedge sync2_q) begin
         if (!sync2_q) begin
-            state_q <= 6'b000001;
+            count_q <= 3'b000;
         end else begin
-            state_q <= {state_q[5:1], ~|state_q[5:1]};
+            count_q[0] <= ~count_q[2];
+            count_q[1] <= (count_q[0] & count_q[1]) | (count_q[0] & ~count_q[2]) | (count_q[1] & ~count_q[2]);
+            count_q[2] <= count_q[1];
         end
     end
 
-    assign s1 = state_q[1];
-    assign s2 = state_q[2];
-    assign s3 = state_q[3];
-    assign s4 = state_q[4];
-    assign s5 = state_q[5];
-    assign s6 = state_q[6];
+    // Decode.
+    // s1, s2, s4 and s5 match all three bits. s3 and s6 match two, as in a plain Johnson decode, and are the
+    // only outputs that 010 and 101 set.
+    assign s1 = ~count_q[2] & ~count_q[1] & ~count_q[0];
+    assign s2 = ~count_q[2] & ~count_q[1] & count_q[0];
+    assign s3 = ~count_q[2] & count_q[1];
+    assign s4 = count_q[2] & count_q[1] & count_q[0];
+    assign s5 = count_q[2] & count_q[1] & ~count_q[0];
+    assign s6 = count_q[2] & ~count_q[1];
 
 endmodule

@@ -5,13 +5,20 @@ import pytest
 from flarix import logic
 
 BENCH_OUTPUT = """\
+fail at 5650600 ps: count 010 sets outputs that are not neighbours (state 000101)
 rotations = 166
-illegal_states = 58
-recovery_worst_clocks = 5
-checks = 1937
+register_values = 8
+illegal_values = 2
+watched_clocks = 1184
+non_neighbour_cycles = 1
+recovery_worst_clocks = 1
+checks = 1202
 failures = 3
-benches/flarix_seq_bench.sv:203: $finish called at 10009000 (1ps)
+benches/flarix_seq_bench.sv:246: $finish called at 6039000 (1ps)
 """
+
+BENCH_VALUES = {"checks": 1202, "register_values": 8, "illegal_values": 2, "watched_clocks": 1184,
+                "non_neighbour_cycles": 1, "failures": 3}
 
 RESET_OUTPUT = """\
 unknown at 31000 ps: PULSED s2 = x
@@ -22,7 +29,13 @@ reset_unknowns = 1
 
 
 def test_known_bench_summary():
-    assert logic.summary(BENCH_OUTPUT, logic.BENCH_SUMMARY) == {"checks": 1937, "illegal_states": 58, "failures": 3}
+    assert logic.summary(BENCH_OUTPUT, logic.BENCH_SUMMARY) == BENCH_VALUES
+
+
+def test_summary_keeps_each_figure_apart():
+    text = BENCH_OUTPUT.replace("non_neighbour_cycles = 1", "non_neighbour_cycles = 4").replace("failures = 3", "failures = 7")
+    values = logic.summary(text, logic.BENCH_SUMMARY)
+    assert (values["non_neighbour_cycles"], values["failures"]) == (4, 7)
 
 
 def test_known_reset_summary():
@@ -37,8 +50,13 @@ def test_known_reset_summary():
     BENCH_OUTPUT.replace("failures = 3", "failures = -3"),
     BENCH_OUTPUT.replace("failures = 3", "failures = 3.5"),
     BENCH_OUTPUT + "failures = 0\n",
-    BENCH_OUTPUT.replace("checks = 1937", "checks = 0"),
-    BENCH_OUTPUT.replace("illegal_states = 58", "illegal_states = 12"),
+    BENCH_OUTPUT.replace("checks = 1202", "checks = 0"),
+    BENCH_OUTPUT.replace("register_values = 8", "register_values = 7"),
+    BENCH_OUTPUT.replace("illegal_values = 2", "illegal_values = 1"),
+    BENCH_OUTPUT.replace("watched_clocks = 1184", "watched_clocks = 20"),
+    BENCH_OUTPUT.replace("non_neighbour_cycles = 1\n", ""),
+    BENCH_OUTPUT.replace("non_neighbour_cycles = 1", "non_neighbour_cycles = x"),
+    BENCH_OUTPUT + "non_neighbour_cycles = 0\n",
 ])
 def test_missing_or_garbled_bench_summary_fails(text):
     with pytest.raises(logic.LogicError):
@@ -88,6 +106,8 @@ def test_run_that_ends_early_fails(monkeypatch, tmp_path, capsys):
 def test_good_run_prints_both_figures(monkeypatch, tmp_path, capsys):
     path = fake_tools(tmp_path / "tools", BENCH_OUTPUT + RESET_OUTPUT)
     assert run_main(monkeypatch, tmp_path, path) == 0
-    lines = capsys.readouterr().out.splitlines()
+    out = capsys.readouterr().out
+    lines = out.splitlines()
     assert "failures = 3" in lines
+    assert "1 clocks with outputs that are not neighbours" in out
     assert "reset_unknowns = 1" in lines

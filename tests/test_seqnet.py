@@ -27,15 +27,41 @@ def test_pins_follow_the_kit_order(module):
     instances, flops = seqnet.build(module, KIT)
     order = seqnet.read_kit_pins(KIT, {"sky130_fd_sc_hd__dfrtp_1"})["sky130_fd_sc_hd__dfrtp_1"]
     assert order == ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
-    assert instance(instances, "xreg_s2") == ["clk", "s1", "sync2_q", "vss", "vss", "vdd", "vdd", "s2"]
+    assert instance(instances, "xreg_count_q_2") == ["clk", "count_q_1", "sync2_q", "vss", "vss", "vdd", "vdd", "count_q_2"]
     assert instance(instances, "xreg_sync1_q")[0] == "clk"
-    assert set(flops) == {"s1", "s2", "s3", "s4", "s5", "s6", "sync1_q", "sync2_q"}
+    assert set(flops) == {"count_q_0", "count_q_1", "count_q_2", "sync1_q", "sync2_q"}
 
 
-def test_state_ring_closes(module):
+def test_count_shifts_and_feeds_back_inverted(module):
     instances, _ = seqnet.build(module, KIT)
-    for bit in range(3, 7):
-        assert instance(instances, f"xreg_s{bit}")[1] == f"s{bit - 1}"
+    assert instance(instances, "xreg_count_q_2")[1] == "count_q_1"
+    inverted = instance(instances, "xreg_count_q_0")[1]
+    driver = next(nodes for name, kind, nodes in instances if nodes[-1] == inverted)
+    assert driver[0] == "count_q_2"
+    assert any(kind == "sky130_fd_sc_hd__inv_1" and nodes[-1] == inverted for _, kind, nodes in instances)
+
+
+def test_codes_are_a_johnson_count():
+    codes = [seqnet.CODES[state] for state in range(1, 7)]
+    assert len(set(codes)) == 6
+    for now, following in zip(codes, codes[1:] + codes[:1]):
+        assert bin(now ^ following).count("1") == 1
+    assert seqnet.CODES[1] == 0
+
+
+@pytest.mark.parametrize("bit, ahead, states", [
+    (0, 0, [2, 3, 4]), (1, 0, [3, 4, 5]), (2, 0, [4, 5, 6]),
+    (0, 1, [1, 2, 3]), (2, 1, [3, 4, 5]),
+])
+def test_states_with_bit(bit, ahead, states):
+    assert seqnet.states_with_bit(bit, ahead) == states
+
+
+def test_level_expressions():
+    assert seqnet.high_in([2, 3]) == "{(state==2)+(state==3) > 0 ? vdd : 0}"
+    assert seqnet.low_in([2, 3]) == "{(state==2)+(state==3) > 0 ? 0 : vdd}"
+    assert seqnet.high_in([]) == "0"
+    assert seqnet.low_in([]) == "{vdd}"
 
 
 def first_cell(module, kind):
@@ -69,8 +95,11 @@ def test_nodeset_selects_one_state(module, tmp_path):
     path = tmp_path / "nodeset.spice"
     seqnet.write_nodeset(path, "test", "xpath.xseq.", flops, "xpath.xgenerator.")
     text = path.read_text()
-    assert ".nodeset v(xpath.xseq.xreg_s3.a_1108_47#)={state==3 ? vdd : 0}" in text
-    assert ".nodeset v(xpath.xseq.xreg_s3.a_761_289#)={state==2 ? vdd : 0}" in text
+    # the high bit is set in states 4 to 6, and its master holds the next state's bit
+    assert ".nodeset v(xpath.xseq.xreg_count_q_2.a_1108_47#)={(state==4)+(state==5)+(state==6) > 0 ? vdd : 0}" in text
+    assert ".nodeset v(xpath.xseq.xreg_count_q_2.a_761_289#)={(state==3)+(state==4)+(state==5) > 0 ? vdd : 0}" in text
+    assert ".nodeset v(xpath.xseq.xreg_count_q_0.a_1283_21#)={(state==2)+(state==3)+(state==4) > 0 ? 0 : vdd}" in text
+    assert ".nodeset v(xpath.xseq.xreg_sync2_q.a_1108_47#)={vdd}" in text
     assert ".nodeset v(xpath.xgenerator.xslice3.en)={state==3 ? vdd : 0}" in text
 
 
@@ -107,3 +136,10 @@ def test_boost_nodes_are_inner_nodes_of_the_boost():
     boost = subckts["flarix_boost"]
     inner = {node for instance in boost.instances for node in instance.nodes} - set(boost.ports)
     assert set(seqnet.BOOST_NODES) <= inner
+
+
+def test_nodeset_of_other_flops_fails(module, tmp_path):
+    _, flops = seqnet.build(module, KIT)
+    renamed = {("s1" if name == "count_q_0" else name): kind for name, kind in flops.items()}
+    with pytest.raises(seqnet.NetlistError, match="differ"):
+        seqnet.write_nodeset(tmp_path / "nodeset.spice", "test", "xpath.xseq.", renamed)
