@@ -23,12 +23,17 @@ vhold hold_source 0 pulse(0 {vdd * clock_on} 52n 100p 100p 49.9n 100n)
 rtrack track_source track 50
 rhold hold_source hold 50
 xadc adc_top adc_bottom sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
-* ADC switches, 0.95 kOhm worst at ss_cold, so 50 ns is about 26 time constants
+* ADC switches, 0.86 kOhm worst at ss_cold from 0.5 V to 1.3 V, so 50 ns is about 29 time constants
 * A third of this width, 3 kOhm at ss_cold, settled to only eight time constants, and the charge that its
 * signal-dependent settling returned at each reconnection put the output's HD3 at -49 dBc at code 14.
-xadc_top_n outp track adc_top 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+* Both devices of a gate share one length, and the nfet takes half the pfet's width because its overdrive
+* at the 0.9 V common mode is the larger, so that the charges the two release cancel there. The switches
+* put -3.8 fC to 1.7 fC into each output as the ADC opens over the three corners (adc_switch bench).
+* Equal sizes put -11 fC to -16 fC there, and the earlier 12/0.15 nfet 9.6 fC at ff_hot, which made the
+* common mode ripple with the ADC's edges (hand runs of the same circuit outside CI).
+xadc_top_n outp track adc_top 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
 xadc_top_p outp hold adc_top vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1
-xadc_bottom_n outn track adc_bottom 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+xadc_bottom_n outn track adc_bottom 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
 xadc_bottom_p outn hold adc_bottom vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1
 
 * receiver source impedance

@@ -311,3 +311,32 @@ The first flow script let the stock flow synthesise the RTL, which gave or4 and 
 netlist of every whole-circuit run has or3 and nor3. The flow now takes the netlist that make writes
 (SYNTH_NETLIST_FILES), so the routed block holds the simulated cells with the clock tree and hold
 buffers that the flow adds.
+
+Common-mode settling read the ADC's kick
+----------------------------------------
+
+The cmstep bench's deck applied its 2.5 mV band to the output common mode itself, and at ff_hot read
+1442 ns in the CI run of the drawn core. Its bench ADC's 24/0.35 pfet released more charge than its
+12/0.15 nfet as the ADC opened, 9.6 fC into each output at ff_hot, so the common mode carried 5 mV
+peak to peak locked to the ADC's edges, and the band was last left 48 ns before the run ended. The
+cmstep post now averages the common mode over each 100 ns period of the ADC from its track edges
+before the band is applied, and the ADC's nfet is 12/0.35, which puts -3.8 fC to 1.7 fC into each
+output over the three corners (adc_switch bench). The cmstep bench then reads 435 ns at tt, 499 ns at
+ss_cold and 390 ns at ff_hot, with 1.7 mV, 1.4 mV and 3.4 mV of ripple left in the last period (cmstep
+bench, extracted core). The old reading of the band on the common mode itself gives 498 ns on the
+same ff_hot record. An nfet of the pfet's size, the first try at equal charge, put -11 fC to -16 fC
+into each output, since its overdrive at 0.9 V is the larger (hand runs of the same circuit).
+
+Rejection read the ADC's kick as the tone
+-----------------------------------------
+
+The first worst-phase reading of the response bench gave 28.7 dB at tt, below the 30 dB row, and 30.7 dB
+at the single phase against 34.2 dB in the CI run. The ADC's edges kick the output at 10 MHz in
+proportion to its DC level, so the kick reverses with the step. On the core bench at tt with the tones
+removed, the output carried 1.17 mV at 10 MHz, against about 2.1 mV from the tone itself, so the bench
+read the tone plus the high level's kick in one half and the tone less it in the other. The old single
+phase lay in the low half, where the kick partly cancelled the tone. Each code now also runs the step
+alone, whose 10 MHz output in each half is taken out before the direct and folded terms are solved.
+The core bench at tt then gives 32.9 dB at the worst phase, 34.3 dB at the old phase, and the old
+phase's reading rebuilt from the two runs matches the CI run's 34.2 dB on the whole circuit. The
+extra run doubles the response bench's cost.

@@ -1,6 +1,7 @@
 """Figures of the macro benches, read from the records that their decks write."""
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -28,6 +29,28 @@ def function(folder, arguments):
     print(f"gain_db = {measure.db(abs(output / source)):.4f}")
 
 
+def folded_terms(time, output, source, frequency, first, second, kicks):
+    """Direct and folded terms, H0 and H1, of a tone that a load switched at the tone's frequency folds onto itself.
+
+    The output phasor of each half is Y = H0 X + H1 conj(X) + K, with X the measured input phasor of that
+    half and K the load's own output at that frequency in that half, so two halves with the tone at
+    different phases give two equations. The phases must differ by at least 30 degrees for the two to be
+    independent.
+    """
+    inputs = [measure.tone(time, source, frequency, *half) for half in (first, second)]
+    outputs = [measure.tone(time, output, frequency, *half) - kick for half, kick in zip((first, second), kicks)]
+    if not all(abs(value) > 0 for value in inputs):
+        raise measure.MeasureError(f"no {frequency / 1e6:g} MHz tone at the input in one half")
+    matrix = numpy.array([[value, value.conjugate()] for value in inputs])
+    moved = abs(numpy.linalg.det(matrix)) / (2 * abs(inputs[0]) * abs(inputs[1]))
+    if not moved >= 0.5:
+        degrees = math.degrees(math.asin(min(moved, 1.0)))
+        raise measure.MeasureError(f"the {frequency / 1e6:g} MHz tone moved by {degrees:.1f} degrees between the halves, "
+                                   "too little to part the direct term from the folded one")
+    direct, folded = numpy.linalg.solve(matrix, numpy.array(outputs))
+    return complex(direct), complex(folded), inputs[0]
+
+
 def response(folder, arguments):
     high, low = window(arguments.high_window), window(arguments.low_window)
     for code in arguments.codes:
@@ -40,11 +63,76 @@ def response(folder, arguments):
         dc = output_step / source_step
         if dc <= 0:
             raise measure.MeasureError(f"code {code}: the DC gain reads {dc:g}, not positive")
-        at = {frequency: measure.tone(time, output, frequency, *low) / measure.tone(time, source, frequency, *low)
-              for frequency in (arguments.pass_hz, arguments.stop_hz)}
+        passed = measure.tone(time, output, arguments.pass_hz, *low) / measure.tone(time, source, arguments.pass_hz, *low)
+        # The ADC's edges kick the output at its own rate in proportion to the output's level. The run of the
+        # step alone gives that kick in each half.
+        alone = measure.read_table(folder / f"response_code{code}_step.txt")
+        alone_time = measure.column(alone, "time")
+        alone_source = differential(alone, "v(inp)", "v(inn)")
+        for half in (high, low):
+            if abs(measure.tone(alone_time, alone_source, arguments.stop_hz, *half)) > 0.01 * abs(measure.tone(time, source, arguments.stop_hz, *half)):
+                raise measure.MeasureError(f"code {code}: the run of the step alone carries the {arguments.stop_hz / 1e6:g} MHz tone")
+        kicks = [measure.tone(alone_time, differential(alone, "v(outp)", "v(outn)"), arguments.stop_hz, *half) for half in (high, low)]
+        direct, folded, first = folded_terms(time, output, source, arguments.stop_hz, high, low, kicks)
         print(f"dc_gain_db = {measure.db(dc):.4f}")
-        print(f"resp_2mhz_db = {measure.db(abs(at[arguments.pass_hz]) / dc):.4f}")
-        print(f"rej_10mhz_db = {measure.db(dc / abs(at[arguments.stop_hz])):.4f}")
+        print(f"resp_2mhz_db = {measure.db(abs(passed) / dc):.4f}")
+        # The worst phase adds the two terms in phase.
+        print(f"rej_10mhz_db = {measure.db(dc / (abs(direct) + abs(folded))):.4f}")
+        # The bench read one phase before the tone moved, that of the first half, in the low half, with the
+        # low level's kick in its reading.
+        one_phase = (direct * first + folded * first.conjugate() + kicks[1]) / first
+        print(f"rej_10mhz_one_phase_db = {measure.db(dc / abs(one_phase)):.4f}")
+        print(f"fold_10mhz_db = {measure.db(abs(folded) / abs(direct)):.4f}")
+        print(f"kick_10mhz_db = {measure.db(abs(kicks[1]) / abs(measure.mean(time, output, *low))):.4f}")
+
+
+def period_means(time, values, first_edge, period):
+    """Mean over each whole period from first_edge on, and the middle of that period."""
+    count = int(math.floor((time[-1] * (1 + 1e-9) - first_edge) / period))
+    if first_edge < time[0] or count < 1:
+        raise measure.MeasureError(f"the record {time[0]:g} to {time[-1]:g} s holds no whole period from {first_edge:g} s")
+    starts = first_edge + period * numpy.arange(count)
+    return starts + period / 2, numpy.array([measure.mean(time, values, start, start + period) for start in starts])
+
+
+def cmstep(folder, arguments):
+    table = measure.read_table(folder / "cmstep.txt")
+    time = measure.column(table, "time")
+    common = (measure.column(table, "v(outp)") + measure.column(table, "v(outn)")) / 2
+    # The ADC's edges kick the common mode once a period, so only whole periods of its switching are read.
+    middle, level = period_means(time, common, arguments.first_edge, arguments.period)
+    before = level[middle + arguments.period / 2 <= arguments.step_at]
+    after = middle - arguments.period / 2 >= arguments.step_at
+    if not len(before) or numpy.count_nonzero(after) < 4:
+        raise measure.MeasureError(f"the record needs a whole period before {arguments.step_at:g} s and four after it")
+    middle, level = middle[after], level[after]
+    final = level[-1]
+    step = final - before[-1]
+    expected = arguments.step_mv / 1000
+    if not step * expected > 0 or not 0.5 < step / expected < 1.5:
+        raise measure.MeasureError(f"the common mode moved by {step * 1000:.2f} mV, not with the {arguments.step_mv:g} mV step")
+    outside = numpy.nonzero(abs(level - final) > arguments.band_mv / 1000)[0]
+    if len(outside) and outside[-1] >= len(level) - 3:
+        raise measure.MeasureError(f"the common mode leaves the {arguments.band_mv:g} mV band in the record's last three periods")
+    if len(outside):
+        # The band is crossed between the middles of the last period outside it and the next.
+        # A decay on one side of the band is interpolated as an exponential, a ringing crossing as a line.
+        k = outside[-1]
+        band = arguments.band_mv / 1000 * numpy.sign(level[k] - final)
+        here, there = (level[k] - final) / band, (level[k + 1] - final) / band
+        if there > 0:
+            share = math.log(here) / (math.log(here) - math.log(there))
+        else:
+            share = (here - 1) / (here - there)
+        settled = middle[k] + share * (middle[k + 1] - middle[k])
+    else:
+        # Inside the band from the first whole period on
+        settled = middle[0]
+    ripple = common[time >= time[-1] - arguments.period]
+    print(f"cm_step_settle_ns = {(settled - arguments.step_at) * 1e9:.1f}")
+    print(f"cm_step_overshoot_mv = {numpy.max((level - final) * numpy.sign(expected)) * 1000:.3f}")
+    print(f"cm_step_mv = {(final - arguments.reference) * 1000:.3f}")
+    print(f"cm_ripple_mv = {(numpy.max(ripple) - numpy.min(ripple)) * 1000:.3f}")
 
 
 def cmloop(folder, arguments):
@@ -182,6 +270,13 @@ def main(argv=None):
     one.add_argument("--stop-hz", type=float, default=10e6)
     one.add_argument("--high-window", default="1.0e-6:1.5e-6")
     one.add_argument("--low-window", default="2.5e-6:3.0e-6")
+    one = benches.add_parser("cmstep")
+    one.add_argument("--step-at", type=float, default=1.51e-6, help="end of the reference's ramp")
+    one.add_argument("--step-mv", type=float, default=50.0)
+    one.add_argument("--reference", type=float, default=0.9, help="the reference before its step, V")
+    one.add_argument("--band-mv", type=float, default=2.5)
+    one.add_argument("--first-edge", type=float, default=52e-9, help="an ADC track edge, s")
+    one.add_argument("--period", type=float, default=100e-9, help="the ADC's sampling period, s")
     one = benches.add_parser("cmloop")
     one.add_argument("--codes", type=codes, default="0-15")
     one.add_argument("--states", type=codes, default="1-6", help="held phases; 0 where no clock is held")
@@ -207,7 +302,7 @@ def main(argv=None):
     one.add_argument("--cells", nargs="+", default=scope)
     one.add_argument("--switch-cell", default="flarix_core_gate", help="its gate-to-body is printed apart")
     arguments = parser.parse_args(argv)
-    benches_by_name = {"function": function, "response": response, "cmloop": cmloop, "gm": gm, "gate": gate, "stress": stress_figures}
+    benches_by_name = {"function": function, "response": response, "cmstep": cmstep, "cmloop": cmloop, "gm": gm, "gate": gate, "stress": stress_figures}
     try:
         benches_by_name[arguments.bench](Path(arguments.folder), arguments)
     except (measure.MeasureError, stress.StressError, ValueError) as error:

@@ -38,32 +38,183 @@ def test_function_missing_record_fails(tmp_path, capsys):
     assert "no such data file" in err
 
 
-def response_record(path, dc_gain, pass_gain, stop_gain):
+def response_record(path, dc_gain, pass_gain, direct, folded, moved=25e-9, kick=0.004, tones=1.0):
+    """The response bench's record, with the 10 MHz tone moved by `moved` at the step's reversal.
+
+    The 10 MHz output is Re((direct X + folded conj(X) + K) exp(j w t)) for the input phasor X of each half,
+    where the ADC's kick K follows the output's level. Beside it goes the run of the step alone.
+    """
     time = numpy.linspace(0, 3e-6, 60001)
-    step = numpy.where(time < 1.5e-6, 0.02, -0.02)
-    tones = 0.01 * numpy.sin(2 * math.pi * 2e6 * time) + 0.01 * numpy.sin(2 * math.pi * 1e7 * time)
-    output = dc_gain * step + pass_gain * 0.01 * numpy.sin(2 * math.pi * 2e6 * time - 1.0) \
-        + stop_gain * 0.01 * numpy.sin(2 * math.pi * 1e7 * time + 2.0) + 0.003
-    write(path, ["time", "v(outp)", "v(outn)", "v(inp)", "v(inn)"],
-          [time, 0.9 + output / 2, 0.9 - output / 2, 0.8 + (step + tones) / 2, 0.8 - (step + tones) / 2])
+    # As in the bench, both change just after 1.5 us.
+    first = time <= 1.5e-6
+    step = numpy.where(first, 0.02, -0.02)
+    w = 2 * math.pi * 1e7
+    kicked = kick * dc_gain * step * numpy.exp(0.4j)
+    for suffix, amplitude in (("", tones), ("_step", 0.0)):
+        stop_in = amplitude * 0.01 * numpy.exp(-0.5j * math.pi - 1j * w * numpy.where(first, 0, moved))
+        tones_in = amplitude * 0.01 * numpy.sin(2 * math.pi * 2e6 * time) + (stop_in * numpy.exp(1j * w * time)).real
+        stop_out = ((direct * stop_in + folded * stop_in.conjugate() + kicked) * numpy.exp(1j * w * time)).real
+        output = dc_gain * step + amplitude * pass_gain * 0.01 * numpy.sin(2 * math.pi * 2e6 * time - 1.0) + stop_out + 0.003
+        write(path.with_name(path.stem + suffix + ".txt"), ["time", "v(outp)", "v(outn)", "v(inp)", "v(inn)"],
+              [time, 0.9 + output / 2, 0.9 - output / 2, 0.8 + (step + tones_in) / 2, 0.8 - (step + tones_in) / 2])
+
+
+def stop_terms(dc_gain, direct_db, folded_db):
+    """Direct and folded terms at the given levels below DC, at unrelated phases."""
+    return dc_gain * 10 ** (-direct_db / 20) * numpy.exp(0.7j), dc_gain * 10 ** (-folded_db / 20) * numpy.exp(-1.9j)
 
 
 def test_response_of_known_gains_in_both_code_orders(tmp_path, capsys):
-    response_record(tmp_path / "response_code0.txt", 10.0, 10.0 * 10 ** (-1.1 / 20), 10.0 * 10 ** (-33 / 20))
-    response_record(tmp_path / "response_code15.txt", 13.0, 13.0 * 10 ** (-0.7 / 20), 13.0 * 10 ** (-37 / 20))
+    # Code 0 has the larger direct term, code 15 the larger folded term.
+    response_record(tmp_path / "response_code0.txt", 10.0, 10.0 * 10 ** (-1.1 / 20), *stop_terms(10.0, 35, 45))
+    response_record(tmp_path / "response_code15.txt", 13.0, 13.0 * 10 ** (-0.7 / 20), *stop_terms(13.0, 44, 38))
+    worst = {0: -20 * math.log10(10 ** (-35 / 20) + 10 ** (-45 / 20)), 15: -20 * math.log10(10 ** (-44 / 20) + 10 ** (-38 / 20))}
+    one_phase = {}
+    for code, dc_gain, levels in ((0, 10.0, (35, 45)), (15, 13.0, (44, 38))):
+        direct, folded = stop_terms(dc_gain, *levels)
+        x = 0.01 * numpy.exp(-0.5j * math.pi)
+        low_kick = 0.004 * dc_gain * -0.02 * numpy.exp(0.4j)
+        one_phase[code] = 20 * math.log10(dc_gain / abs(direct + folded * x.conjugate() / x + low_kick / x))
     for order in ("0,15", "15,0"):
         code, out, _ = run(capsys, ["--folder", str(tmp_path), "response", "--codes", order])
         assert code == 0
-        expected = {"0,15": ([-1.1, -0.7], [33, 37]), "15,0": ([-0.7, -1.1], [37, 33])}[order]
-        assert figures(out, "resp_2mhz_db") == [pytest.approx(value, abs=0.01) for value in expected[0]]
-        assert figures(out, "rej_10mhz_db") == [pytest.approx(value, abs=0.05) for value in expected[1]]
+        codes = [int(part) for part in order.split(",")]
+        assert figures(out, "resp_2mhz_db") == [pytest.approx({0: -1.1, 15: -0.7}[c], abs=0.01) for c in codes]
+        assert figures(out, "rej_10mhz_db") == [pytest.approx(worst[c], abs=0.05) for c in codes]
+        assert figures(out, "rej_10mhz_one_phase_db") == [pytest.approx(one_phase[c], abs=0.05) for c in codes]
+        assert figures(out, "fold_10mhz_db") == [pytest.approx({0: -10, 15: 6}[c], abs=0.05) for c in codes]
+        assert figures(out, "kick_10mhz_db") == [pytest.approx(20 * math.log10(0.004), abs=0.2)] * 2
+    assert worst[0] < one_phase[0] - 0.2 and worst[15] < one_phase[15] - 0.2
+
+
+def test_response_kick_of_either_sign(tmp_path, capsys):
+    # The kick is larger than the folded term, so a reading that kept it or added it with the wrong sign
+    # would move the figures by decibels.
+    for kick in (0.004, -0.004):
+        response_record(tmp_path / "response_code0.txt", 10.0, 10.0, *stop_terms(10.0, 35, 45), kick=kick)
+        code, out, _ = run(capsys, ["--folder", str(tmp_path), "response", "--codes", "0"])
+        assert code == 0
+        assert figures(out, "rej_10mhz_db") == [pytest.approx(-20 * math.log10(10 ** (-35 / 20) + 10 ** (-45 / 20)), abs=0.05)]
+        assert figures(out, "fold_10mhz_db") == [pytest.approx(-10, abs=0.05)]
+
+
+def test_response_tone_moved_the_other_way(tmp_path, capsys):
+    response_record(tmp_path / "response_code0.txt", 10.0, 10.0, *stop_terms(10.0, 35, 45), moved=-25e-9)
+    code, out, _ = run(capsys, ["--folder", str(tmp_path), "response", "--codes", "0"])
+    assert code == 0
+    assert figures(out, "rej_10mhz_db") == [pytest.approx(-20 * math.log10(10 ** (-35 / 20) + 10 ** (-45 / 20)), abs=0.05)]
+    assert figures(out, "fold_10mhz_db") == [pytest.approx(-10, abs=0.05)]
+
+
+def test_response_with_a_tone_that_did_not_move_fails(tmp_path, capsys):
+    response_record(tmp_path / "response_code0.txt", 10.0, 10.0, *stop_terms(10.0, 35, 45), moved=0)
+    code, _, err = run(capsys, ["--folder", str(tmp_path), "response", "--codes", "0"])
+    assert code == 1
+    assert "moved by 0.0 degrees" in err
 
 
 def test_response_with_an_inverted_step_fails(tmp_path, capsys):
-    response_record(tmp_path / "response_code0.txt", -10.0, 10.0, 0.2)
+    response_record(tmp_path / "response_code0.txt", -10.0, 10.0, *stop_terms(10.0, 35, 45))
     code, _, err = run(capsys, ["--folder", str(tmp_path), "response", "--codes", "0"])
     assert code == 1
     assert "not positive" in err
+
+
+def test_response_with_a_tone_in_the_step_run_fails(tmp_path, capsys):
+    response_record(tmp_path / "response_code0.txt", 10.0, 10.0, *stop_terms(10.0, 35, 45))
+    (tmp_path / "response_code0_step.txt").write_text((tmp_path / "response_code0.txt").read_text())
+    code, _, err = run(capsys, ["--folder", str(tmp_path), "response", "--codes", "0"])
+    assert code == 1
+    assert "step alone carries" in err
+
+
+def test_response_with_a_missing_or_garbled_record_fails(tmp_path, capsys):
+    response_record(tmp_path / "response_code0.txt", 10.0, 10.0, *stop_terms(10.0, 35, 45))
+    code, _, err = run(capsys, ["--folder", str(tmp_path), "response"])
+    assert code == 1
+    assert "response_code15.txt: no such data file" in err
+    (tmp_path / "response_code0_step.txt").unlink()
+    code, _, err = run(capsys, ["--folder", str(tmp_path), "response", "--codes", "0"])
+    assert code == 1
+    assert "response_code0_step.txt: no such data file" in err
+    response_record(tmp_path / "response_code0.txt", 10.0, 10.0, *stop_terms(10.0, 35, 45))
+    lines = (tmp_path / "response_code0.txt").read_text().splitlines()
+    garbled = list(lines)
+    garbled[3000] = garbled[3000].replace("e", "x", 1)
+    (tmp_path / "response_code0.txt").write_text("\n".join(garbled) + "\n")
+    code, _, err = run(capsys, ["--folder", str(tmp_path), "response", "--codes", "0"])
+    assert code == 1
+    assert "not numbers" in err
+    (tmp_path / "response_code0.txt").write_text("\n".join(lines[:50000]) + "\n")
+    code, _, err = run(capsys, ["--folder", str(tmp_path), "response", "--codes", "0"])
+    assert code == 1
+    assert "outside the record" in err
+
+
+def cmstep_record(path, step, settling_constant, ripple):
+    """Common mode stepping by `step` at 1.51 us with a first-order settling, under a ripple that the ADC's
+    edges at 52 ns + k 100 ns kick, each kick decaying over 10 ns."""
+    time = numpy.linspace(0, 3e-6, 30001)
+    since = numpy.clip(time - 1.51e-6, 0, None)
+    common = 0.9 + step * (1 - numpy.exp(-since / settling_constant))
+    phase = numpy.mod(time - 52e-9, 100e-9)
+    kick = numpy.where(phase < 50e-9, 1.0, -1.0) * numpy.exp(-numpy.mod(phase, 50e-9) / 10e-9)
+    common = common + ripple / 2 * (kick - numpy.mean(kick[(time >= 52e-9) & (time < 152e-9)]))
+    write(path, ["time", "v(outp)", "v(outn)"], [time, common + 0.1 * numpy.sin(1e7 * time), common - 0.1 * numpy.sin(1e7 * time)])
+
+
+def test_cmstep_settling_of_a_known_step_under_ripple(tmp_path, capsys):
+    # 150 ns to 2.5 mV of 50 mV is 150 ln(20) = 449 ns, which the ripple of 6 mV would hide.
+    cmstep_record(tmp_path / "cmstep.txt", 0.05, 150e-9, 0.006)
+    code, out, _ = run(capsys, ["--folder", str(tmp_path), "cmstep"])
+    assert code == 0
+    assert figures(out, "cm_step_settle_ns") == [pytest.approx(150 * math.log(20), abs=10)]
+    assert figures(out, "cm_step_mv") == [pytest.approx(50, abs=0.2)]
+    assert figures(out, "cm_ripple_mv") == [pytest.approx(6, abs=0.5)]
+    # At 300 ns the last period, which sets the final level, still lies 0.5 mV short of it.
+    cmstep_record(tmp_path / "cmstep.txt", 0.05, 300e-9, 0.006)
+    code, out, _ = run(capsys, ["--folder", str(tmp_path), "cmstep"])
+    short = 0.05 * math.exp(-(2.902e-6 - 1.51e-6) / 300e-9)
+    assert figures(out, "cm_step_settle_ns") == [pytest.approx(300 * math.log(0.05 / (0.0025 + short)), abs=10)]
+
+
+def test_cmstep_falling_step(tmp_path, capsys):
+    cmstep_record(tmp_path / "cmstep.txt", -0.05, 150e-9, 0.006)
+    code, out, _ = run(capsys, ["--folder", str(tmp_path), "cmstep", "--step-mv", "-50"])
+    assert code == 0
+    assert figures(out, "cm_step_settle_ns") == [pytest.approx(150 * math.log(20), abs=10)]
+    assert figures(out, "cm_step_mv") == [pytest.approx(-50, abs=0.2)]
+
+
+def test_cmstep_with_a_swapped_step_fails(tmp_path, capsys):
+    cmstep_record(tmp_path / "cmstep.txt", -0.05, 150e-9, 0.006)
+    code, _, err = run(capsys, ["--folder", str(tmp_path), "cmstep"])
+    assert code == 1
+    assert "not with the 50 mV step" in err
+
+
+def test_cmstep_that_never_settles_fails(tmp_path, capsys):
+    cmstep_record(tmp_path / "cmstep.txt", 0.05, 1e-6, 0.006)
+    code, _, err = run(capsys, ["--folder", str(tmp_path), "cmstep"])
+    assert code == 1
+    assert "last three periods" in err
+
+
+def test_cmstep_with_a_missing_or_garbled_record_fails(tmp_path, capsys):
+    code, _, err = run(capsys, ["--folder", str(tmp_path), "cmstep"])
+    assert code == 1
+    assert "no such data file" in err
+    cmstep_record(tmp_path / "cmstep.txt", 0.05, 150e-9, 0.006)
+    lines = (tmp_path / "cmstep.txt").read_text().splitlines()
+    (tmp_path / "cmstep.txt").write_text("\n".join(lines[:12000]) + "\n")
+    code, _, err = run(capsys, ["--folder", str(tmp_path), "cmstep"])
+    assert code == 1
+    assert "four after it" in err
+    lines[500] = lines[500] + " 0.9"
+    (tmp_path / "cmstep.txt").write_text("\n".join(lines) + "\n")
+    code, _, err = run(capsys, ["--folder", str(tmp_path), "cmstep"])
+    assert code == 1
+    assert "not numbers" in err
 
 
 def loop_files(folder, code, state, gain, second_pole):
