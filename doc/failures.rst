@@ -337,6 +337,9 @@ removed, the output carried 1.17 mV at 10 MHz, against about 2.1 mV from the ton
 read the tone plus the high level's kick in one half and the tone less it in the other. The old single
 phase lay in the low half, where the kick partly cancelled the tone. Each code now also runs the step
 alone, whose 10 MHz output in each half is taken out before the direct and folded terms are solved.
-The core bench at tt then gives 32.9 dB at the worst phase, 34.3 dB at the old phase, and the old
-phase's reading rebuilt from the two runs matches the CI run's 34.2 dB on the whole circuit. The
-extra run doubles the response bench's cost.
+The response bench, codes 0 and 15 on the extracted core, then reads 33.07 dB to 33.08 dB at the
+worst phase at tt, 33.23 dB to 33.26 dB at ss_cold and 32.81 dB to 32.86 dB at ff_hot. The old
+phase's reading, rebuilt from the same two runs with the low level's kick, gives 34.21 dB, 34.23 dB and
+34.00 dB, against 34.2 dB, 34.1 dB and 34.1 dB in the CI run. The folded term lies 19.5 dB to 19.8 dB
+below the direct one. The run of the step alone doubles the response bench's cost, to about 910 s of
+CPU a corner.
