@@ -11,7 +11,7 @@ vsupply vdd 0 {vdd}
 
 * Norton drive for the transconductor at code 8, from the gm and model benches at tt. Its values stay
 * at every corner, where the core's own devices and capacitors move.
-* Gm per output, 0.874 mS (gm bench)
+* Gm per output, 0.874 mS (gm bench at tt)
 gdrivep 0 hp inp inn 0.874m
 gdriven hn 0 inp inn 0.874m
 * Loss at H, 10.2 uS a side (model bench's transconductor run), so G_H R is about 0.119
@@ -25,10 +25,11 @@ clossn hn 0 0.52p
 bholdp hp 0 i = 0.4m * ((v(hp) + v(hn)) / 2 - v(vcm))
 bholdn hn 0 i = 0.4m * ((v(hp) + v(hn)) / 2 - v(vcm))
 
-* Phase lines at the generator's levels and edges (phasegen and gate benches at tt). The nfet lines
-* swing from vss to the boosted rail near 2.2 V, and the pfet lines from vss to vdd. Edges of 120 ps and
-* a flat top of 4.44 ns give an on-time of 4.56 ns and a gap of 0.44 ns at half swing, 0.34 ns at a
-* tenth. Phase k turns on 5 ns after phase k - 1, from 0.2 ns after a clock edge of the drive.
+* Phase lines at the generator's levels and edges. The nfet lines swing from vss to the boost's
+* regulated rail near 2.2 V, and the pfet lines from vss to vdd. Edges of 120 ps and a flat top of
+* 4.44 ns give an on-time of 4.56 ns, as the phasegen bench reads at tt, and a gap of 0.44 ns at half
+* swing, 0.34 ns at a tenth. Phase k turns on 5 ns after phase k - 1, from 0.2 ns after a clock edge of
+* the drive.
 .param rail=2.2 edge=120p top=4.44n
 vph1 ph1 0 pulse(0 {rail} 2.2n {edge} {edge} {top} 30n)
 vph2 ph2 0 pulse(0 {rail} 7.2n {edge} {edge} {top} 30n)
