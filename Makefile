@@ -7,6 +7,11 @@ NODESET := build/seq/flarix_seq_nodeset.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/flarix_core.gds
 STRESS := build/stress/gate_save.spice build/stress/powerup_save.spice
+RAIL := build/rail/powerup_save.spice build/rail/enable_save.spice build/rail/railramp_save.spice
+# The rail's node in each deck that reads its wells
+RAIL_NODE_powerup := xdut.xpath.rail
+RAIL_NODE_enable := xdut.xpath.rail
+RAIL_NODE_railramp := rail
 # The gate bench holds lone switches, the powerup bench the whole core.
 STRESS_CELLS_gate := flarix_boost flarix_phasegen flarix_core_gate
 STRESS_CELLS_powerup := flarix_boost flarix_phasegen flarix_core
@@ -14,7 +19,7 @@ NETLISTS := $(wildcard spice/*.spice) $(SEQ)
 
 .PHONY: all test signoff check typical plots clean layout layout-plot crossings logic flow model model-sweep datasheet
 
-all: $(SEQ) $(NODESET) $(STRESS) build/seq/flarix_seq.v model
+all: $(SEQ) $(NODESET) $(STRESS) $(RAIL) build/seq/flarix_seq.v model
 
 build/seq/flarix_seq.json build/seq/flarix_seq.v &: rtl/flarix_seq.sv rtl/flarix_seq.ys
 	mkdir -p build/seq
@@ -28,6 +33,11 @@ $(SEQ) $(NODESET) &: build/seq/flarix_seq.json flarix/seqnet.py Makefile
 build/stress/%_save.spice: benches/%.sp $(NETLISTS) flarix/stress.py
 	mkdir -p build/stress
 	$(PYTHON) -m flarix.stress --deck $< --netlist $(NETLISTS) --cells $(STRESS_CELLS_$*) $(if $(filter gate,$*),--ammeters gate_probe) --out $@
+
+# Nodes of the transistors whose body is the boosted rail
+build/rail/%_save.spice: benches/%.sp $(NETLISTS) flarix/rail.py flarix/stress.py
+	mkdir -p build/rail
+	$(PYTHON) -m flarix.rail --deck $< --netlist $(NETLISTS) --cells flarix_boost flarix_phasegen --rail $(RAIL_NODE_$*) --out $@
 
 test: all
 	$(PYTHON) -m pytest -q tests

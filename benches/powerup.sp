@@ -5,6 +5,8 @@ Flarix output common mode after a 200 ns supply ramp, codes 0 and 15
 .include benches/drive.spice
 * .save lines for the stress measurement, written by make from this deck
 .include build/stress/powerup_save.spice
+* .save lines of the rail's wells, written by make from this deck
+.include build/rail/powerup_save.spice
 
 xdut inp inn outp outn clk rst_n t0 t1 t2 t3 vcm vdd 0 flarix_top
 

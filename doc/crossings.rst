@@ -183,3 +183,30 @@ With the narrower ADC switches, HD3 at slow_cross was -51.4 dBc, 1.4 dB inside i
 switches caused the -49.25 dBc at ss_cold that the first CI run of this landing found
 (doc/failures.rst). With the wider ones it is -63.1 dBc there. The least margin is now at fast_cross,
 -53.7 dBc at code 15, where the trim asks for the least degeneration and the headroom is 51.8 mV.
+
+Stall level of the plain ring
+-----------------------------
+
+The boost's detector must trip well below the output common mode where the ring stalls with its nfet
+lines at vdd. That level was read with the boost held off, in a copy of the tree whose detector output
+is tied low, from the powerup bench at code 0 (signoff sim, extracted core, outside CI). The common
+mode rises fast until the unboosted gates stop conducting with H near 0.88 V, and then creeps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output common mode at 0.8 us
+     - At 2.85 us to 3 us
+     - H at 3 us
+   * - ss_cold
+     - 0.663 V
+     - 0.729 V
+     - 0.883 V
+   * - slow_cross
+     - 0.726 V
+     - 0.767 V
+     - 0.886 V
+
+The detector trips near 0.45 V, 10/14 of the boost's reference, so it sits 210 mV below the knee at
+ss_cold and 270 mV below it at slow_cross.

@@ -311,3 +311,68 @@ The first flow script let the stock flow synthesise the RTL, which gave or4 and 
 netlist of every whole-circuit run has or3 and nor3. The flow now takes the netlist that make writes
 (SYNTH_NETLIST_FILES), so the routed block holds the simulated cells with the clock tree and hold
 buffers that the flow adds.
+
+Boost enable tripped next to the stall level
+--------------------------------------------
+
+The common-mode detector's hold-off pull-up stayed on and fought the 2.5 uA tail, so the trip sat near
+0.65 V of output common mode, 50 mV above its 0.60 V reference. With the boost held off (a copy of the
+boost with its detector output tied low, powerup deck at code 0, extracted core, runs outside CI), the
+plain ring levels off near 0.66 V by 0.8 us at ss_cold and near 0.73 V at slow_cross, and then creeps
+to 0.729 V and 0.767 V by 3 us. The detector now compares the mean of the outputs with 10/14 of the
+reference, about 0.45 V, on a pMOS pair, since an nMOS pair near 0.45 V starves its tail at ss_cold.
+Its hold-off pull-up carries no current once released.
+
+Boost ran with the ring near 0 V
+--------------------------------
+
+The first hold-off of the new detector was released as the bias sense fell. cmref rises about 100 ns
+after the bias, and the hold's long pfet was too weak to beat the mirror's leakage, so m1 sat near
+mid-rail, and the enable bench at ff_hot (signoff sim, extracted core) showed the boost running from
+20 ns to 70 ns after the ramp with the ring at 0.03 V. The hold now releases through an RC of about
+130 ns after the bias runs, and its pfet is 1 um by 0.5 um. The enable bench then gave one rise of the
+enable at each of tt, ss_cold and ff_hot.
+
+Pump's transfers forward-biased the rail's wells at ff_hot
+----------------------------------------------------------
+
+With the reservoir moved to vdd, the enable bench at ff_hot (signoff sim, extracted core) read 0.455 V
+of forward bias on the source of a transfer switch, whose flying node rose above the rail in the
+pump's first steps after the enable, while the boost ran too early (above). Bottom-plate pull-ups at
+L = 0.3 um slow the rising edge that lifts the flying node. With the later hold the same bench read
+0.264 V, but the pump then took over 200 ns to raise the rail at ss_cold, and the gate bench at ss_cold
+read 3.18 kOhm with a mean rail of 2.02 V. With the pull-ups back at L = 0.15 um the enable bench at
+ff_hot read 0.418 V. At L = 0.2 um it reads 0.350 V, and the gate bench at ss_cold 1.317 kOhm
+(both runs in a copy of the final tree, outside CI).
+
+Thin-oxide stress at ff_hot, third attempt
+------------------------------------------
+
+The gate bench at ff_hot (signoff sim, schematic blocks) gave 2.104 V before this attempt, from drain
+to gate of a bottom-plate driver of the pump. The driver's input inverter overshot vdd by 0.05 V as the
+nor gate before it rose in under 0.1 ns, while the flying capacitor pulled the bottom plate 0.07 V
+below vss as the other plate fell. Each try below slowed edges and was run on that bench at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Stress
+     - Where
+   * - Detector, rail limit and reservoir of this landing, drivers as landed
+     - 2.104 V
+     - gate to drain of a bottom-plate nfet
+   * - Inverters before the bottom-plate drivers and drivers of the transfer-switch gates at half width
+     - 2.105 V
+     - the same device on the other side
+   * - The same, with the bottom-plate drivers at L = 0.3 um and the nor gates' pull-ups at half width
+     - 2.172 V
+     - drain to source of a bottom-plate pfet at 9 ns, the plate held weakly below vss
+   * - Bottom-plate pull-ups alone at L = 0.3 um
+     - 2.149 V
+     - drain to source of a bottom-plate pfet at 7 ns
+
+Halving the inverters lightened the nor gates' load and made their edges faster, and weaker bottom-plate
+drivers let the flying capacitors push the plates further past the rails. The pull-ups stay at
+L = 0.2 um for the rail's wells (above). The generator was not changed, and the powerup bench's worst
+at ff_hot stays in its enable gate.

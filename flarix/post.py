@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from flarix import measure, stress
+from flarix import measure, rail, stress
 
 
 def differential(table, positive, negative):
@@ -161,6 +161,31 @@ def gate(folder, arguments):
     print_stress(found, vectors, arguments.switch_cell)
 
 
+def rail_figures(folder, arguments):
+    """Enable time, rail-well forward bias and rail above vdd, each record printed, and the stress with --cells."""
+    records = sorted(folder.glob(arguments.raw))
+    if not records:
+        raise measure.MeasureError(f"no record matches {arguments.raw} in {folder}")
+    netlist = [folder / name for name in arguments.netlist]
+    wells = rail.well_devices(netlist, arguments.well_cells, arguments.rail) if "well" in arguments.figures else []
+    for record in records:
+        vectors = stress.read_raw(record)
+        if "enable" in arguments.figures:
+            delay, rises = rail.enable_time(vectors, arguments.enable, arguments.vdd)
+            print(f"enable_ns = {delay * 1e9:.2f}")
+            print(f"enable_rises = {rises}")
+        if "well" in arguments.figures:
+            worst = rail.well_forward(wells, vectors)
+            print(f"well_forward_v = {worst.value:.4f}")
+            print(f"note: {record.name}: largest rail-well forward bias {worst.value:.3f} V, {worst.where} at {worst.time * 1e9:.2f} ns")
+        if "above" in arguments.figures:
+            worst = rail.rail_above(vectors, arguments.rail, arguments.vdd)
+            print(f"rail_above_vdd_v = {worst.value:.4f}")
+            print(f"note: {record.name}: rail {worst.value:.3f} V above {arguments.vdd} at {worst.time * 1e9:.2f} ns")
+    if arguments.cells:
+        stress_figures(folder, arguments)
+
+
 def codes(text):
     found = []
     for part in text.split(","):
@@ -206,8 +231,19 @@ def main(argv=None):
     one.add_argument("--netlist", nargs="+", default=["run.sp", "cells.spice"])
     one.add_argument("--cells", nargs="+", default=scope)
     one.add_argument("--switch-cell", default="flarix_core_gate", help="its gate-to-body is printed apart")
+    one = benches.add_parser("rail")
+    one.add_argument("--raw", default="*.raw", help="records, a pattern in the folder")
+    one.add_argument("--netlist", nargs="+", default=["run.sp", "cells.spice"])
+    one.add_argument("--rail", required=True, help="the rail's node as the simulator names it")
+    one.add_argument("--vdd", default="vdd")
+    one.add_argument("--enable", default="xdut.xpath.xboost.en", help="the boost's enable as the simulator names it")
+    one.add_argument("--figures", nargs="+", choices=["enable", "well", "above"], required=True)
+    one.add_argument("--well-cells", nargs="+", default=["flarix_boost", "flarix_phasegen"])
+    one.add_argument("--cells", nargs="+", default=None, help="also print the stress of the thin-oxide devices inside these")
+    one.add_argument("--switch-cell", default="flarix_core_gate", help="its gate-to-body is printed apart")
     arguments = parser.parse_args(argv)
-    benches_by_name = {"function": function, "response": response, "cmloop": cmloop, "gm": gm, "gate": gate, "stress": stress_figures}
+    benches_by_name = {"function": function, "response": response, "cmloop": cmloop, "gm": gm, "gate": gate, "stress": stress_figures,
+                       "rail": rail_figures}
     try:
         benches_by_name[arguments.bench](Path(arguments.folder), arguments)
     except (measure.MeasureError, stress.StressError, ValueError) as error:

@@ -122,8 +122,8 @@ def parse(paths):
     return subckts, top
 
 
-def walk(subckts, top, cells):
-    """Thin-oxide devices inside instances of cells, and the paths of those instances."""
+def walk(subckts, top, cells, models=THIN):
+    """Devices of the given models (thin-oxide by default) inside instances of cells, and the paths of those instances."""
     found, scopes = [], []
 
     def visit(block, path, mapping, inside):
@@ -133,7 +133,7 @@ def walk(subckts, top, cells):
                      for node in instance.nodes]
             cell = instance.cell
             if cell.startswith(KIT[0]) and cell not in subckts:
-                if inside and cell in THIN:
+                if inside and cell in models:
                     if len(nodes) != 4:
                         raise StressError(f"{full}: {cell} has {len(nodes)} terminals, not 4")
                     found.append(Device(full, cell, *nodes, inside))

@@ -2,8 +2,10 @@
 
 * The reference is vbn plus about 1.1 times the drop on the bias resistor. The first falls with VT and
 * the second rises with the constant-gm overdrive, so the rail, 3.5 times the reference, stays within
-* a few percent over the corners. Every pMOS well on the rail is tied to the rail, which the keeper and
-* the pump hold at or above vdd.
+* a few percent over the corners. Every pMOS well on the rail is tied to the rail, and the reservoir
+* between the rail and vdd carries the rail along every ramp of vdd, so no well junction on the rail
+* is forward-biased far. The pump also stops while the rail is above 1.44 times vdd, so that early in
+* a slow ramp it stays within 0.8 V of vdd.
 
 .subckt flarix_boost clk vbn outp outn rail vdd vss
 
@@ -19,11 +21,28 @@ xrdiode rp rp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 xrsource ref rp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 * four units of the bias resistor, about 1.1 times its drop at this current
 xru1 ref r1 vss sky130_fd_pr__res_high_po w=1 l=8
-xru2 r1 cmref vss sky130_fd_pr__res_high_po w=1 l=8
-xru3 cmref r3 vss sky130_fd_pr__res_high_po w=1 l=8
+xru2 r1 r2 vss sky130_fd_pr__res_high_po w=1 l=8
+xru3 r2 r3 vss sky130_fd_pr__res_high_po w=1 l=8
 xru4 r3 rd vss sky130_fd_pr__res_high_po w=1 l=8
 xrcap ref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF against the comparator's kickback
 xrd rd rd vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 nf=1 $ current density of the bias device
+* detector reference, 10/14 of ref
+* The divider draws 0.5 uA, a tenth of the branch, and lowered ref by 10 mV at ff_hot.
+xcu1 ref c1 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xcu2 c1 c2 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xcu3 c2 c3 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xcu4 c3 cmref vss sky130_fd_pr__res_high_po w=0.35 l=100
+xcu5 cmref c5 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xcu6 c5 c6 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xcu7 c6 c7 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xcu8 c7 c8 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xcu9 c8 c9 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xcu10 c9 c10 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xcu11 c10 c11 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xcu12 c11 c12 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xcu13 c12 c13 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xcu14 c13 vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+xccm cmref vss sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3 $ against the detector's kickback
 
 * Rail divider, 2/7 of the rail
 * The capacitors keep the ratio at the clock rate, so the comparator sees each pump step at once.
@@ -82,23 +101,44 @@ xlhold1 req vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ against the writers' kick o
 xlhold2 reqb vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * Ring common-mode detector, low at m1 once the mean of outp and outn passes cmref
-xmtail mt vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 nf=1 $ 2.5 uA
-xminp m1 outp mt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ gates only on the outputs
-xminn m1 outn mt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-xmref m2 cmref mt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-xmdiode m2 m2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-xmmirror m1 m2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-* holds m1 high while the bias is still off
-* The capacitor lifts m1 with vdd during the supply ramp. Held by the long pfet alone at ss_cold, m1
-* floated, the inverter after it pulled it 0.4 V below vss, and the boost turned on with the ring at 0 V.
-xmhold m1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xmlift m1 vdd sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ 10 fF, several times the inverter's gate
+* pMOS inputs, since an nMOS pair near 0.45 V starves its tail at ss_cold.
+xmtail mt rp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 2.6 uA, half the reference branch
+xminp m1 outp mt vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ gates only on the outputs
+xminn m1 outn mt vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xmref my cmref mt vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+xmdiode my my vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ long, for a small offset
+xmmirror m1 my vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 * bias sense, high at bb until the bias runs
 * At ff_hot the detector's lvt devices leaked m1 down to mid-rail during the supply ramp, before the
 * bias ran, and the boost turned on for 40 ns.
 xbsense bb vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ 9 uA once the bias runs, three times the hold at ff_hot
 xbhold bb vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xblift bb vdd sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+* holds m1 high while the bias is still off, and releases it about 150 ns after bb falls
+* Held on throughout, this pull-up fought the tail and set the trip 50 mV above cmref. Released as bb
+* fell, or too weak to beat the mirror's leakage, it let the boost run for 70 ns at ff_hot with the
+* ring near 0 V, since cmref rises about 100 ns after the bias.
+xbin1 bbn bb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xbin2 bbn bb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xhr1 bbn h1 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xhr2 h1 h2 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xhr3 h2 h3 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xhr4 h3 h4 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xhr5 h4 h5 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xhr6 h5 h6 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xhr7 h6 h7 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xhr8 h7 h8 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xhr9 h8 h9 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xhr10 h9 h10 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xhr11 h10 h11 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xhr12 h11 h12 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xhr13 h12 h13 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xhr14 h13 hd vss sky130_fd_pr__res_high_po w=0.35 l=100
+xhc hd vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, with 1.3 MOhm about 130 ns
+xmhold m1 hd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ strong beside the mirror while cmref rises, no current once released
+* The capacitor lifts m1 with vdd during the supply ramp. Held by a pull-up alone at ss_cold, m1
+* floated, the inverter after it pulled it 0.4 V below vss, and the boost turned on with the ring at 0 V.
+xmlift m1 vdd sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ 10 fF, several times the inverter's gate
 * cmok = nor(m1, bb)
 xmokn1 cmok m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xmokn2 cmok bb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -120,19 +160,50 @@ xsen1p runb run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 xsen2n en runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xsen2p en runb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 
+* Rail limit, high at lim while the rail is above 1.44 times vdd
+* 7/17 of vdd against 2/7 of the rail
+xvt1 vdd v1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xvt2 v1 v2 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xvt3 v2 v3 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xvt4 v3 v4 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xvt5 v4 v5 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xvt6 v5 v6 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xvt7 v6 v7 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xvt8 v7 v8 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xvt9 v8 v9 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xvt10 v9 vtap vss sky130_fd_pr__res_high_po w=0.35 l=50
+xvb1 vtap v11 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xvb2 v11 v12 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xvb3 v12 v13 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xvb4 v13 v14 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xvb5 v14 v15 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xvb6 v15 v16 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xvb7 v16 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
+xvtail vt vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 nf=1 $ 2.5 uA
+xvinv lim vtap vt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xvinr vl tap vt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xvdiode vl vl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+xvmirror lim vl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+* pump enable, enp = nor(runb, lim)
+xpen1 enp runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xpen2 enp lim vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xpen3 enpp lim vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xpen4 enp runb enpp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xpenc enpp vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
 * Keeper, on while the boost is off
 * With its gate at vdd it stays off, since the rail is never more than 0.8 V above vdd.
 xkeep rail en vdd rail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 
-* Pump clock, clk gated by en and req
+* Pump clock, clk gated by enp and req
 xgn1 gb ck gn1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xgn2 gn1 en gn2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xgn2 gn1 enp gn2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xgn3 gn2 req vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 * Small capacitors hold the middles of the stacked gates of this block within the rails.
 xgc1 gn1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xgc2 gn2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xgp1 gb ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xgp2 gb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xgp2 gb enp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xgp3 gb req vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xgin g gb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xgip g gb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
@@ -168,9 +239,9 @@ xsbn sb nb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=
 xsbp sb nb vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nf=1
 * bottom-plate drivers
 xpan pa nai vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ edges near 0.5 ns, slow enough for the transfer switch to follow
-xpap pa nai vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xpap pa nai vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ slower rise, so the flying node stays near the rail
 xpbn pb nbi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-xpbp pb nbi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xpbp pb nbi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 * Gate doubler
 * Unloaded, so its nodes swing from vdd to nearly twice vdd and turn the charging switches fully on.
 * Gated from the rail instead, they would stop near the rail less their threshold of about 1.3 V at
@@ -189,7 +260,9 @@ xpnb fb ua vdd vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 xppa rail sa fa rail sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 $ keeps pace with its capacitor's edge at ff_hot
 xppb rail sb fb rail sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
 
-* Reservoir
-xres1 rail vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.6 pF
-xres2 rail vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* Reservoir, from the rail to vdd, so that the rail follows every ramp of vdd
+* Tied to vss, it left the rail below vdd through each ramp, and the keeper's source junction
+* charged it, forward-biased.
+xres1 rail vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.6 pF
+xres2 rail vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 .ends flarix_boost
