@@ -188,8 +188,8 @@ Stall level of the plain ring
 -----------------------------
 
 The boost's detector must trip well below the output common mode where the ring stalls with its nfet
-lines at vdd. That level was read with the boost held off, in a copy of the tree whose detector output
-is tied low, from the powerup bench at code 0 (signoff sim, extracted core, outside CI). The common
+lines at vdd. That level was read with the boost held off, in a copy of commit 9a0d09c whose detector
+output is tied low, from the powerup bench at code 0 (signoff sim, extracted core, outside CI). The common
 mode rises fast until the unboosted gates stop conducting with H near 0.88 V, and then creeps.
 
 .. list-table::

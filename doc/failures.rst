@@ -316,12 +316,12 @@ Boost enable tripped next to the stall level
 --------------------------------------------
 
 The common-mode detector's hold-off pull-up stayed on and fought the 2.5 uA tail, so the trip sat near
-0.65 V of output common mode, 50 mV above its 0.60 V reference. With the boost held off (a copy of the
-boost with its detector output tied low, powerup deck at code 0, extracted core, runs outside CI), the
-plain ring levels off near 0.66 V by 0.8 us at ss_cold and near 0.73 V at slow_cross, and then creeps
-to 0.729 V and 0.767 V by 3 us. The detector now compares the mean of the outputs with 10/14 of the
-reference, about 0.45 V, on a pMOS pair, since an nMOS pair near 0.45 V starves its tail at ss_cold.
-Its hold-off pull-up carries no current once released.
+0.65 V of output common mode, 50 mV above its 0.60 V reference. With the boost held off (a copy of
+commit 9a0d09c with its detector output tied low, powerup deck at code 0, extracted core, runs outside
+CI), the plain ring levels off near 0.66 V by 0.8 us at ss_cold and near 0.73 V at slow_cross, and then
+creeps to 0.729 V and 0.767 V by 3 us. The detector now compares the mean of the outputs with 10/14 of
+the reference, about 0.45 V, on a pMOS pair, since an nMOS pair near 0.45 V starves its tail at
+ss_cold. Its hold-off pull-up carries no current once released.
 
 Boost ran with the ring near 0 V
 --------------------------------
@@ -374,5 +374,6 @@ below vss as the other plate fell. Each try below slowed edges and was run on th
 
 Halving the inverters lightened the nor gates' load and made their edges faster, and weaker bottom-plate
 drivers let the flying capacitors push the plates further past the rails. The pull-ups stay at
-L = 0.2 um for the rail's wells (above). The generator was not changed, and the powerup bench's worst
-at ff_hot stays in its enable gate.
+L = 0.2 um for the rail's wells (above). With them the gate bench gives 2.105 V at ff_hot, gate to
+drain of a bottom-plate nfet, and 1.949 V at tt. The generator was not changed, and the powerup bench
+at ff_hot (extracted core) gives 2.198 V, gate to drain of the first device in a slice's enable gate.
