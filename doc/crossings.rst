@@ -208,5 +208,34 @@ mode rises fast until the unboosted gates stop conducting with H near 0.88 V, an
      - 0.767 V
      - 0.886 V
 
-The detector trips near 0.45 V, 10/14 of the boost's reference, so it sits 210 mV below the knee at
-ss_cold and 270 mV below it at slow_cross.
+The detector compares the mean of the outputs with 10/14 of the boost's reference. Its trip was read
+by the trip bench, which raises both outputs together at 0.1 mV/ns with the bias and boost alone. The
+figures below come from signoff sim of that bench on the boost of this landing (schematic, outside
+CI). CI runs it at the three locked corners as a reported row (boost_trip).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip
+     - Reference
+     - Below the knee at 0.8 us
+   * - tt
+     - 0.439 V
+     - 0.428 V
+     -
+   * - ss_cold
+     - 0.455 V
+     - 0.437 V
+     - 208 mV
+   * - ff_hot
+     - 0.406 V
+     - 0.427 V
+     -
+   * - slow_cross
+     - 0.466 V
+     - 0.449 V
+     - 260 mV
+
+At power-up the common mode rises at 3 mV/ns to 6 mV/ns, and the detector and the clock sampler lag it
+by 10 ns to 20 ns, so the enable bench reads the common mode at 0.47 V to 0.55 V when the pump starts.

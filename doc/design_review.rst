@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, and the first circuits added findings of their own
-(R18 to R20). A second review of the changed plan gave R21 to R28. Each finding keeps the failing case that showed it, its severity, what was done, and the
-test or run that covers it. Where the covering run is not built yet, it is listed in signoff/pending.
+(R18 to R20). A second review of the changed plan gave R21 to R28, and a reading of the drawn and
+trimmed macro's netlists and records gave R29 to R34. Each finding keeps the failing case that showed
+it, its severity, what was done, and the test or run that covers it. Where the covering run is not built yet, it is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -120,11 +121,12 @@ test or run that covers it. Where the covering run is not built yet, it is liste
    * - R17
      - An illegal sequencer state must clear by itself.
      - minor
-     - The first state bit loads only when the others before the last are all low, and the reset is
-       released through two flops.
-     - logic bench in Icarus, on the RTL and on the gate netlist: all 58 illegal states deposited in
-       the state register, each legal within five clocks; the release after reset; a planted fault
-       that drops the recovery term (754 failures)
+     - The state is a three-bit Johnson count whose middle bit takes a majority term, so either
+       illegal code loads a legal one at the next clock (R31), and the reset is released through two
+       flops.
+     - logic bench in Icarus, on the RTL and on the gate netlist: each of the eight register values
+       deposited, each legal within one clock; the release after reset; a planted fault that drops
+       the majority term
    * - R18
      - At ss, -40 C and 1.62 V the transmission gates of nfet_01v8_lvt and pfet_01v8 do not conduct
        between about 0.8 V and 1.05 V (120 kOhm at 0.93 V against the budget of 1.5 kOhm, from a DC
@@ -139,7 +141,7 @@ test or run that covers it. Where the covering run is not built yet, it is liste
      - gate bench (gate_on_resistance) at every corner; every whole-circuit bench at ss_cold
    * - R19
      - The whole circuit costs about 46 s of CPU per simulated microsecond at tt, against the budget of
-       30 s, most of it in the 242 transistors of the sequencer's kit cells.
+       30 s, most of it in the 242 transistors of the sequencer's kit cells (196 since R31).
      - minor
      - KLU and a looser truncation-error tolerance (trtol = 20) took a 0.6 us run from 45 s to 25 s,
        with the output within 1e-4 of the default. The boost adds 86 transistors and the trim now
@@ -162,9 +164,9 @@ test or run that covers it. Where the covering run is not built yet, it is liste
        whole rail across gate oxide, and a pull-up with its well on the line forward biases.
      - serious
      - The rail is regulated near 2.2 V against a reference from the bias (2.16 V to 2.20 V mean over
-       the corners, gate bench), its pMOS wells sit on the rail, which the keeper holds at vdd or
-       above, and the boost stays off until the mean of outp and outn passes about 0.6 V, the bias
-       runs and the clock runs. Thin-oxide stress in the gate bench is 1.89 V at ss_cold and 1.91 V at
+       the corners, gate bench), its pMOS wells sit on the rail, whose reservoir now sits between the
+       rail and vdd (R30), and the boost stays off until the mean of outp and outn passes about
+       0.45 V (R29), the bias runs and the clock runs. Thin-oxide stress in the gate bench is 1.89 V at ss_cold and 1.91 V at
        tt, but 2.10 V at ff_hot, where vdd is the 1.98 V rating itself and ordinary logic edges overshoot the rails
        (open, on the pending list). Gate-to-body is printed apart and not counted.
      - gate bench (gate_on_resistance, gate_stress) and powerup bench (powerup_stress) at every corner
@@ -197,10 +199,12 @@ test or run that covers it. Where the covering run is not built yet, it is liste
    * - R25
      - The core bench put ideal sources in place of IP blocks.
      - minor
-     - The core bench now drives the extracted core from the transistor transconductor, CMFB, bias,
-       boost, generator and sequencer, with the ADC's switched load, at code 8. The phase on-time is
-       read at the switch gates from the boosted edge (4.51 ns at ss_cold, phasegen bench).
-     - core bench (core_response_2mhz) in signoff/flarix_core.toml at every corner; phasegen bench
+     - The real-block drive lives in the main configuration, whose function, trim, response,
+       powerup, cmloop and cmstep benches drive the extracted core from the transistor
+       transconductor, CMFB, bias, boost, generator and sequencer with the ADC's switched load. The
+       core's own bench holds the core alone on the stand-ins that its locked row names (R34). The
+       phase on-time is read at the switch gates from the boosted edge (phasegen bench).
+     - the whole-circuit benches of signoff/flarix.toml at every corner; phasegen bench
        (phase_on_time)
    * - R26
      - No bench held the binding rows on the extracted core, and a sampling unit wired across the
@@ -226,3 +230,66 @@ test or run that covers it. Where the covering run is not built yet, it is liste
      - benches/drive.spice switches the capacitor as the ADC does, synchronous with clk. With the clock
        stopped (cmloop) it stays tracking.
      - function, response, trim, powerup and cmloop benches, which include benches/drive.spice
+   * - R29
+     - The boost's detector tripped near 0.65 V, 50 mV above its reference because its hold-off
+       pull-up fought a 2.5 uA tail, and only about 10 mV below the 0.66 V where the plain ring
+       stalls with the boost off at ss_cold, so a small offset could leave the boost off for good.
+     - serious
+     - The detector is a pMOS pair that compares the mean of the outputs with 10/14 of the boost's
+       reference, near 0.44 V, and its hold-off pull-up is released through an RC about 130 ns after
+       the bias runs and then carries no current. Its trip lies 11 mV to 18 mV above its reference at
+       tt, ss_cold and slow_cross, and 20 mV below it at ff_hot, 208 mV below the stall level at
+       ss_cold and 260 mV below it at slow_cross (doc/crossings.rst).
+     - enable bench (boost_enable) at every corner and over five mismatch samples at ss_cold
+       (boost_enable_mismatch); trip bench (boost_trip, reported); powerup bench (cm_startup)
+   * - R30
+     - The keeper's source junction charged the reservoir from vdd through every supply ramp, and in a
+       slow ramp with rst_n high the boost could regulate to 2.2 V with vdd near 1.2 V, where the line
+       drivers' thick pMOS devices, held off only by their gates at vdd, conduct. No precharge can
+       hold the rail within 0.3 V of vdd while vdd is still low.
+     - serious
+     - The reservoir sits between the rail and vdd, so the rail follows every ramp. A second
+       comparator stops the pump while the rail is above 1.44 times vdd. The pump's bottom-plate
+       pull-ups are 0.2 um long, which slows the edge that lifted a flying node above the rail.
+     - powerup bench (rail_well_forward) and enable bench at every corner; railramp bench
+       (rail_above_vdd), a 2 us ramp with rst_n high and the outputs at 0.9 V, at every corner
+   * - R31
+     - From 001001 the one-hot ring stepped through 010010 and 100100, so phases 1 and 4, then 2 and
+       5, then 3 and 6 were on together, and two sampling units tied each node to its opposite side.
+     - minor
+     - The sequencer is a three-bit Johnson count. Each of its eight register values decodes to one
+       output at most, and a majority term on the middle bit loads a legal code from either illegal
+       one at the next clock. Its netlist has 196 kit transistors where the ring had 242. With three
+       bits there are eight register values, not the 64 of six flops, and the bench starts from each.
+     - logic bench (logic_bench) on the RTL and the gate netlist, which counts every clock with
+       outputs that are not neighbours as a failure; flow bench; cmloop bench with the count's
+       nodeset; planted fault recovery_term_dropped
+   * - R32
+     - The 10 MHz rejection depends on the tone's phase against the ADC's 10 MS/s switching, which
+       folds the tone onto itself, and the bench read one phase fixed by accident.
+     - serious
+     - The 10 MHz tone moves a quarter period at the step's reversal, and the two halves give the
+       direct and folded terms H0 and H1. The rejection is read at the worst phase, where the output
+       is abs(H0) + abs(H1). A first reading also showed that the ADC's edges kick the output at
+       10 MHz in proportion to its DC level, so each code runs the step alone as well and that kick
+       is taken out (doc/failures.rst). The single-phase figure is printed beside the worst one.
+     - response bench (rejection_10mhz) at every corner, and tests of the solution on records of
+       known H0 and H1 in both orders
+   * - R33
+     - The cmstep figure read the bench ADC's kick, 5 mV peak to peak of common-mode ripple at
+       ff_hot, and gave 1442 ns.
+     - minor
+     - The cmstep post averages the common mode over each 100 ns ADC period before the 2.5 mV band
+       is applied, and the bench ADC's nfet is 12/0.35 beside its 24/0.35 pfet, so the two release
+       nearly equal charge at 0.9 V (adc_switch bench).
+     - cmstep bench (cm_step_settling, reported) at every corner
+   * - R34
+     - R25 put the transistor macro into the core bench of the drawn core's configuration, where a
+       bench that holds undrawn cells stands on its schematic item, so core_response_2mhz could not
+       pass while the locked row names the core alone.
+     - minor
+     - The core bench holds the extracted core alone, on a Norton drive with the transconductor's Gm
+       and loss at H at tt, a common-mode hold for the CMFB, the ADC's switched load, and phase lines
+       from pulse sources at the generator's levels and edges. signoff/flarix_core.toml lists the
+       core alone.
+     - core bench (core_response_2mhz) in signoff/flarix_core.toml at every corner

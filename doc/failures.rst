@@ -434,5 +434,11 @@ below vss as the other plate fell. Each try below slowed edges and was run on th
 Halving the inverters lightened the nor gates' load and made their edges faster, and weaker bottom-plate
 drivers let the flying capacitors push the plates further past the rails. The pull-ups stay at
 L = 0.2 um for the rail's wells (above). With them the gate bench gives 2.105 V at ff_hot, gate to
-drain of a bottom-plate nfet, and 1.949 V at tt. The generator was not changed, and the powerup bench
-at ff_hot (extracted core) gives 2.198 V, gate to drain of the first device in a slice's enable gate.
+drain of a bottom-plate nfet, and 1.949 V at tt. The powerup bench at ff_hot (extracted core) gives
+2.198 V, gate to drain of the first device in a generator slice's enable gate, as the feedback
+inverter's output fb rises past vdd while the enable falls below vss. Two slower feedback inverters
+were run on the powerup bench at ff_hot, code 0 alone, in copies of the merged tree outside CI. With
+its pull-up at half width the stress fell to 2.187 V, and with both its devices at L = 0.3 um to
+2.188 V, and the worst moved in both to the gate of the slice's turn-off pull-up, driven by the
+sequencer's output cell. The first cost 40 ps of on-time at ss_cold (phasegen bench, 4.383 ns). Neither
+was kept, since the row stays missed by 0.2 V while the on-time margin shrinks.

@@ -38,9 +38,13 @@ The switches are transmission gates of nfet_01v8_lvt and pfet_01v8. At ss, -40 C
 gate does not conduct around the 0.9 V common mode with its gates at the rails, so the six nfet phase
 lines swing from vss to a boosted rail near 2.2 V, regulated against the bias and nearly independent
 of vdd. The pfet lines stay at vdd. The boost stays off, with its rail at vdd, until the clock runs,
-the bias runs and the mean of outp and outn has passed about 0.6 V, so that no boosted gate sees the
-whole rail across its oxide while the ring charges at power-up. Every device that sees the whole rail
-is a thick-oxide g5v0d10v5 device or sits under a cascode.
+the bias runs and the mean of outp and outn has passed about 0.45 V, so that no boosted gate sees the
+whole rail across its oxide while the ring charges at power-up. That trip lies more than 200 mV below
+the 0.66 V where the ring would stall with its gates at vdd at ss_cold, so an offset of the detector
+cannot leave the boost off. The rail's reservoir sits between the rail and vdd, so the rail follows
+every ramp of vdd and no junction of a well on the rail is forward biased, and the pump stops while
+the rail is above 1.44 times vdd, which keeps the line drivers' thick pMOS devices off in a slow ramp.
+Every device that sees the whole rail is a thick-oxide g5v0d10v5 device or sits under a cascode.
 
 The gain is trimmed at production test. The production script applies a DC differential step, reads
 the output at both levels, binary-searches the code whose gain lies nearest 20.0 dB, probes the
@@ -60,8 +64,8 @@ largest step with any margin.
 | Bias | spice/flarix_bias.spice | constant-gm beta multiplier with res_high_po, start-up branch |
 | Filter core | spice/flarix_core.spice, layout/flarix_core.tcl | CH, CM, CO of 60, 65 and 44 cap_mim_m3_1 units of 6.65 um per side, six CS units of four, 36 transmission gates, drawn in Magic |
 | Phase generator | spice/flarix_phasegen.spice | six non-overlap slices sensing the previous phase at its lines, and drivers, the nfet lines from the boosted rail |
-| Boost | spice/flarix_boost.spice | cross-coupled doubler of thick-oxide switches run by clk, gated once a cycle by a clocked comparator against a reference from vbn, held off with the rail at vdd until the mean of outp and outn passes about 0.6 V and the clock runs |
-| Sequencer | rtl/flarix_seq.sv | six-state one-hot ring that clears any illegal state within five clocks, with a two-flop reset synchroniser. `make` synthesises it with Yosys into sky130_fd_sc_hd cells and writes the transistor netlist that every whole-circuit run simulates (`flarix/seqnet.py`) |
+| Boost | spice/flarix_boost.spice | cross-coupled doubler of thick-oxide switches run by clk, gated once a cycle by a clocked comparator against a reference from vbn and by a second one that holds the rail below 1.44 vdd, held off with the rail at vdd until the mean of outp and outn passes about 0.45 V and the clock runs, with its reservoir from the rail to vdd |
+| Sequencer | rtl/flarix_seq.sv | three-bit Johnson count decoded to six states, in which every register value sets one output at most and either illegal code loads a legal one at the next clock, with a two-flop reset synchroniser. `make` synthesises it with Yosys into sky130_fd_sc_hd cells and writes the transistor netlist that every whole-circuit run simulates (`flarix/seqnet.py`) |
 | Top level | spice/flarix_top.spice | flarix_path (everything but the CMFB) and flarix_top, with estimated wire loads in spice/flarix_wires.spice |
 
 ## Pins
@@ -90,15 +94,17 @@ the ring at 2 MHz, and the ring's capacitors are centred with this load.
 | Track time | 50 ns of every 100 ns |
 | Sampling capacitor | 1 pF differential, across outp and outn while tracking |
 | Charge at reconnection | that of the last sample, kept while holding |
-| Sampling switch | at most about 0.95 kOhm a side from 0.5 V to 1.3 V, so that a track settles over about 26 time constants |
+| Sampling switch | at most about 0.95 kOhm a side from 0.5 V to 1.3 V, so that a track settles over about 26 time constants, and releasing equal charge from both plates of each gate |
 
 The benches build this load from a kit MIM capacitor between two kit transmission gates
 (benches/drive.spice), with bench sources on their gates, tracking from a rising edge of clk. With the
-clock stopped, as in the cmloop bench, the ADC stays tracking. The switch resistance is that of these
-gates at ss_cold, read from an operating-point sweep of one gate on the kit's models outside CI (0.95
-kOhm at 0.9 V). Gates of a third of this width, near 3 kOhm, left a signal-dependent settling error on
-the capacitor that returned at each reconnection and put the output's HD3 at -49 dBc at ss_cold
-(doc/failures.rst).
+clock stopped, as in the cmloop bench, the ADC stays tracking. Each gate is an nfet_01v8_lvt of 12/0.35
+beside a pfet_01v8_lvt of 24/0.35, whose charges cancel near the 0.9 V common mode. The adc_switch
+bench reads at most 0.86 kOhm from 0.5 V to 1.3 V at ss_cold, and -3.8 fC to 1.7 fC into each output
+as the ADC opens over the three corners (runs outside CI). Gates of a third of the width, near 3 kOhm,
+left a signal-dependent settling error on the capacitor that returned at each reconnection and put the
+output's HD3 at -49 dBc at ss_cold, and an nfet of 0.15 um put 9.6 fC into each output at ff_hot,
+which made the output common mode ripple with the ADC's edges (doc/failures.rst).
 
 An ADC that clears its capacitor before each track draws 1 pF times the differential output at every
 sample. Two runs outside CI (whole circuit at tt, code 8, schematic core, the trim's DC step of 10 mV
@@ -253,7 +259,9 @@ CM and CO units of both sides lie above and below in a common-centroid array, in
 centre line, with dummy units in a column at each end and a row along each outer edge. The core measures
 46,185 um2 (signoff's area figure in the CI run). `signoff run signoff/flarix_core.toml` runs DRC in the
 kit's KLayout deck and Magic's full rules, LVS by Magic's extraction and Netgen against
-spice/flarix_core.spice, and the extraction that every bench of signoff/flarix.toml then simulates in
+spice/flarix_core.spice, and the core bench, which drives the extracted core alone from a Norton
+stand-in for the transconductor, the ADC's switched load and phase lines from sources at the
+generator's levels and edges. Every bench of signoff/flarix.toml simulates the same extraction in
 place of the schematic core. The other blocks are not drawn yet.
 
 ![Filter core layout](doc/plots/flarix_core_layout.png)
