@@ -19,6 +19,9 @@ iprobe 0 vcmc_load dc 0 ac 0
 * The bias and vcmc guesses come from a first operating point at the same corner, because values
 * from one corner send another into gmin stepping.
 .param guess_vbn=0.55 guess_vbp=0.5 guess_vcmc=0.64
+* At ss_cold the boost's detector, hold and rail limit need more than the default 100 Newton iterations,
+* and gmin stepping after them dropped the nodeset of state 2, so the limit is raised.
+.options itl1=1000
 .nodeset v(hp)=0.9 v(hn)=0.9 v(outp)=0.9 v(outn)=0.9 v(xpath.xcore.mp)=0.9 v(xpath.xcore.mn)=0.9
 .nodeset v(xpath.xcore.unit0)=0.9 v(xpath.xcore.unit1)=0.9 v(xpath.xcore.unit2)=0.9
 .nodeset v(xpath.xcore.unit3)=0.9 v(xpath.xcore.unit4)=0.9 v(xpath.xcore.unit5)=0.9

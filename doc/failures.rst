@@ -442,3 +442,14 @@ its pull-up at half width the stress fell to 2.187 V, and with both its devices 
 2.188 V, and the worst moved in both to the gate of the slice's turn-off pull-up, driven by the
 sequencer's output cell. The first cost 40 ps of on-time at ss_cold (phasegen bench, 4.383 ns). Neither
 was kept, since the row stays missed by 0.2 V while the on-time margin shrinks.
+
+Held state lost at ss_cold
+--------------------------
+
+The first clean-clone CI run of this landing stopped in the cmloop bench at ss_cold, code 0, where state
+2 came up with phase 1's lines set. With the boost's new detector, delayed hold and rail limit, the held
+operating point at ss_cold needed more than ngspice's default 100 Newton iterations, and the gmin
+stepping that followed dropped the sequencer's nodeset. The deck now allows 1000 iterations, and a run
+of states 2 and 3 at ss_cold, code 0, converged without gmin stepping and held each state (signoff sim,
+extracted core, outside CI). At tt and ff_hot the operating points converged before and after.
+
