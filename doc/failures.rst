@@ -434,7 +434,8 @@ below vss as the other plate fell. Each try below slowed edges and was run on th
 Halving the inverters lightened the nor gates' load and made their edges faster, and weaker bottom-plate
 drivers let the flying capacitors push the plates further past the rails. The pull-ups stay at
 L = 0.2 um for the rail's wells (above). With them the gate bench gives 2.105 V at ff_hot, gate to
-drain of a bottom-plate nfet, and 1.949 V at tt. The powerup bench at ff_hot (extracted core) gives
+drain of a bottom-plate nfet, and 1.949 V at tt. The clean-clone CI run of commit e9628dd gives the same
+2.105 V, read there as drain to source of a bottom-plate pfet. The powerup bench at ff_hot (extracted core) gives
 2.198 V, gate to drain of the first device in a generator slice's enable gate, as the feedback
 inverter's output fb rises past vdd while the enable falls below vss. Two slower feedback inverters
 were run on the powerup bench at ff_hot, code 0 alone, in copies of the merged tree outside CI. With

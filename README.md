@@ -122,7 +122,7 @@ needs the trim to read through it, or a buffer.
 ## Results
 
 The figures below come from `signoff run signoff/flarix.toml` and `signoff run
-signoff/flarix_core.toml` in a run of `.ci/run` on a clean clone of commit 58a1672. Every whole-circuit
+signoff/flarix_core.toml` in a run of `.ci/run` on a clean clone of commit e9628dd. Every whole-circuit
 bench simulates the extracted filter core (Magic, capacitance only) with the other blocks as
 schematics, marked "extracted core". A block bench that has no core in it simulates schematics alone,
 marked "schematic". Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and
@@ -132,65 +132,79 @@ beside each trimmed figure. The model's figures come from the real-number model 
 
 | Figure (bench, netlist) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Gain at 500 kHz, code 8 (function, extracted core) | 16 to 24 dB | 19.75 dB | 17.65 dB | 21.88 dB |
-| Supply current (function, extracted core) | at most 1.2 mA | 1.04 mA | | |
-| DC gain after trim (trim, extracted core) | 19.5 to 20.5 dB | 19.94 dB, code 9 | 20.00 dB, code 14 | 20.00 dB, code 2 |
-| HD3, 100 mVpp at 1 MHz, trimmed code (trim, extracted core) | at most -50 dBc | -64.6 dBc, code 9 | -61.7 dBc, code 14 | -64.6 dBc, code 2 |
-| Response at 2 MHz, codes 0 and 15 (response, extracted core) | -1.6 to -0.4 dB | -1.11, -1.16 dB | -1.11, -1.13 dB | -1.18, -1.25 dB |
-| Rejection at 10 MHz, codes 0 and 15 (response, extracted core) | at least 30 dB | 34.2 dB | 34.1 dB | 34.1 dB |
+| Gain at 500 kHz, code 8 (function, extracted core) | 16 to 24 dB | 19.74 dB | 17.65 dB | 21.87 dB |
+| Supply current (function, extracted core) | at most 1.2 mA | 1.03 mA | | |
+| DC gain after trim (trim, extracted core) | 19.5 to 20.5 dB | 19.94 dB, code 9 | 20.00 dB, code 14 | 19.99 dB, code 2 |
+| HD3, 100 mVpp at 1 MHz, trimmed code (trim, extracted core) | at most -50 dBc | -66.4 dBc, code 9 | -61.9 dBc, code 14 | -65.6 dBc, code 2 |
+| Response at 2 MHz, codes 0 and 15 (response, extracted core) | -1.6 to -0.4 dB | -1.13, -1.17 dB | -1.11, -1.14 dB | -1.19, -1.26 dB |
+| Rejection at 10 MHz, worst phase, codes 0 and 15 (response, extracted core) | at least 30 dB | 33.1 dB | 33.2 dB | 32.8 dB |
+| Rejection at 10 MHz at the old bench's single phase, codes 0 and 15 (response, extracted core) | printed | 34.2 dB | 34.2 dB | 33.9 dB |
 | CM loop phase margin, six held phases, every code (cmloop, extracted core) | at least 55 deg | 93.7 deg | 95.1 deg | 93.2 deg |
-| Output CM error from 1 us after the supply ramp, codes 0 and 15 (powerup, extracted core) | at most 50 mV | 1.5 mV | 39.5 mV | 16.4 mV |
-| Thin-oxide stress through power-up (powerup, extracted core) | at most 1.98 V | 1.979 V | 1.772 V | **2.197 V** |
+| Output CM error from 1 us after the supply ramp, codes 0 and 15 (powerup, extracted core) | at most 50 mV | 1.2 mV | 20.7 mV | 15.1 mV |
+| Thin-oxide stress through power-up (powerup, extracted core) | at most 1.98 V | 1.978 V | 1.776 V | **2.196 V** |
+| Largest forward bias of a rail-well junction, codes 0 and 15 (powerup, extracted core) | at most 0.4 V | 0.307 V | 0.236 V | 0.354 V |
+| Boost running after the supply ramp, code 8 (enable, extracted core) | at most 450 ns | 220 ns | 345 ns | 155 ns |
+| Boost running, five mismatch samples (enable, extracted core) | at most 450 ns | | 330 to 361 ns | |
+| Rail above vdd in a 2 us ramp with rst_n high (railramp, schematic) | at most 0.8 V | 0.589 V | 0.581 V | 0.577 V |
+| Detector trip, and its distance from the reference (trip, schematic) | reported | 0.440 V, 11 mV | 0.455 V, 18 mV | 0.407 V, -20 mV |
 | Gain after trim, five mismatch samples (trim, extracted core) | 19.5 to 20.5 dB | 19.81 to 20.16 dB, codes 9 and 10 | | |
-| Response at 2 MHz, codes 0 and 15, five mismatch samples (response, extracted core) | -1.6 to -0.4 dB | -1.09 to -1.17 dB | | |
+| Response at 2 MHz, codes 0 and 15, five mismatch samples (response, extracted core) | -1.6 to -0.4 dB | -1.11 to -1.18 dB | | |
 | Output offset before trim, sigma of five samples (trim, extracted core) | reported | 15.0 mV | | |
 | Input noise, 10 kHz to 2 MHz, an estimate from .noise (noise, schematic) | at most 30 uVrms | 14.7 uVrms | 13.2 uVrms | 15.5 uVrms |
 | Bias start-up after a 200 ns ramp (bias, schematic) | at most 500 ns | 116 ns | 194 ns | 89 ns |
 | Bias current 2 us after the ramp (bias, schematic) | at least 20 uA | 40.7 uA | 28.3 uA | 56.5 uA |
-| Sequencer and generator current (phasegen, schematic) | at most 250 uA | 180 uA | 157 uA | 202 uA |
-| Shortest phase on-time at the gates (phasegen, schematic) | at least 4.2 ns | 4.56 ns | 4.51 ns | 4.64 ns |
-| Smallest gap between phases (phasegen, schematic) | at least 150 ps | 306 ps | 348 ps | 243 ps |
-| Gate on-resistance, 0.45 V to 1.35 V (gate, schematic) | at most 1.5 kOhm | 0.79 kOhm | 1.03 kOhm | 0.55 kOhm |
-| Thin-oxide stress, boost, generator and gates (gate, schematic) | at most 1.98 V | 1.912 V | 1.890 V | **2.104 V** |
+| Sequencer and generator current (phasegen, schematic) | at most 250 uA | 171 uA | 160 uA | 199 uA |
+| Shortest phase on-time at the gates (phasegen, schematic) | at least 4.2 ns | 4.50 ns | 4.42 ns | 4.60 ns |
+| Smallest gap between phases (phasegen, schematic) | at least 150 ps | 306 ps | 345 ps | 242 ps |
+| Gate on-resistance, 0.45 V to 1.35 V (gate, schematic) | at most 1.5 kOhm | 0.87 kOhm | 1.31 kOhm | 0.57 kOhm |
+| Thin-oxide stress, boost, generator and gates (gate, schematic) | at most 1.98 V | 1.949 V | 1.795 V | **2.105 V** |
 | Largest trim step (gm, schematic) | at most 0.5 dB | 0.48 dB | 0.48 dB | 0.46 dB |
 | Trim reach below and above code 9 (gm, schematic) | at least 2.6 dB | 2.67 dB, 2.62 dB | | |
 | Headroom of pair, cascodes, tails and loads (gm, schematic) | at least 50 mV | 55.1 mV | **33.2 mV** | **43.1 mV** |
 | Transconductance at code 8 (gm, schematic) | reported | 0.874 mS | 0.764 mS | 1.003 mS |
 | HD3 of the pair alone, code 8 (gm, schematic) | reported | -76.6 dBc | -70.3 dBc | -81.7 dBc |
 | CM margin of transconductor and CMFB alone (cmfb, schematic) | reported | 93.9 deg | 93.8 deg | 93.3 deg |
-| CM settling after a 50 mV step of vcm (cmstep, extracted core) | reported | 508 ns | 519 ns | 1442 ns |
-| Response at 2 MHz, code 8 (core in flarix_core.toml, extracted core) | -1.6 to -0.4 dB | -1.13 dB | -1.11 dB | -1.20 dB |
+| CM settling after a 50 mV step of vcm, ADC periods averaged (cmstep, extracted core) | reported | 425 ns | 499 ns | 392 ns |
+| Response at 2 MHz, code 8, core alone on a Norton drive (core in flarix_core.toml, extracted core) | -1.6 to -0.4 dB | -1.16 dB | -1.13 dB | -1.20 dB |
 | Wiring of a sampling-unit net, largest (unitnets, extraction) | at most 10 fF | **32.7 fF** | | |
 | Wiring spread of the six sampling-unit nets (unitnets, extraction) | at most 2 fF | 0.05 fF | | |
-| Model DC gain against the transistors' step, code 8 (model, model and extracted core) | at most 0.3 dB | 0.073 dB | 0.052 dB | 0.094 dB |
+| Model DC gain against the transistors' step, code 8 (model, model and extracted core) | at most 0.3 dB | 0.075 dB | 0.054 dB | 0.100 dB |
 | IM3 at 100 kHz, tones at 14.0 and 27.9 MHz, code 8 (model, model) | reported | -69.7 dBc | -64.1 dBc | -74.7 dBc |
-| Logic bench mismatches, RTL and gate netlist (logic, Icarus) | at most 0 | 0 | | |
+| Logic bench failures, RTL and gate netlist (logic, Icarus) | at most 0 | 0 | | |
 | Outputs unknown after reset (logic, Icarus) | at most 0 | 0 | | |
 | Routing and DRC violations (flow, stock OpenROAD flow) | at most 0 | 0 | | |
-| Worst slack at ss_n40C_1v60 and ff_n40C_1v95, 5% derate (flow, routed) | at least 0 ns | 0.362 ns, 0.099 ns | | |
+| Worst slack at ss_n40C_1v60 and ff_n40C_1v95, 5% derate (flow, routed) | at least 0 ns | 0.694 ns, 0.207 ns | | |
 
-signoff's own report calls every simulated row above but the two read from the extraction "on the
-schematic", since the blocks around the core have no layout yet, and the model's rows too. The bold figures miss, and each stands in
-signoff/pending with its reason. At ff_hot vdd is 1.98 V, the rating itself, so any overshoot of a logic
-node past the rails fails the two stress rows. The sampling-unit nets carry 32.7 fF, most of it from the
-generator cells themselves. The core's row in flarix_core.toml stands on its schematic item, since the
-blocks around the core in its bench are not drawn yet. The transconductor's headroom misses the plan's
-50 mV at ss_cold and ff_hot. The common mode settled after a step of vcm in 1442 ns at ff_hot in this
-run, where an earlier CI run, before the ADC switches and the boost changed, gave 438 ns to 524 ns over
-the three corners. That row has no limit, and the cause was not looked for. All four planted faults
-were caught (the phase line driver returned to vdd, a sampling-unit net routed the long way, a trim
-segment drawn twice its length, and the sequencer's recovery term dropped).
+signoff's own report calls every simulated row of signoff/flarix.toml "on the schematic", since the
+blocks around the core have no layout yet, and the model's rows too. The core's own row in
+signoff/flarix_core.toml stands on the extraction, since its bench now holds the core alone. The bold
+figures miss, and each stands in signoff/pending with its reason. At ff_hot vdd is 1.98 V, the rating
+itself, so any overshoot of a logic node past the rails fails the two stress rows, which now hold three
+recorded attempts each. The sampling-unit nets carry most of their wiring in the generator cells
+themselves. The transconductor's headroom misses the plan's 50 mV at ss_cold and ff_hot.
+
+The 10 MHz rejection is read at the worst phase of the tone against the ADC's 10 MS/s switching, which
+folds the tone onto itself. The folded term lies 19.3 dB to 19.9 dB below the direct one, which costs
+about 1 dB against the single phase that the old bench read. The ADC's edges also kick the output at
+10 MHz in proportion to its DC level, 43 dB to 50 dB below it, so each code runs the DC step alone as
+well and that kick is taken out (doc/failures.rst). The common-mode step is read on the mean of each
+100 ns ADC period, and no longer reads the ADC's kick as settling.
+
+All four planted faults were caught (the phase line driver returned to vdd, a sampling-unit net
+routed the long way, a trim segment drawn twice its length, and the sequencer's majority term dropped).
 
 Every whole-circuit run simulates 3 us or less, except the trim, which keeps one part powered
 through libngspice for 9.3 us, or 7.3 us for a mismatch sample, which skips the tone. A search with
 every settling time 1.5 times as long found the same code at tt (doc/design_review.rst, R9).
 
-The function deck cut to 0.4 us took 44 s of CPU at tt (about 110 s per simulated microsecond), run by
-hand outside CI with two or three other runs on the machine, against the plan's budget of 30 s
-(doc/design_review.rst, R19). Half of it is the sequencer's kit cells (doc/failures.rst). The run of
-`.ci/run` that gave the figures above took 5,490 s of wall time on 8 cores, of which signoff/flarix.toml's
-rows took 4,938 s, far over CI's aim of 30 minutes, and the cost stands on the pending list
-(simulation_cost).
+The function deck at tt (3 us and its operating point) took 271 s of CPU, about 90 s per simulated
+microsecond, run alone with `/usr/bin/time` around `signoff sim` on a clean clone of commit 7406a3d,
+which has the same circuits, against the plan's budget of 30 s (doc/design_review.rst, R19). The
+Johnson count cut the sequencer from 242 kit transistors to 196, and the boost's detector and rail
+limit added some back. The run of `.ci/run` that gave the figures above took 2,446 s of wall time and
+295 CPU-minutes on 8 cores, with nothing else on the machine, far over CI's aim of 30 minutes, and the
+cost stands on the pending list (simulation_cost). The run of the DC step alone in the response bench
+doubles that bench's cost.
 
 ![Whole circuit at tt](doc/plots/function_tt.png)
 
@@ -226,16 +240,15 @@ of 100 mVpp differential each, relative to the output that a 100 kHz tone of the
 The model takes the coupling between ring nets as capacitance to ground, and the ADC switches' own
 capacitance is left out.
 
-The figures below come from the model bench in the CI run of the Results, and equal those of earlier
-runs of `signoff sim signoff/flarix.toml model` at each corner to the last digit. The transistor gain simulates the extracted core with the other blocks as schematics, the
+The figures below come from the model bench in the CI run of the Results. The transistor gain simulates the extracted core with the other blocks as schematics, the
 parameters come from the transconductor's schematic and the extracted core, and every other figure is the
 model's, at code 8.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| DC gain, transistors (trim step, extracted core) | reported | 19.594 dB | 17.496 dB | 21.736 dB |
+| DC gain, transistors (trim step, extracted core) | reported | 19.592 dB | 17.494 dB | 21.730 dB |
 | DC gain, model (trim step) | reported | 19.667 dB | 17.548 dB | 21.830 dB |
-| Distance of the model from the transistors | at most 0.3 dB | 0.073 dB | 0.052 dB | 0.094 dB |
+| Distance of the model from the transistors | at most 0.3 dB | 0.075 dB | 0.054 dB | 0.100 dB |
 | Response at 2 MHz (model) | reported | -1.22 dB | -1.15 dB | -1.31 dB |
 | Rejection at 10 MHz (model) | reported | 34.7 dB | 34.9 dB | 34.6 dB |
 | IM3 at 100 kHz, two tones of 100 mVpp (model) | reported | -69.7 dBc | -64.1 dBc | -74.7 dBc |
@@ -244,11 +257,12 @@ model's, at code 8.
 | Sampling unit CS (core block run, extracted) | reported | 430.7 fF | 486.9 fF | 378.6 fF |
 | Node totals over CS, H, M, O (extracted core) | about 14.8 | 15.3, 15.2, 15.1 | 15.3, 15.3, 15.1 | 15.3, 15.2, 15.1 |
 
-At tt the model's 2 MHz point lies 0.06 dB to 0.11 dB below that of the response bench at codes 0 and 15
-in the CI run of the Results, and its 10 MHz rejection 0.5 dB above. G_H R at ff_hot is over the plan's
+At tt the model's 2 MHz point lies 0.05 dB to 0.09 dB below that of the response bench at codes 0 and 15
+in the CI run of the Results, and its 10 MHz rejection 0.5 dB above the bench's single-phase reading and
+1.6 dB above its worst phase. G_H R at ff_hot is over the plan's
 0.15 and stands on the pending list (loss_at_h). `make model-sweep` runs the model from 100 kHz to
-50 MHz at the parameters of a tt record and writes doc/model_response_tt.txt. Run on the CI run's tt
-record, it gave the committed file unchanged.
+50 MHz at the parameters of a tt record and writes doc/model_response_tt.txt. Run on the tt record of the
+CI run of commit 58a1672, it gave the committed file unchanged, and it was not run again on this landing.
 
 ## Layout
 
