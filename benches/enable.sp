@@ -5,12 +5,13 @@ Flarix boost enable after a 200 ns supply ramp, code 8
 .include benches/drive.spice
 * .save lines of the rail's wells, written by make from this deck
 .include build/rail/enable_save.spice
-.save v(vdd) v(outp) v(outn) v(xdut.xpath.xboost.en) v(xdut.xpath.xboost.enp) v(xdut.xpath.xboost.m1) v(xdut.xpath.xboost.cmref)
+.save v(vdd) v(outp) v(outn) v(xdut.hp) v(xdut.hn) v(xdut.xpath.xboost.en) v(xdut.xpath.xboost.enp) v(xdut.xpath.xboost.m1) v(xdut.xpath.xboost.cmref)
 
 xdut inp inn outp outn clk rst_n t0 t1 t2 t3 vcm vdd 0 flarix_top
 
 * rst_n rises at 200 ns, the end of the ramp and the latest moment the pin table allows.
-* The boost runs about 350 ns later at ss_cold, and the run ends 1 us after the ramp.
+* The boost runs about 350 ns later at ss_cold, and the run ends 1 us after the ramp, where the output
+* common mode is read over the last ADC period.
 vsupply vdd 0 pwl(0 0 200n {vdd})
 vsignalp sourcep 0 0.8
 vsignaln sourcen 0 0.8

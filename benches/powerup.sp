@@ -11,6 +11,7 @@ Flarix output common mode after a 200 ns supply ramp, codes 0 and 15
 xdut inp inn outp outn clk rst_n t0 t1 t2 t3 vcm vdd 0 flarix_top
 
 * rst_n rises at 200 ns, the end of the ramp and the latest moment the pin table allows.
+* Each run ends one ADC period after the 1 us from the ramp's end that the common mode is judged from.
 vsupply vdd 0 pwl(0 0 200n {vdd})
 vsignalp sourcep 0 0.8
 vsignaln sourcen 0 0.8
@@ -18,16 +19,16 @@ vsignaln sourcen 0 0.8
 .control
 set num_threads=1
 set filetype=binary
-save v(outp) v(outn)
+save v(outp) v(outn) v(vdd) v(xdut.xpath.xboost.en)
 foreach trim_code 0 15
   alterparam code = $trim_code
   reset
-  tran 0.1n 3u
+  tran 0.1n 1.3u
   write powerup_code{$trim_code}.raw
   let common = (v(outp) + v(outn)) / 2
-  meas tran common_high max common from=1.2u to=3u
-  meas tran common_low min common from=1.2u to=3u
-  meas tran common_end avg common from=2.85u to=3u
+  meas tran common_high max common from=1.2u to=1.3u
+  meas tran common_low min common from=1.2u to=1.3u
+  meas tran common_end avg common from=1.2u to=1.3u
   let above = abs(common_high - 0.9)
   let below = abs(0.9 - common_low)
   let cm_error_mv = 500 * (above + below + abs(above - below))

@@ -37,6 +37,8 @@ PASS_HZ, STOP_HZ = 2e6, 10e6
 SETTLE_SECONDS = 3e-6
 # A step held long enough to settle to well under 0.01 dB, for the model's own figures
 SETTLED = trim.Timing(first=4e-6, level=4e-6, read=0.5e-6)
+# Step limit of the transistors' DC step, which reads no distortion
+STEP_LIMIT = 0.1e-9
 
 
 class ModelError(Exception):
@@ -339,13 +341,13 @@ def parameters_at_corner(folder, header, netlist):
     return parameters, gm
 
 
-def transistor_step(folder, header, netlist, vdd, code=MID_CODE):
-    """The production trim's DC step of the whole circuit at one code, on one powered part."""
+def transistor_step(folder, header, netlist, vdd, code=MID_CODE, print_step=STEP_LIMIT):
+    """The production trim's first DC step of the whole circuit at one code, both levels, on one powered part."""
     path = trim.deck(folder / "model_step.sp", ROOT, header, netlist, ROOT / "benches/trim_session.inc")
     with open(folder / "model_step.log", "w") as log:
         session = Session(log)
         session.command(f"source {path}")
-        tester = trim.PoweredTester(session, vdd)
+        tester = trim.PoweredTester(session, vdd, timing=dataclasses.replace(trim.Timing(), print_step=print_step))
         reading = trim.checked(tester.step(code))
     return reading, tester.now
 
@@ -368,7 +370,7 @@ def model_figures(model, code=MID_CODE):
                          for frequency, ratio in sorted(response.items())]}
 
 
-def bench():
+def bench(print_step=STEP_LIMIT):
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
     if missing := [name for name in names if not os.environ.get(name)]:
         raise ModelError(f"{', '.join(missing)} not set: the model bench runs under the sign-off command bench")
@@ -377,7 +379,7 @@ def bench():
     parameters, blocks = parameters_at_corner(folder, header, netlist)
     model = Model(parameters, folder / "model")
     figures = model_figures(model)
-    reading, simulated = transistor_step(folder, header, netlist, float(os.environ["SIGNOFF_VDD"]))
+    reading, simulated = transistor_step(folder, header, netlist, float(os.environ["SIGNOFF_VDD"]), print_step=print_step)
     error = abs(figures["gain_db"] - reading.gain_db)
 
     record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "code": MID_CODE, "parameters": parameters.record(),
@@ -385,7 +387,8 @@ def bench():
               "resistance_ohm": parameters.resistance, "ratios": parameters.ratios(),
               "stimulus": {"step_volts_differential": 0.01, "small_tone_volts_peak_differential": SMALL_VOLTS,
                            "im3_tones_hz": list(IM3_TONES_HZ), "im3_tone_volts_peak_differential": IM3_VOLTS},
-              "model": figures, "transistor": dataclasses.asdict(reading) | {"gain_db": reading.gain_db, "simulated_us": simulated * 1e6},
+              "model": figures, "transistor": dataclasses.asdict(reading) | {"gain_db": reading.gain_db, "simulated_us": simulated * 1e6,
+                                                           "print_step_ns": print_step * 1e9},
               "gain_error_db": error, "model_runs": model.runs}
     (folder / "model_record.json").write_text(json.dumps(record, indent=1) + "\n")
 
@@ -440,6 +443,7 @@ def sweep(record_path, out, corner, points=41, code=MID_CODE):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m flarix.model")
+    parser.add_argument("--print-step", type=float, default=STEP_LIMIT, help="tran print step and step limit of the transistors' step, s")
     commands = parser.add_subparsers(dest="command")
     compiled = commands.add_parser("ideal", help="compile the model with lossless parameters into a folder")
     compiled.add_argument("folder")
@@ -454,7 +458,7 @@ def main(argv=None):
         elif arguments.command == "sweep":
             sweep(arguments.record, arguments.out, arguments.corner)
         else:
-            bench()
+            bench(arguments.print_step)
     except (ModelError, measure.MeasureError, trim.TrimError, SessionError, OSError) as error:
         print(f"model failed: {error}", file=sys.stderr)
         return 1

@@ -250,7 +250,8 @@ def gate(folder, arguments):
 
 
 def rail_figures(folder, arguments):
-    """Enable time, rail-well forward bias and rail above vdd, each record printed, and the stress with --cells."""
+    """Enable time, rail-well forward bias, output common mode at the end and rail above vdd, each record printed,
+    and the stress with --cells."""
     records = sorted(folder.glob(arguments.raw))
     if not records:
         raise measure.MeasureError(f"no record matches {arguments.raw} in {folder}")
@@ -266,6 +267,10 @@ def rail_figures(folder, arguments):
             worst = rail.well_forward(wells, vectors)
             print(f"well_forward_v = {worst.value:.4f}")
             print(f"note: {record.name}: largest rail-well forward bias {worst.value:.3f} V, {worst.where} at {worst.time * 1e9:.2f} ns")
+        if "common" in arguments.figures:
+            error = rail.common_end(vectors, *arguments.outputs, period=arguments.period)
+            print(f"cm_end_mv = {error * 1e3:.3f}")
+            print(f"cm_end_error_mv = {abs(error) * 1e3:.3f}")
         if "above" in arguments.figures:
             worst = rail.rail_above(vectors, arguments.rail, arguments.vdd)
             print(f"rail_above_vdd_v = {worst.value:.4f}")
@@ -332,7 +337,9 @@ def main(argv=None):
     one.add_argument("--rail", required=True, help="the rail's node as the simulator names it")
     one.add_argument("--vdd", default="vdd")
     one.add_argument("--enable", default="xdut.xpath.xboost.en", help="the boost's enable as the simulator names it")
-    one.add_argument("--figures", nargs="+", choices=["enable", "well", "above"], required=True)
+    one.add_argument("--figures", nargs="+", choices=["enable", "well", "common", "above"], required=True)
+    one.add_argument("--outputs", nargs=2, default=["outp", "outn"], help="the pair whose common mode is read at the record's end")
+    one.add_argument("--period", type=float, default=100e-9, help="the ADC's sampling period, over which that common mode is averaged, s")
     one.add_argument("--well-cells", nargs="+", default=["flarix_boost", "flarix_phasegen"])
     one.add_argument("--cells", nargs="+", default=None, help="also print the stress of the thin-oxide devices inside these")
     one.add_argument("--switch-cell", default="flarix_core_gate", help="its gate-to-body is printed apart")

@@ -20,7 +20,7 @@ from pathlib import Path
 import numpy
 
 from flarix import stress
-from flarix.measure import MeasureError
+from flarix.measure import MeasureError, mean
 
 MOS = {
     "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__nfet_g5v0d10v5",
@@ -107,6 +107,15 @@ def enable_time(vectors, enable, vdd="vdd"):
     k = rising[-1]
     crossing = time[k] - above[k] * (time[k + 1] - time[k]) / (above[k + 1] - above[k])
     return float(crossing) - ramp_end(vectors, vdd), len(rising)
+
+
+def common_end(vectors, positive="outp", negative="outn", period=100e-9, level=0.9):
+    """The common mode of two nodes less level, averaged over the record's last period."""
+    time = _time(vectors)
+    if time[-1] - time[0] < period:
+        raise MeasureError(f"the record spans {time[-1] - time[0]:g} s, less than the {period:g} s period")
+    common = (_node(vectors, positive, time) + _node(vectors, negative, time)) / 2
+    return mean(time, common, time[-1] - period, time[-1]) - level
 
 
 def rail_above(vectors, rail, vdd="vdd"):

@@ -1,8 +1,10 @@
 """Production gain trim.
 
-The tester keeps the part powered and applies a DC differential step at a trim code, reading the output at both
-levels. The trim binary-searches the code whose gain lies nearest the target, probes the neighbouring code as well
-(a plain search can end a whole step short), records the result, and reports the output offset read at code 8.
+The tester keeps the part powered and reads a DC differential input and the output it gives. At code 8 it reads
+both levels, which gives the gain and the output offset before trim. The offset is referred to the input, and each
+later probe changes the code with the input held and reads that one level. The trim binary-searches the code whose
+gain lies nearest the target, probes the neighbouring code as well (a plain search can end a whole step short), and
+reads the final code at both levels, so that its reported gain rests on its own offset.
 """
 
 import argparse
@@ -18,6 +20,8 @@ from flarix.session import Session, SessionError
 
 CODES = range(16)
 MID_CODE = 8
+# Step limit of a run that reads no distortion
+SAMPLE_STEP = 0.1e-9
 
 
 class TrimError(Exception):
@@ -48,6 +52,19 @@ class StepReading:
         return (self.output_high + self.output_low) / 2 - self.gain * (self.input_high + self.input_low) / 2
 
 
+@dataclasses.dataclass(frozen=True)
+class LevelReading:
+    """Differential input and output at one level, in volts, read after a code change with the input held."""
+
+    code: int
+    input: float
+    output: float
+
+    def gain(self, input_offset):
+        """Gain against an input-referred offset: the output is gain times (input + input_offset)."""
+        return self.output / (self.input + input_offset)
+
+
 def checked(reading):
     values = (reading.input_high, reading.input_low, reading.output_high, reading.output_low)
     if not all(isinstance(value, float) and math.isfinite(value) for value in values):
@@ -59,12 +76,26 @@ def checked(reading):
     return reading
 
 
+def checked_level(reading, input_offset):
+    values = (reading.input, reading.output)
+    if not all(isinstance(value, float) and math.isfinite(value) for value in values):
+        raise TrimError(f"code {reading.code}: the one-level reading {values} is not two finite numbers")
+    if abs(reading.input + input_offset) < 1e-4:
+        raise TrimError(f"code {reading.code}: the input less its offset is {reading.input + input_offset:g} V, so no gain can be read")
+    if reading.gain(input_offset) <= 0:
+        raise TrimError(f"code {reading.code}: the gain reads {reading.gain(input_offset):g}, not positive")
+    return reading
+
+
 @dataclasses.dataclass
 class Trim:
     code: int
     gain_db: float
     offset_at_mid: float
+    input_offset: float
+    final: StepReading
     readings: list
+    probes: dict
 
     @property
     def at_end(self):
@@ -75,22 +106,34 @@ class Trim:
             "code": self.code,
             "gain_db": self.gain_db,
             "offset_mv_at_code_8": self.offset_at_mid * 1e3,
+            "input_offset_mv": self.input_offset * 1e3,
+            "offset_mv_at_final_code": self.final.offset * 1e3,
             "search_ended_on_an_end_code": self.at_end,
-            "probes": [dataclasses.asdict(reading) | {"gain_db": reading.gain_db} for reading in self.readings],
+            "two_level_readings": [dataclasses.asdict(reading) | {"gain_db": reading.gain_db, "offset_mv": reading.offset * 1e3}
+                                   for reading in self.readings],
+            "probes": [{"code": code, "gain_db": gain_db} for code, gain_db in self.probes.items()],
         }
 
 
 def search(tester, target_db):
-    """The code whose gain lies nearest target_db, found by binary search on a gain that rises with the code."""
-    readings = {}
+    """The code whose gain lies nearest target_db, found by binary search on a gain that rises with the code.
+
+    Code 8 is read at both levels, and its offset, referred to the input, turns each later one-level probe into a
+    gain. The final code is read at both levels again, and its gain is reported from that reading alone.
+    """
+    first = checked(tester.step(MID_CODE))
+    if first.code != MID_CODE:
+        raise TrimError(f"asked for code {MID_CODE}, read code {first.code}")
+    input_offset = first.offset / first.gain
+    gains = {MID_CODE: first.gain_db}
 
     def gain_db(code):
-        if code not in readings:
-            reading = checked(tester.step(code))
+        if code not in gains:
+            reading = checked_level(tester.probe(code), input_offset)
             if reading.code != code:
                 raise TrimError(f"asked for code {code}, read code {reading.code}")
-            readings[code] = reading
-        return readings[code].gain_db
+            gains[code] = 20 * math.log10(reading.gain(input_offset))
+        return gains[code]
 
     low, high = CODES[0], CODES[-1]
     while low < high:
@@ -102,9 +145,15 @@ def search(tester, target_db):
 
     candidates = [code for code in (low, low + 1) if code in CODES]
     best = min(candidates, key=lambda code: (abs(gain_db(code) - target_db), code))
-    if MID_CODE not in readings:
-        raise TrimError(f"the search never read code {MID_CODE}, so the offset before trim is unknown")
-    return Trim(best, readings[best].gain_db, readings[MID_CODE].offset, list(readings.values()))
+    readings = [first]
+    if best == MID_CODE:
+        final = first
+    else:
+        final = checked(tester.step(best))
+        if final.code != best:
+            raise TrimError(f"asked for code {best}, read code {final.code}")
+        readings.append(final)
+    return Trim(best, final.gain_db, first.offset, input_offset, final, readings, gains)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -129,8 +178,8 @@ class Timing:
 class PoweredTester:
     """The whole macro in one ngspice session, powered from the start and never reset between probes.
 
-    The input alternates between its two levels, so each probe after the first changes the code at the level
-    it finds and then flips the level.
+    A two-level step reads the level it finds, then flips the input and reads again. A one-level probe changes
+    the code with the input held and reads that level.
     """
 
     def __init__(self, session, vdd, step_volts=0.01, common=0.8, timing=Timing()):
@@ -191,6 +240,16 @@ class PoweredTester:
         (input_high, output_high), (input_low, output_low) = found[1], found[-1]
         return StepReading(code, input_high, input_low, output_high, output_low)
 
+    def probe(self, code):
+        """One level at code, read a code change after the last reading."""
+        if self.segments == 0:
+            raise TrimError("a one-level probe needs the part powered and settled by a two-level step first")
+        if code != self.code:
+            self.apply_code(code)
+            self.run(self.timing.code)
+        input_level, output_level = self.reading()
+        return LevelReading(code, input_level, output_level)
+
     def distortion(self, code, amplitude, frequency):
         """HD3 in dBc of the differential output for a tone of amplitude volts a side, one coherent window
         after the settling time."""
@@ -230,6 +289,9 @@ def main(argv=None):
     parser.add_argument("--tone-volts", type=float, default=0.025, help="peak a side, so 0.025 is 100 mVpp differential")
     parser.add_argument("--library", default=None, help="libngspice to load")
     parser.add_argument("--stretch", type=float, default=1.0, help="settling times times this, for a check of the settling")
+    parser.add_argument("--print-step", type=float, default=None,
+                        help="tran print step and step limit, s; default 0.1 ns with the tone and SAMPLE_STEP for a mismatch sample")
+    parser.add_argument("--no-tone", action="store_true", help="stop after the search, as a mismatch sample does")
     arguments = parser.parse_args(argv)
     try:
         names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
@@ -238,24 +300,31 @@ def main(argv=None):
         root = Path(__file__).resolve().parent.parent
         folder = Path(os.environ["SIGNOFF_DIR"])
         path = deck(folder / "trim.sp", root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root / arguments.body)
-        # A mismatch sample is judged on gain and offset alone, so it skips the tone.
+        # A mismatch sample is judged on gain and offset alone, so it skips the tone and its transient ends with
+        # the search.
         sample = bool(os.environ.get("SIGNOFF_SEED"))
+        tone = not (sample or arguments.no_tone)
+        print_step = arguments.print_step or (Timing.print_step if tone else SAMPLE_STEP)
         with open(folder / "trim.log", "w") as log:
             session = Session(log, **({"library": arguments.library} if arguments.library else {}))
             session.command(f"source {path}")
             base = Timing()
             timing = dataclasses.replace(base, first=base.first * arguments.stretch, level=base.level * arguments.stretch,
-                                         code=base.code * arguments.stretch, end=base.end * arguments.stretch)
+                                         code=base.code * arguments.stretch, end=base.end * arguments.stretch,
+                                         print_step=print_step)
             tester = PoweredTester(session, float(os.environ["SIGNOFF_VDD"]), timing=timing)
             trim = search(tester, arguments.target_db)
-            hd3 = None if sample else tester.distortion(trim.code, arguments.tone_volts, arguments.tone_hz)
+            hd3 = tester.distortion(trim.code, arguments.tone_volts, arguments.tone_hz) if tone else None
     except (TrimError, SessionError, measure.MeasureError, OSError) as error:
         print(f"trim failed: {error}", file=sys.stderr)
         return 1
     record = trim.record() | {"corner": os.environ.get("SIGNOFF_CORNER", ""), "seed": os.environ.get("SIGNOFF_SEED", ""),
-                              "hd3_dbc": hd3, "simulated_us": tester.now * 1e6, "segments": tester.segments}
+                              "hd3_dbc": hd3, "simulated_us": tester.now * 1e6, "segments": tester.segments,
+                              "print_step_ns": timing.print_step * 1e9, "stretch": arguments.stretch}
     (folder / "trim_record.json").write_text(json.dumps(record, indent=1) + "\n")
     print(f"offset_mv = {trim.offset_at_mid * 1e3:.4f}")
+    print(f"input_offset_mv = {trim.input_offset * 1e3:.4f}")
+    print(f"final_offset_mv = {trim.final.offset * 1e3:.4f}")
     print(f"code = {trim.code}")
     print(f"gain_db = {trim.gain_db:.4f}")
     if hd3 is not None:

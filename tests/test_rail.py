@@ -173,3 +173,52 @@ def test_rail_post_without_records_fails(tmp_path, capsys):
     (tmp_path / "cells.spice").write_text("* nothing more\n")
     assert post.main(["--folder", str(tmp_path), "rail", "--rail", "rail", "--figures", "above"]) == 1
     assert "no record" in capsys.readouterr().err
+
+
+def outputs(common, ripple=0.02, differential=0.1, stop=1.2e-6):
+    """Outputs whose common mode settles to common with the ADC's 10 MHz ripple on it, and a differential
+    level that the common mode must not see."""
+    time = numpy.linspace(0, stop, 12001)
+    level = common + (0.9 - common) * numpy.exp(-time / 100e-9) + ripple * numpy.sin(2 * numpy.pi * 10e6 * time)
+    return {"time": time, "v(outp)": level + differential / 2, "v(outn)": level - differential / 2}
+
+
+def test_common_mode_at_the_end_with_its_sign_through_the_ripple():
+    assert rail.common_end(outputs(0.8836)) == pytest.approx(-0.0164, abs=1e-5)
+    assert rail.common_end(outputs(0.9138)) == pytest.approx(0.0138, abs=1e-5)
+
+
+def test_common_mode_reads_the_last_period_only():
+    vectors = outputs(0.9, ripple=0.0)
+    late = vectors["time"] > 1.1e-6
+    vectors["v(outp)"][late] += 0.04
+    assert rail.common_end(vectors) == pytest.approx(0.02, abs=2e-4)
+
+
+def test_common_mode_of_a_record_shorter_than_a_period_or_without_an_output_fails():
+    vectors = outputs(0.9, stop=50e-9)
+    with pytest.raises(MeasureError, match="less than"):
+        rail.common_end(vectors)
+    vectors = outputs(0.9)
+    del vectors["v(outn)"]
+    with pytest.raises(Exception, match="outn"):
+        rail.common_end(vectors)
+
+
+def test_rail_post_prints_the_common_mode_distance(tmp_path, capsys):
+    (tmp_path / "run.sp").write_text(DECK.read_text())
+    (tmp_path / "cells.spice").write_text("* nothing more\n")
+    write_raw(tmp_path / "enable.raw", outputs(0.8836))
+    code = post.main(["--folder", str(tmp_path), "rail", "--raw", "enable.raw", "--rail", "rail", "--figures", "common"])
+    captured = capsys.readouterr()
+    assert code == 0, captured.err
+    figures = dict(line.split(" = ") for line in captured.out.splitlines() if " = " in line)
+    assert float(figures["cm_end_mv"]) == pytest.approx(-16.4, abs=0.01)
+    assert float(figures["cm_end_error_mv"]) == pytest.approx(16.4, abs=0.01)
+
+
+def test_rail_post_with_a_garbled_record_fails(tmp_path, capsys):
+    (tmp_path / "run.sp").write_text(DECK.read_text())
+    (tmp_path / "cells.spice").write_text("* nothing more\n")
+    (tmp_path / "enable.raw").write_text("Title: test\nNo. Variables: two\n")
+    assert post.main(["--folder", str(tmp_path), "rail", "--raw", "enable.raw", "--rail", "rail", "--figures", "common"]) == 1

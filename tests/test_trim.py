@@ -1,3 +1,4 @@
+import json
 import math
 import re
 
@@ -8,15 +9,28 @@ from flarix import session, trim
 
 
 class TableTester:
-    """A tester whose part has a known gain in dB at every code, and an output offset."""
+    """A tester whose part has a known gain in dB at every code, an input-referred offset and an output offset
+    that follows no code. Its input stands at the low level after the first two-level step, as the powered
+    tester's does."""
 
-    def __init__(self, gains_db, offset=0.004, step_volts=0.01):
-        self.gains_db, self.offset, self.step_volts, self.probed = gains_db, offset, step_volts, []
+    def __init__(self, gains_db, input_offset=0.0004, step_volts=0.01, output_offset=0.0):
+        self.gains_db, self.input_offset, self.step_volts, self.output_offset = gains_db, input_offset, step_volts, output_offset
+        self.probed, self.two_level = [], []
+
+    def output(self, code, source):
+        return 10 ** (self.gains_db[code] / 20) * (source + self.input_offset) + self.output_offset
 
     def step(self, code):
-        self.probed.append(code)
-        gain = 10 ** (self.gains_db[code] / 20)
-        return trim.StepReading(code, self.step_volts, -self.step_volts, gain * self.step_volts + self.offset, -gain * self.step_volts + self.offset)
+        if code not in self.probed:
+            self.probed.append(code)
+        self.two_level.append(code)
+        high, low = self.step_volts, -self.step_volts
+        return trim.StepReading(code, high, low, self.output(code, high), self.output(code, low))
+
+    def probe(self, code):
+        if code not in self.probed:
+            self.probed.append(code)
+        return trim.LevelReading(code, -self.step_volts, self.output(code, -self.step_volts))
 
 
 def linear_table(first=17.5, step=0.33):
@@ -74,10 +88,12 @@ def test_targets_beyond_the_range_end_on_the_end_codes():
 
 
 def test_offset_is_read_at_code_eight_with_its_sign():
-    tester = TableTester(linear_table(), offset=-0.0032)
+    table = linear_table()
+    tester = TableTester(table, input_offset=-0.0032 / 10 ** (table[8] / 20))
     result = trim.search(tester, 20.0)
     assert tester.probed[0] == 8
     assert result.offset_at_mid == pytest.approx(-0.0032)
+    assert result.input_offset == pytest.approx(-0.0032 / 10 ** (table[8] / 20))
 
 
 def test_gain_reading_from_a_step():
@@ -89,9 +105,8 @@ def test_gain_reading_from_a_step():
 
 def test_swapped_output_levels_fail():
     class Swapped(TableTester):
-        def step(self, code):
-            good = super().step(code)
-            return trim.StepReading(code, good.input_high, good.input_low, good.output_low, good.output_high)
+        def output(self, code, source):
+            return -super().output(code, source)
 
     with pytest.raises(trim.TrimError, match="not positive"):
         trim.search(Swapped(linear_table()), 20.0)
@@ -264,3 +279,137 @@ def test_library_session_stops_alters_and_resumes(tmp_path):
         assert spice.vector("b")[-1] == pytest.approx(2 - math.exp(-2), abs=2e-3)
         with pytest.raises(session.SessionError, match="no such device"):
             spice.command("alter vnothing dc=1")
+
+
+def test_one_level_probe_gain_against_an_input_referred_offset():
+    # 20 dB and -2.45 mV at the input, so -24.5 mV at the output of code 8, as a mismatch sample shows
+    reading = trim.LevelReading(12, -0.005, 10.0 * (-0.005 - 0.00245))
+    assert reading.gain(-0.00245) == pytest.approx(10.0)
+    assert reading.gain(-2 * 0.00245) != pytest.approx(10.0, rel=0.05)
+    assert reading.gain(0.00245) != pytest.approx(10.0, rel=0.05)
+
+
+def test_one_level_search_reads_every_code_through_the_offset():
+    table = linear_table()
+    input_offset = -0.0245 / 10 ** (table[8] / 20)
+    tester = TableTester(table, input_offset=input_offset)
+    result = trim.search(tester, table[12])
+    assert result.code == 12
+    assert result.input_offset == pytest.approx(input_offset)
+    assert result.offset_at_mid == pytest.approx(-0.0245)
+    for code, gain_db in result.probes.items():
+        assert gain_db == pytest.approx(table[code], abs=1e-9)
+    # The same offset held at the output would read code 12 about 0.3 dB off.
+    held = 20 * math.log10((tester.output(12, -0.01) - result.offset_at_mid) / -0.01)
+    assert abs(held - table[12]) > 0.2
+
+
+@pytest.mark.parametrize("wrong", ["doubled", "swapped"])
+def test_one_level_search_with_a_wrong_offset_misreads(wrong, monkeypatch):
+    table = linear_table()
+    input_offset = -0.0245 / 10 ** (table[8] / 20)
+    right = trim.LevelReading.gain
+    scale = {"doubled": 2.0, "swapped": -1.0}[wrong]
+    monkeypatch.setattr(trim.LevelReading, "gain", lambda self, offset: right(self, scale * offset))
+    result = trim.search(TableTester(table, input_offset=input_offset), table[12])
+    assert max(abs(gain_db - table[code]) for code, gain_db in result.probes.items()) > 0.3
+
+
+def test_final_gain_rests_on_its_own_two_level_reading():
+    # An output offset that follows no code misleads the one-level probes a little, never the final gain.
+    table = linear_table()
+    tester = TableTester(table, input_offset=0.0, output_offset=0.004)
+    result = trim.search(tester, table[12])
+    assert result.code == 12
+    assert tester.two_level == [8, 12]
+    assert result.gain_db == pytest.approx(table[12], abs=1e-9)
+    assert result.final.offset == pytest.approx(0.004)
+    assert abs(result.probes[12] - table[12]) > 0.01
+
+
+def test_final_code_eight_reuses_the_first_reading():
+    table = linear_table()
+    tester = TableTester(table)
+    result = trim.search(tester, table[8])
+    assert result.code == 8
+    assert tester.two_level == [8]
+    assert result.final is result.readings[0]
+
+
+def test_garbled_one_level_reading_fails():
+    class Garbled(TableTester):
+        def probe(self, code):
+            return trim.LevelReading(code, -0.01, "0.1e")
+
+    with pytest.raises(trim.TrimError, match="two finite numbers"):
+        trim.search(Garbled(linear_table()), 20.0)
+
+
+def test_one_level_reading_of_another_code_fails():
+    class Wrong(TableTester):
+        def probe(self, code):
+            return super().probe(code ^ 1)
+
+    with pytest.raises(trim.TrimError, match="read code"):
+        trim.search(Wrong(linear_table()), 20.0)
+
+
+def test_probe_before_the_part_settles_fails():
+    with pytest.raises(trim.TrimError, match="two-level step first"):
+        powered(FakeSession(linear_table())).probe(8)
+
+
+def test_powered_one_level_probes_hold_the_input():
+    table = linear_table()
+    fake = FakeSession(table, ripple=0.0, settle=20e-9)
+    tester = powered(fake)
+    result = trim.search(tester, table[12])
+    assert result.code == 12
+    levels = [command for command in fake.commands if command.startswith("alter vstepp")]
+    # high then low at code 8, held through the probes, and high again for the final code
+    assert levels == ["alter vstepp dc=0.805", "alter vstepp dc=0.795", "alter vstepp dc=0.805"]
+    # Codes 12, 14 and 13 follow code 8, and the final code 12 is one more code change away.
+    assert list(result.probes) == [8, 12, 14, 13]
+    timing = trim.Timing()
+    assert tester.now == pytest.approx(timing.first + timing.level + 4 * timing.code + timing.level)
+
+
+def sample_environment(monkeypatch, tmp_path, seed):
+    for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"), ("SIGNOFF_DIR", str(tmp_path)),
+                        ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_SEED", seed)):
+        monkeypatch.setenv(name, value)
+    fakes = []
+
+    def session(log, **_):
+        fakes.append(FakeSession(linear_table(), ripple=0.0, settle=20e-9))
+        return fakes[-1]
+
+    monkeypatch.setattr(trim, "Session", session)
+    return fakes
+
+
+def test_mismatch_sample_stops_after_the_search(monkeypatch, tmp_path, capsys):
+    fakes = sample_environment(monkeypatch, tmp_path, "3")
+    assert trim.main([]) == 0
+    fake = fakes[0]
+    record = json.loads((tmp_path / "trim_record.json").read_text())
+    assert record["seed"] == "3"
+    assert record["hd3_dbc"] is None
+    assert not any("vtone" in command for command in fake.commands)
+    assert record["simulated_us"] == pytest.approx(fake.time[-1] * 1e6)
+    assert record["simulated_us"] < 6.0
+    assert record["print_step_ns"] == pytest.approx(trim.SAMPLE_STEP * 1e9)
+    assert [command for command in fake.commands if command.startswith("tran")] == [f"tran {trim.SAMPLE_STEP:g} 4e-05"]
+    assert record["gain_db"] == pytest.approx(linear_table()[record["code"]], abs=1e-3)
+    assert record["offset_mv_at_code_8"] == pytest.approx(3.0 * 10 ** (linear_table()[8] / 20) / 10, rel=1e-3)
+    printed = capsys.readouterr().out
+    assert "hd3_dbc" not in printed and "gain_db = " in printed
+
+
+def test_corner_run_reads_the_tone_at_the_trimmed_code(monkeypatch, tmp_path, capsys):
+    fakes = sample_environment(monkeypatch, tmp_path, "")
+    assert trim.main([]) == 0
+    record = json.loads((tmp_path / "trim_record.json").read_text())
+    assert record["hd3_dbc"] is not None
+    assert [command for command in fakes[0].commands if command.startswith("tran")] == ["tran 1e-10 4e-05"]
+    assert "hd3_dbc = " in capsys.readouterr().out
