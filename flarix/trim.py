@@ -256,8 +256,10 @@ class PoweredTester:
         if code != self.code:
             self.apply_code(code)
         self.apply_level(0)
-        self.session.command(f"alter @vtonep[sin] = [ 0 {amplitude:g} {frequency:g} ]")
-        self.session.command(f"alter @vtonen[sin] = [ 0 {-amplitude:g} {frequency:g} ]")
+        # The tone starts at zero phase where it is switched on. Without the delay its phase ran from time zero, so
+        # it began at a step that set its ringing, and HD3 followed the length of the search by 3 dB.
+        self.session.command(f"alter @vtonep[sin] = [ 0 {amplitude:g} {frequency:g} {self.now:.9g} ]")
+        self.session.command(f"alter @vtonen[sin] = [ 0 {-amplitude:g} {frequency:g} {self.now:.9g} ]")
         self.run(self.timing.tone_settle + self.timing.tone_window)
         time = self.session.vector("time")
         output = self.session.vector("outp") - self.session.vector("outn")

@@ -128,7 +128,7 @@ class FakeSession:
     def __init__(self, gains_db, offset=0.003, settle=50e-9, ripple=0.02, third=0.0, swap=False, overshoot=0.0):
         self.gains_db, self.offset, self.settle, self.ripple, self.third = gains_db, offset, settle, ripple, third
         self.swap, self.overshoot = swap, overshoot
-        self.bits, self.sources, self.tone = [0, 0, 0, 0], {"vstepp": 0.805, "vstepn": 0.795}, (0.0, 1e6)
+        self.bits, self.sources, self.tone = [0, 0, 0, 0], {"vstepp": 0.805, "vstepn": 0.795}, (0.0, 1e6, 0.0)
         self.time, self.input, self.output, self.target, self.started, self.commands = [0.0], [0.0], [0.0], None, False, []
 
     def code(self):
@@ -140,8 +140,8 @@ class FakeSession:
             self.bits[int(match[1])] = int(float(match[2]) > 0.9)
         elif match := re.fullmatch(r"alter (vstep[pn]) dc=(\S+)", text):
             self.sources[match[1]] = float(match[2])
-        elif match := re.fullmatch(r"alter @vtonep\[sin\] = \[ 0 (\S+) (\S+) \]", text):
-            self.tone = (float(match[1]), float(match[2]))
+        elif match := re.fullmatch(r"alter @vtonep\[sin\] = \[ 0 (\S+) (\S+) (\S+) \]", text):
+            self.tone = (float(match[1]), float(match[2]), float(match[3]))
         elif match := re.fullmatch(r"stop when time = (\S+)", text):
             self.target = float(match[1]) * (1 + self.overshoot)
         elif text.startswith("tran") or text == "resume":
@@ -153,9 +153,9 @@ class FakeSession:
     def advance(self):
         gain = 10 ** (self.gains_db[self.code()] / 20)
         steps = numpy.arange(self.time[-1] + 1e-9, self.target + 1e-12, 1e-9)
-        amplitude, frequency = self.tone
+        amplitude, frequency, delay = self.tone
         for time in steps:
-            tone = 2 * amplitude * math.sin(2 * math.pi * frequency * time)
+            tone = 2 * amplitude * math.sin(2 * math.pi * frequency * (time - delay)) if time >= delay else 0.0
             source = self.sources["vstepp"] - self.sources["vstepn"] + tone
             aim = gain * source + self.offset * gain / 10 + self.third * (gain * tone) ** 3
             settled = aim + (self.output[-1] - aim) * math.exp(-1e-9 / self.settle)
@@ -413,3 +413,16 @@ def test_corner_run_reads_the_tone_at_the_trimmed_code(monkeypatch, tmp_path, ca
     assert record["hd3_dbc"] is not None
     assert [command for command in fakes[0].commands if command.startswith("tran")] == ["tran 1e-10 4e-05"]
     assert "hd3_dbc = " in capsys.readouterr().out
+
+
+def test_tone_starts_at_zero_phase_where_it_is_switched_on():
+    fake = FakeSession(linear_table(), ripple=0.0, settle=1e-9)
+    tester = powered(fake)
+    tester.step(8)
+    start = tester.now
+    tester.distortion(8, 0.025, 1e6)
+    assert f"alter @vtonep[sin] = [ 0 0.025 1e+06 {start:.9g} ]" in fake.commands
+    assert f"alter @vtonen[sin] = [ 0 -0.025 1e+06 {start:.9g} ]" in fake.commands
+    time, source = numpy.array(fake.time), numpy.array(fake.input)
+    after = (time > start + 0.5e-9) & (time < start + 5e-9)
+    assert numpy.all(numpy.abs(source[after]) < 0.05 * 2 * 2 * math.pi * 1e6 * 5e-9 + 1e-12)
