@@ -37,8 +37,8 @@ PASS_HZ, STOP_HZ = 2e6, 10e6
 SETTLE_SECONDS = 3e-6
 # A step held long enough to settle to well under 0.01 dB, for the model's own figures
 SETTLED = trim.Timing(first=4e-6, level=4e-6, read=0.5e-6)
-# Step limit of the transistors' DC step, which reads no distortion
-STEP_LIMIT = 0.1e-9
+# Step limit of the transistors' DC step, which reads no distortion. At tt it read 0.005 dB from a 0.1 ns limit.
+STEP_LIMIT = 0.5e-9
 
 
 class ModelError(Exception):
