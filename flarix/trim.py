@@ -161,8 +161,8 @@ class Timing:
     """Times of the powered search, in seconds.
 
     Each reading averages the last `read` of its segment, a whole number of the ADC's 100 ns periods. A level
-    change moves the output by the whole step and needs longer than a code change, which moves it by one gain
-    step only.
+    change reverses the whole step and needs longer than a code change with the input held, which moves the
+    output by a third of it at most. At twice these times the trimmed gain at tt moved 0.017 dB.
     """
 
     first: float = 1.2e-6
@@ -256,8 +256,8 @@ class PoweredTester:
         if code != self.code:
             self.apply_code(code)
         self.apply_level(0)
-        # The tone starts at zero phase where it is switched on. Without the delay its phase ran from time zero, so
-        # it began at a step that set its ringing, and HD3 followed the length of the search by 3 dB.
+        # The tone starts at zero phase where it is switched on. With its phase counted from time zero it began
+        # with a step, whose ringing moved HD3 by 3 dB with the length of the search.
         self.session.command(f"alter @vtonep[sin] = [ 0 {amplitude:g} {frequency:g} {self.now:.9g} ]")
         self.session.command(f"alter @vtonen[sin] = [ 0 {-amplitude:g} {frequency:g} {self.now:.9g} ]")
         self.run(self.timing.tone_settle + self.timing.tone_window)
