@@ -6,7 +6,7 @@ import shutil
 import numpy
 import pytest
 
-from flarix import measure, model
+from flarix import measure, model, trim
 
 
 
@@ -248,3 +248,21 @@ def test_sweep_of_a_record_of_another_corner_fails(tmp_path):
     record.write_text(json.dumps({"corner": "ss_cold", "parameters": model.ideal().record()}))
     assert model.main(["sweep", "--record", str(record), "--corner", "tt", "--out", str(tmp_path / "out.txt")]) == 1
     assert not (tmp_path / "out.txt").exists()
+
+
+def test_transistor_step_is_the_trims_first_step_at_the_step_limit(monkeypatch, tmp_path):
+    from test_trim import FakeSession, linear_table
+
+    fakes = []
+
+    def session(log, **_):
+        fakes.append(FakeSession(linear_table(), ripple=0.0, settle=20e-9))
+        return fakes[-1]
+
+    monkeypatch.setattr(model, "Session", session)
+    reading, simulated = model.transistor_step(tmp_path, "header.spice", "cells.spice", 1.8)
+    timing = trim.Timing()
+    assert simulated == pytest.approx(timing.first + timing.level)
+    assert reading.code == 8 and reading.gain_db == pytest.approx(linear_table()[8], abs=1e-3)
+    assert [command for command in fakes[0].commands if command.startswith("tran")] == [f"tran {model.STEP_LIMIT:g} 4e-05"]
+    assert model.STEP_LIMIT == pytest.approx(0.5e-9)
