@@ -4,6 +4,12 @@ export TMPDIR := /tmp
 
 SEQ := build/seq/flarix_seq.spice
 NODESET := build/seq/flarix_seq_nodeset.spice
+# The routed sequencer: the stock flow's final netlist and GDS, and Magic's extraction as signoff names it
+FLOW_FINAL := build/flow/results/sky130hd/flarix_seq/base
+SEQ_FINAL := build/seq/flarix_seq_final.v
+SEQ_GDS := build/seq/flarix_seq.gds
+SEQ_EXTRACTED := build/extracted/flarix_seq.spice
+LIBERTY_TT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/flarix_core.gds
 STRESS := build/stress/gate_save.spice build/stress/powerup_save.spice
@@ -19,15 +25,40 @@ NETLISTS := $(wildcard spice/*.spice) $(SEQ)
 
 .PHONY: all test signoff check typical plots clean layout layout-plot crossings logic flow model model-sweep datasheet
 
-all: $(SEQ) $(NODESET) $(STRESS) $(RAIL) build/seq/flarix_seq.v model
+all: $(SEQ) $(NODESET) $(SEQ_GDS) $(STRESS) $(RAIL) build/seq/flarix_seq.v model
 
 build/seq/flarix_seq.json build/seq/flarix_seq.v &: rtl/flarix_seq.sv rtl/flarix_seq.ys
 	mkdir -p build/seq
 	yosys -q -l build/seq/yosys.log -s rtl/flarix_seq.ys
 
-# The cmloop bench holds the sequencer by .nodeset, at its place inside flarix_path.
-$(SEQ) $(NODESET) &: build/seq/flarix_seq.json flarix/seqnet.py Makefile
-	$(PYTHON) -m flarix.seqnet --json build/seq/flarix_seq.json --spice $(SEQ) --nodeset $(NODESET) --prefix xpath.xseq. --phasegen-prefix xpath.xgenerator. --boost-prefix xpath.xboost.
+# Stock OpenROAD flow of the sequencer, outputs and logs in build/flow. The flow bench runs it again.
+$(FLOW_FINAL)/6_final.v $(FLOW_FINAL)/6_final.gds &: build/seq/flarix_seq.v flow/config.mk flow/constraint.sdc flow/post_cts.tcl flarix/flow.py
+	$(PYTHON) -m flarix.flow
+
+$(SEQ_FINAL): $(FLOW_FINAL)/6_final.v
+	mkdir -p build/seq
+	cp $< $@
+
+build/seq/flarix_seq_final.json: $(SEQ_FINAL)
+	yosys -q -p "read_liberty -lib $(LIBERTY_TT); read_verilog $<; hierarchy -check -top flarix_seq; write_json $@"
+
+# Pin shapes drawn in metal, so that Magic finds each port on its net
+$(SEQ_GDS): $(FLOW_FINAL)/6_final.gds flarix/flow.py
+	$(PYTHON) -m flarix.flow --layout $< $@
+
+# The routed sequencer in kit cells, which LVS compares with the layout. Its cells keep the names of
+# the synthesised netlist's, so that the extraction names each flop's nodes after them.
+$(SEQ): build/seq/flarix_seq_final.json flarix/seqnet.py
+	$(PYTHON) -m flarix.seqnet --json $< --spice $@
+
+$(SEQ_EXTRACTED): $(SEQ) $(SEQ_GDS) signoff/flarix_seq.toml
+	signoff extract signoff/flarix_seq.toml flarix_seq
+	test -s $@
+
+# The cmloop bench holds the sequencer by .nodeset, at its place inside flarix_path, on the flops' nodes
+# as the extraction names them.
+$(NODESET): $(SEQ_EXTRACTED) build/seq/flarix_seq_final.json flarix/seqnet.py
+	$(PYTHON) -m flarix.seqnet --json build/seq/flarix_seq_final.json --nodeset $@ --extracted $(SEQ_EXTRACTED) --prefix xpath.xseq. --phasegen-prefix xpath.xgenerator. --boost-prefix xpath.xboost.
 
 # Nodes whose voltages the stress measurement reads, saved by the decks that print it
 build/stress/%_save.spice: benches/%.sp $(NETLISTS) flarix/stress.py
@@ -71,9 +102,8 @@ typical: all
 logic: all
 	$(PYTHON) -m flarix.logic
 
-# Stock OpenROAD flow of the sequencer, outputs and logs in build/flow
-flow: build/seq/flarix_seq.v
-	$(PYTHON) -m flarix.flow
+# Stock OpenROAD flow of the sequencer and the routed block's GDS
+flow: $(SEQ_GDS) $(SEQ_FINAL)
 
 clean:
 	rm -rf build

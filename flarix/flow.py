@@ -93,10 +93,60 @@ def read(path):
     return path.read_text(errors="replace")
 
 
+# Metal layers of sky130 (li1, met1 to met5) as GDS layer numbers, and the pin and drawing purposes
+METALS = (67, 68, 69, 70, 71, 72)
+PIN, DRAWING = 16, 20
+
+
+def block_layout(source, target):
+    """The routed block's GDS with each pin shape also drawn in its metal.
+
+    The flow's stream-out writes a port's pin shape in the pin purpose alone, so where its label sits beyond
+    the routed wire, Magic finds the label on no metal and the port on no net.
+    """
+    try:
+        import klayout.db as db
+    except ImportError:
+        raise FlowError("the klayout Python module is not installed") from None
+    if not Path(source).is_file():
+        raise FlowError(f"{source} is missing")
+    layout = db.Layout()
+    layout.read(str(source))
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise FlowError(f"{source} has {len(tops)} top cells, not one")
+    top = tops[0]
+    copied = 0
+    for metal in METALS:
+        pins = layout.find_layer(metal, PIN)
+        if pins is None:
+            continue
+        drawn = layout.layer(metal, DRAWING)
+        for shape in top.shapes(pins).each():
+            top.shapes(drawn).insert(shape.polygon)
+            copied += 1
+    labels = sum(1 for index in layout.layer_indexes() for shape in top.shapes(index).each() if shape.is_text())
+    if not copied or not labels:
+        raise FlowError(f"{source} has {copied} pin shapes and {labels} labels in its top cell")
+    Path(target).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(target))
+    return top.name, copied
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--work", type=Path, default=Path("build/flow"))
+    parser.add_argument("--layout", nargs=2, type=Path, metavar=("FINAL_GDS", "OUT"),
+                        help="only write the block's GDS for extraction from the flow's final GDS")
     args = parser.parse_args(argv)
+    if args.layout:
+        try:
+            name, copied = block_layout(*args.layout)
+        except FlowError as error:
+            print(f"flow: error: {error}", file=sys.stderr)
+            return 1
+        print(f"flow: {name} with {copied} pin shapes drawn in metal -> {args.layout[1]}")
+        return 0
     root = Path.cwd().resolve()
     work = (root / args.work).resolve()
 

@@ -15,7 +15,8 @@ import sys
 from pathlib import Path
 
 RTL = Path("rtl/flarix_seq.sv")
-GATES = Path("build/seq/flarix_seq.v")
+# The routed netlist, clock buffer and hold buffer included
+GATES = Path("build/seq/flarix_seq_final.v")
 BENCH = Path("benches/flarix_seq_bench.sv")
 RESET_TEST = Path("benches/flarix_seq_reset.sv")
 CELL_MODELS = ("primitives.v", "sky130_fd_sc_hd.v")

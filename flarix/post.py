@@ -172,11 +172,14 @@ def gm(folder, arguments):
         print(f"vod{suffix}_pp = {2 * harmonics['h'][0]:.5f}")
 
 
-def print_stress(found, vectors, switch_cell, label=""):
-    worst, body = stress.measure(found, vectors, switch_cell)
+def print_stress(found, vectors, arguments, label=""):
+    worst, body = stress.measure(found, vectors, arguments.switch_cell)
+    boost = stress.boosted(found, vectors, arguments.boosted, arguments.vdd)
     print(f"stress_max_v = {worst.value:.4f}")
+    print(f"stress_boost_max_v = {boost.value:.4f}")
     print(f"gate_body_max_v = {body.value:.4f}")
     print(f"note: {label}largest thin-oxide stress {worst.value:.3f} V, {worst.pair} of {worst.device} at {worst.time * 1e9:.2f} ns")
+    print(f"note: {label}largest stress beside a boosted line above vdd {boost.value:.3f} V, {boost.pair} of {boost.device} at {boost.time * 1e9:.2f} ns")
 
 
 def stress_figures(folder, arguments):
@@ -186,7 +189,7 @@ def stress_figures(folder, arguments):
     if not records:
         raise measure.MeasureError(f"no record matches {arguments.raw} in {folder}")
     for record in records:
-        print_stress(found, stress.read_raw(record), arguments.switch_cell, f"{record.name}: ")
+        print_stress(found, stress.read_raw(record), arguments, f"{record.name}: ")
 
 
 def on_resistance(vectors, probe, line, start, settle, span):
@@ -246,11 +249,13 @@ def gate(folder, arguments):
     print(f"rail_min_v = {numpy.min(rail[after]):.4f}")
     print(f"rail_max_v = {numpy.max(rail[after]):.4f}")
     print(f"rail_mean_v = {measure.mean(time, rail, arguments.start, time[-1]):.4f}")
-    print_stress(found, vectors, arguments.switch_cell)
+    print_stress(found, vectors, arguments)
 
 
 def rail_figures(folder, arguments):
     """Enable time, rail-well forward bias and rail above vdd, each record printed, and the stress with --cells."""
+    if arguments.cells and not arguments.boosted:
+        raise measure.MeasureError("--cells asks for the stress figures, which need the boosted lines in --boosted")
     records = sorted(folder.glob(arguments.raw))
     if not records:
         raise measure.MeasureError(f"no record matches {arguments.raw} in {folder}")
@@ -311,12 +316,15 @@ def main(argv=None):
     one.add_argument("--tone-hz", type=float, default=1e6)
     one.add_argument("--window", default="2e-6:3e-6")
     scope = ["flarix_boost", "flarix_phasegen", "flarix_core_gate"]
+    boosted = ["rail"] + [f"ph{k}" for k in range(1, 7)]
     one = benches.add_parser("gate")
     one.add_argument("--raw", default="gate.raw")
     one.add_argument("--netlist", nargs="+", default=["run.sp", "cells.spice"])
     one.add_argument("--cells", nargs="+", default=scope)
     one.add_argument("--switch-cell", default="flarix_core_gate", help="its gate-to-body is printed apart")
     one.add_argument("--probe", default="gate_probe", help="the deck's subcircuit around each switch read")
+    one.add_argument("--boosted", nargs="+", default=boosted, help="the rail and the nfet phase lines, as the simulator names them")
+    one.add_argument("--vdd", default="vdd")
     one.add_argument("--rail", default="rail")
     one.add_argument("--start", type=float, default=100e-9, help="readings from this time, once the rail is up")
     one.add_argument("--settle", type=float, default=2.5e-9)
@@ -326,6 +334,8 @@ def main(argv=None):
     one.add_argument("--netlist", nargs="+", default=["run.sp", "cells.spice"])
     one.add_argument("--cells", nargs="+", default=scope)
     one.add_argument("--switch-cell", default="flarix_core_gate", help="its gate-to-body is printed apart")
+    one.add_argument("--boosted", nargs="+", default=boosted, help="the rail and the nfet phase lines, as the simulator names them")
+    one.add_argument("--vdd", default="vdd")
     one = benches.add_parser("rail")
     one.add_argument("--raw", default="*.raw", help="records, a pattern in the folder")
     one.add_argument("--netlist", nargs="+", default=["run.sp", "cells.spice"])
@@ -336,6 +346,7 @@ def main(argv=None):
     one.add_argument("--well-cells", nargs="+", default=["flarix_boost", "flarix_phasegen"])
     one.add_argument("--cells", nargs="+", default=None, help="also print the stress of the thin-oxide devices inside these")
     one.add_argument("--switch-cell", default="flarix_core_gate", help="its gate-to-body is printed apart")
+    one.add_argument("--boosted", nargs="+", default=None, help="with --cells: the rail and the nfet phase lines, as the simulator names them")
     arguments = parser.parse_args(argv)
     benches_by_name = {"function": function, "response": response, "cmstep": cmstep, "cmloop": cmloop, "gm": gm, "gate": gate,
                        "stress": stress_figures, "rail": rail_figures}

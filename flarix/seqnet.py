@@ -200,7 +200,32 @@ def write_spice(path, source, instances):
         handle.write("\n".join(lines) + "\n")
 
 
-def write_nodeset(path, source, prefix, flops, gen_prefix=None, boost_prefix=None):
+def extracted_name(instance, node):
+    """A flop's inner node as signoff names it in the flat extraction: x1/a_1108_47# becomes x1_a_1108_47."""
+    return "%s_%s" % (instance, node.rstrip("#"))
+
+
+def extracted_nets(path):
+    """Every net of the extracted flarix_seq subcircuit, lower case."""
+    nets, inside = set(), False
+    with open(path) as handle:
+        for line in handle.read().lower().splitlines():
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0] == ".subckt" and len(words) > 1 and words[1] == TOP:
+                inside = True
+                nets.update(words[2:])
+            elif words[0] == ".ends":
+                inside = False
+            elif inside and words[0][0] in "xmc":
+                nets.update(word for word in words[1:] if "=" not in word)
+    if not nets:
+        raise NetlistError("%s holds no subcircuit %s" % (path, TOP))
+    return nets
+
+
+def write_nodeset(path, source, prefix, flops, gen_prefix=None, boost_prefix=None, extracted=None):
     expected = set(COUNT_BITS) | set(SYNC_BITS)
     if set(flops) != expected:
         raise NetlistError("flops %s differ from %s" % (sorted(flops), sorted(expected)))
@@ -221,10 +246,15 @@ def write_nodeset(path, source, prefix, flops, gen_prefix=None, boost_prefix=Non
             following = states_with_bit(COUNT_BITS[qname], ahead=1)
             values = {"q": high_in(now), "qb": low_in(now), "d": high_in(following), "db": low_in(following)}
         values.update({"clkb": "{vdd}", "clkd": "0"})
-        inst = "%sxreg_%s" % (prefix, qname)
         for role in ("q", "qb", "d", "db", "clkb", "clkd"):
             for node in FLOP_NODES[ctype][role]:
-                lines.append(".nodeset v(%s.%s)=%s" % (inst, node, values[role]))
+                if extracted is None:
+                    name = "xreg_%s.%s" % (qname, node)
+                else:
+                    name = extracted_name("xreg_%s" % qname, node)
+                    if name not in extracted:
+                        raise NetlistError("the extraction has no net %s" % name)
+                lines.append(".nodeset v(%s%s)=%s" % (prefix, name, values[role]))
     if gen_prefix is not None:
         lines += phasegen_nodesets(gen_prefix)
     if boost_prefix is not None:
@@ -272,14 +302,16 @@ def boost_nodesets(boost_prefix):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m flarix.seqnet")
     parser.add_argument("--json", default="build/seq/flarix_seq.json")
-    parser.add_argument("--spice", default="build/seq/flarix_seq.spice")
-    parser.add_argument("--nodeset", default="build/seq/flarix_seq_nodeset.spice")
+    parser.add_argument("--spice", default=None)
+    parser.add_argument("--nodeset", default=None)
     parser.add_argument("--prefix", default="xseq.",
                         help="hierarchical path of the flarix_seq instance, ending in a dot")
     parser.add_argument("--phasegen-prefix", default=None,
                         help="hierarchical path of the flarix_phasegen instance driven by it, ending in a dot")
     parser.add_argument("--boost-prefix", default=None,
                         help="hierarchical path of the flarix_boost instance beside it, ending in a dot")
+    parser.add_argument("--extracted", default=None,
+                        help="the flat extraction of flarix_seq, whose net names the nodeset then uses")
     parser.add_argument("--cells", default=None, help="kit cell SPICE (default under $PDK_ROOT)")
     args = parser.parse_args(argv)
 
@@ -299,18 +331,21 @@ def main(argv=None):
         if TOP not in design.get("modules", {}):
             raise NetlistError("%s has no module %s" % (args.json, TOP))
         instances, flops = build(design["modules"][TOP], cells)
-        write_spice(args.spice, args.json, instances)
-        gen_prefix = None if args.phasegen_prefix is None else args.phasegen_prefix.lower()
-        boost_prefix = None if args.boost_prefix is None else args.boost_prefix.lower()
-        write_nodeset(args.nodeset, args.json, args.prefix.lower(), flops, gen_prefix, boost_prefix)
+        if args.spice:
+            write_spice(args.spice, args.json, instances)
+        if args.nodeset:
+            gen_prefix = None if args.phasegen_prefix is None else args.phasegen_prefix.lower()
+            boost_prefix = None if args.boost_prefix is None else args.boost_prefix.lower()
+            nets = None if args.extracted is None else extracted_nets(args.extracted)
+            write_nodeset(args.nodeset, args.extracted or args.json, args.prefix.lower(), flops, gen_prefix, boost_prefix, nets)
     except (NetlistError, OSError, ValueError) as err:
         # A stale netlist must not outlive a failed run.
         for stale in (args.spice, args.nodeset):
-            if os.path.exists(stale):
+            if stale and os.path.exists(stale):
                 os.remove(stale)
         print("seqnet: error: %s" % err, file=sys.stderr)
         return 1
-    print("seqnet: %d cells, %d flops -> %s, %s" % (len(instances), len(flops), args.spice, args.nodeset))
+    print("seqnet: %d cells, %d flops -> %s" % (len(instances), len(flops), ", ".join(p for p in (args.spice, args.nodeset) if p)))
     return 0
 
 

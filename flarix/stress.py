@@ -286,6 +286,47 @@ def measure(found, vectors, switch_cell=None):
     return worst, body
 
 
+def boosted(found, vectors, lines, vdd="vdd"):
+    """Worst stress that the boost adds: gate-source, gate-drain or drain-source of each device with a drain,
+    gate or source on one of lines, read only at the instants where such a terminal stands above vdd.
+
+    A body on the rail does not count, since its junction is read apart as the rail's wells.
+    """
+    if "time" not in vectors:
+        raise StressError("the record has no time vector")
+    time = vectors["time"]
+    if len(time) < 2 or numpy.any(numpy.diff(time) < 0):
+        raise StressError("the record's time is too short or runs backwards")
+    lines = set(lines)
+    if not lines:
+        raise StressError("no boosted line named")
+    supply = numpy.broadcast_to(voltage(vectors, vdd), time.shape)
+    worst, touching = None, 0
+    for device in found:
+        terminals = {"d": device.drain, "g": device.gate, "s": device.source}
+        on_line = [node for node in terminals.values() if node in lines]
+        if not on_line:
+            continue
+        touching += 1
+        d, g, s = (numpy.broadcast_to(voltage(vectors, terminals[k]), time.shape) for k in "dgs")
+        above = numpy.zeros(time.shape, dtype=bool)
+        for node in on_line:
+            above |= numpy.broadcast_to(voltage(vectors, node), time.shape) > supply
+        if not numpy.any(above):
+            continue
+        for pair, difference in (("gs", g - s), ("gd", g - d), ("ds", d - s)):
+            size = numpy.where(above, numpy.abs(difference), -numpy.inf)
+            k = int(numpy.argmax(size))
+            value = float(size[k])
+            if worst is None or value > worst.value:
+                worst = Stress(value, device.path, pair, float(time[k]))
+    if not touching:
+        raise StressError(f"no thin-oxide device has a terminal on {', '.join(sorted(lines))}")
+    if worst is None:
+        raise StressError(f"none of {', '.join(sorted(lines))} stands above {vdd} in the record")
+    return worst
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m flarix.stress")
     parser.add_argument("--deck", required=True, help="the bench, whose top-level instances are walked")

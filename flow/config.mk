@@ -11,7 +11,16 @@ LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
-export HOLD_SLACK_MARGIN = 0.05
+export HOLD_SLACK_MARGIN = 0.0
+
+# A block inside the macro: its outputs drive the generator's slices beside it and are no chip pins.
+export DONT_BUFFER_PORTS = 1
+
+# Five flops take one clock buffer: the tree that TritonCTS builds is cut back to its root, and hold is
+# repaired after that.
+export CTS_ARGS = -repair_clock_nets -buf_list sky130_fd_sc_hd__clkbuf_2 -dont_use_dummy_load
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLARIX_ROOT)/flow/post_cts.tcl
 
 # Fourteen cells in a small die
 export DIE_AREA = 0 0 60 60

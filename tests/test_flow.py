@@ -105,3 +105,37 @@ def test_missing_tools_fail(monkeypatch, tmp_path):
 def test_missing_flow_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nokit"))
     assert flow.main(["--work", str(tmp_path / "work")]) != 0
+
+
+def small_gds(path, pin=True, label=True):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("block")
+    top.shapes(layout.layer(70, 20)).insert(db.Box(460, 31470, 13260, 31770))
+    if pin:
+        top.shapes(layout.layer(70, 16)).insert(db.Box(0, 31470, 800, 31770))
+    if label:
+        top.shapes(layout.layer(70, 5)).insert(db.Text("clk", db.Trans(400, 31620)))
+    layout.write(str(path))
+
+
+def test_pin_shapes_are_drawn_in_their_metal(tmp_path):
+    import klayout.db as db
+    small_gds(tmp_path / "final.gds")
+    name, copied = flow.block_layout(tmp_path / "final.gds", tmp_path / "out" / "block.gds")
+    assert (name, copied) == ("block", 1)
+    layout = db.Layout()
+    layout.read(str(tmp_path / "out" / "block.gds"))
+    metal = db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(70, 20)))
+    # the label at x = 0.4 um now sits on met3, which reaches the routed wire
+    assert metal.merged().count() == 1
+    assert metal.interacting(db.Region(db.Box(390, 31610, 410, 31630))).count() == 1
+
+
+def test_layout_without_pins_or_file_fails(tmp_path):
+    small_gds(tmp_path / "bare.gds", pin=False)
+    with pytest.raises(flow.FlowError, match="0 pin shapes"):
+        flow.block_layout(tmp_path / "bare.gds", tmp_path / "out.gds")
+    with pytest.raises(flow.FlowError, match="missing"):
+        flow.block_layout(tmp_path / "none.gds", tmp_path / "out.gds")

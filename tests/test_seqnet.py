@@ -143,3 +143,38 @@ def test_nodeset_of_other_flops_fails(module, tmp_path):
     renamed = {("s1" if name == "count_q_0" else name): kind for name, kind in flops.items()}
     with pytest.raises(seqnet.NetlistError, match="differ"):
         seqnet.write_nodeset(tmp_path / "nodeset.spice", "test", "xpath.xseq.", renamed)
+
+
+def extraction(path, drop=None):
+    """A flat extraction holding every inner flop node that the nodeset names, as signoff names them."""
+    nets = []
+    for qname in list(seqnet.SYNC_BITS) + list(seqnet.COUNT_BITS):
+        for nodes in seqnet.FLOP_NODES["sky130_fd_sc_hd__dfrtp_1"].values():
+            nets += [seqnet.extracted_name(f"xreg_{qname}", node) for node in nodes]
+    nets = [net for net in nets if net != drop]
+    lines = ["* flarix_seq, extracted by Magic", ".subckt flarix_seq clk rst_n s1 s2 s3 s4 s5 s6 vdd vss"]
+    lines += [f"X{k} {net} clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15" for k, net in enumerate(nets)]
+    lines += ["C0 s1 vss 0.5f", ".ends"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_nodeset_on_the_extraction_uses_its_flat_names(module, tmp_path):
+    _, flops = seqnet.build(module, KIT)
+    nets = seqnet.extracted_nets(extraction(tmp_path / "seq.spice"))
+    path = tmp_path / "nodeset.spice"
+    seqnet.write_nodeset(path, "test", "xpath.xseq.", flops, extracted=nets)
+    text = path.read_text()
+    assert ".nodeset v(xpath.xseq.xreg_count_q_0_a_1283_21)={(state==2)+(state==3)+(state==4) > 0 ? 0 : vdd}" in text
+    assert ".nodeset v(xpath.xseq.xreg_sync2_q_a_1108_47)={vdd}" in text
+    assert "#" not in text and "xreg_count_q_0." not in text
+
+
+def test_nodeset_on_an_extraction_without_a_flop_node_fails(module, tmp_path):
+    _, flops = seqnet.build(module, KIT)
+    nets = seqnet.extracted_nets(extraction(tmp_path / "seq.spice", drop="xreg_count_q_1_a_761_289"))
+    with pytest.raises(seqnet.NetlistError, match="xreg_count_q_1_a_761_289"):
+        seqnet.write_nodeset(tmp_path / "nodeset.spice", "test", "xpath.xseq.", flops, extracted=nets)
+    (tmp_path / "other.spice").write_text(".subckt other a b\nR1 a b 1k\n.ends\n")
+    with pytest.raises(seqnet.NetlistError, match="no subcircuit"):
+        seqnet.extracted_nets(tmp_path / "other.spice")

@@ -181,15 +181,96 @@ def test_stress_post_prints_each_record(tmp_path, capsys):
     (tmp_path / "run.sp").write_text(DECK.read_text())
     (tmp_path / "cells.spice").write_text("* nothing more\n")
     vectors = signals()
+    vectors["v(line)"] = boosted_line(vectors["time"])
+    vectors["v(in)"] = 0.1 + 2.9 * numpy.exp(-((vectors["time"] - 2e-9) / 0.2e-9) ** 2)
     write_raw(tmp_path / "a_code0.raw", vectors)
     vectors["v(in)"] = 0.1 + 0 * vectors["time"]
+    vectors["v(xwrap.a)"] = -0.5 + 0 * vectors["time"]
     write_raw(tmp_path / "a_code15.raw", vectors)
     code = post.main(["--folder", str(tmp_path), "stress", "--raw", "a_code*.raw", "--cells", "drive", "switch",
-                      "--switch-cell", "switch"])
+                      "--switch-cell", "switch", "--boosted", "line"])
     captured = capsys.readouterr()
     assert code == 0, captured.err
     values = [float(line.split("=")[1]) for line in captured.out.splitlines() if line.startswith("stress_max_v =")]
-    assert values == [pytest.approx(2.0, abs=1e-3), pytest.approx(1.8, abs=1e-3)]
+    assert values == [pytest.approx(3.0, abs=1e-3), pytest.approx(2.8, abs=1e-3)]
+    boost = [float(line.split("=")[1]) for line in captured.out.splitlines() if line.startswith("stress_boost_max_v =")]
+    assert boost == [pytest.approx(2.3, abs=1e-3), pytest.approx(2.8, abs=1e-3)]
+
+
+def boosted_line(time):
+    """A line boosted to 2.3 V at 5 ns, above the 1.8 V supply only between about 4.93 and 5.07 ns."""
+    return 0.2 + 2.1 * numpy.exp(-((time - 5e-9) / 0.2e-9) ** 2)
+
+
+def test_boosted_stress_counts_only_instants_above_vdd():
+    found, _, _ = stress.devices([DECK], ["drive", "switch"])
+    vectors = signals()
+    vectors["v(in)"] = 0.1 + 2.9 * numpy.exp(-((vectors["time"] - 2e-9) / 0.2e-9) ** 2)
+    vectors["v(line)"] = boosted_line(vectors["time"])
+    whole, _ = stress.measure(found, vectors, "switch")
+    # 3.0 V from gate to source at 2 ns, while the line on its drain sits at 0.2 V, below vdd
+    assert (whole.device, whole.pair, whole.value) == ("xdrive.xn", "gs", pytest.approx(3.0, abs=1e-6))
+    boost = stress.boosted(found, vectors, ["line"])
+    # the line itself at its 2.3 V peak, drain to source of the same device
+    assert (boost.device, boost.pair) == ("xdrive.xn", "ds")
+    assert boost.value == pytest.approx(2.3, abs=1e-6)
+    assert boost.time == pytest.approx(5e-9)
+
+
+def test_boosted_stress_of_a_device_whose_line_stays_below_vdd_is_not_read():
+    found, _, _ = stress.devices([DECK], ["drive", "switch"])
+    vectors = signals()
+    vectors["v(line)"] = boosted_line(vectors["time"])
+    # the switch's pfet has its gate on lineb, whose 1.8 V drop at 7 ns never stands above vdd
+    vectors["v(lineb)"] = 1.7 - 1.7 * numpy.exp(-((vectors["time"] - 7e-9) / 0.2e-9) ** 2)
+    vectors["v(xwrap.b)"] = 0.91 - 1.5 * numpy.exp(-((vectors["time"] - 7e-9) / 0.2e-9) ** 2)
+    boost = stress.boosted(found, vectors, ["line", "lineb"])
+    assert boost.value == pytest.approx(2.3, abs=1e-6) and boost.time == pytest.approx(5e-9)
+    with pytest.raises(stress.StressError, match="above vdd"):
+        stress.boosted(found, vectors, ["lineb"])
+
+
+def test_boosted_stress_takes_the_worst_device_in_either_order():
+    found, _, _ = stress.devices([DECK], ["drive", "switch"])
+    for offset, expected in ((0.9, ("xdrive.xn", "ds", 2.3)), (-0.5, ("xwrap.xsw.xn", "gd", 2.8))):
+        vectors = signals()
+        vectors["v(line)"] = boosted_line(vectors["time"])
+        vectors["v(xwrap.a)"] = offset + 0 * vectors["time"]
+        first = stress.boosted(found, vectors, ["line"])
+        second = stress.boosted(list(reversed(found)), vectors, ["line"])
+        assert first == second
+        assert (first.device, first.pair) == expected[:2]
+        assert first.value == pytest.approx(expected[2], abs=1e-6)
+
+
+def test_boosted_stress_fails_without_its_lines_or_supply():
+    found, _, _ = stress.devices([DECK], ["drive", "switch"])
+    vectors = signals()
+    vectors["v(line)"] = boosted_line(vectors["time"])
+    with pytest.raises(stress.StressError, match="no thin-oxide device"):
+        stress.boosted(found, vectors, ["nowhere"])
+    with pytest.raises(stress.StressError, match="node vdd"):
+        stress.boosted(found, {k: v for k, v in vectors.items() if k != "v(vdd)"}, ["line"])
+    with pytest.raises(stress.StressError, match="no boosted line"):
+        stress.boosted(found, vectors, [])
+
+
+def test_boosted_stress_post_on_a_garbled_record_fails(tmp_path, capsys):
+    (tmp_path / "run.sp").write_text(DECK.read_text())
+    (tmp_path / "cells.spice").write_text("* nothing more\n")
+    vectors = signals()
+    vectors["v(line)"] = boosted_line(vectors["time"])
+    write_raw(tmp_path / "a.raw", vectors)
+    whole = (tmp_path / "a.raw").read_bytes()
+    (tmp_path / "a.raw").write_bytes(whole[:-40])
+    arguments = ["--folder", str(tmp_path), "stress", "--raw", "a.raw", "--cells", "drive", "switch",
+                 "--switch-cell", "switch", "--boosted", "line"]
+    assert post.main(arguments) == 1
+    assert "data bytes" in capsys.readouterr().err
+    write_raw(tmp_path / "a.raw", vectors)
+    assert post.main(arguments) == 0
+    assert post.main(arguments[:-2] + ["--boosted", "missing"]) == 1
+    assert "no thin-oxide device" in capsys.readouterr().err
 
 
 def test_stress_post_without_records_fails(tmp_path, capsys):
@@ -197,3 +278,14 @@ def test_stress_post_without_records_fails(tmp_path, capsys):
     (tmp_path / "cells.spice").write_text("* nothing more\n")
     assert post.main(["--folder", str(tmp_path), "stress", "--cells", "switch", "--switch-cell", "switch"]) == 1
     assert "no record" in capsys.readouterr().err
+
+
+def test_rail_post_asking_for_stress_without_boosted_lines_fails(tmp_path, capsys):
+    (tmp_path / "run.sp").write_text(DECK.read_text())
+    (tmp_path / "cells.spice").write_text("* nothing more\n")
+    vectors = signals()
+    vectors["v(rail)"] = vectors["v(vdd)"] + 0.1
+    write_raw(tmp_path / "r.raw", vectors)
+    assert post.main(["--folder", str(tmp_path), "rail", "--raw", "r.raw", "--rail", "rail", "--figures", "above",
+                      "--cells", "drive", "switch", "--switch-cell", "switch"]) == 1
+    assert "--boosted" in capsys.readouterr().err
