@@ -4,6 +4,7 @@ Each corner is timed on the final database with its Liberty alone loaded. A fail
 or an unread line ends the bench with a non-zero exit.
 
     python3 -m flarix.flow [--work build/flow]
+    python3 -m flarix.flow --layout FINAL_GDS OUT    the routed block's GDS for extraction
 """
 
 import argparse

@@ -1,4 +1,4 @@
-"""Logic bench and reset test of the phase sequencer in Icarus, on the RTL and the gate netlist.
+"""Logic bench and reset test of the phase sequencer in Icarus, on the RTL and the routed gate netlist.
 
 failures and reset_unknowns are printed once for each netlist. A missing tool, a failed compile or run,
 or a missing or garbled summary ends the bench with a non-zero exit.

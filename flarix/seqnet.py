@@ -1,11 +1,12 @@
-"""Transistor netlist of the synthesised sequencer.
+"""Transistor netlist of the sequencer, and a nodeset that holds it in one state.
 
-Turns the Yosys JSON netlist of flarix_seq into a SPICE subcircuit of sky130_fd_sc_hd cells, with each
-cell's pins in the order of its .subckt line in the kit's cell SPICE. It also writes a .nodeset include
-that puts the sequencer's flops in a chosen state, so that an operating point with the clock held lands
-in that state and not in an arbitrary or metastable one.
+Turns a Yosys JSON netlist of flarix_seq (the routed block's final netlist, read with the kit's Liberty)
+into a SPICE subcircuit of sky130_fd_sc_hd cells, with each cell's pins in the order of its .subckt line in
+the kit's cell SPICE. It also writes a .nodeset include that puts the sequencer's flops in a chosen state,
+so that an operating point with the clock held lands in that state and not in an arbitrary or metastable
+one. With --extracted the nodeset names the flops' nodes as the flat extraction does.
 
-    python3 -m flarix.seqnet [--json J] [--spice S] [--nodeset N] [--prefix xpath.xseq.]
+    python3 -m flarix.seqnet [--json J] [--spice S] [--nodeset N [--extracted E]] [--prefix xpath.xseq.]
 """
 
 import argparse
