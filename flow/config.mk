@@ -22,7 +22,7 @@ export CTS_ARGS = -repair_clock_nets -buf_list sky130_fd_sc_hd__clkbuf_2 -dont_u
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLARIX_ROOT)/flow/post_cts.tcl
 
-# Fourteen cells in a small die
+# Sixteen cells in a small die
 export DIE_AREA = 0 0 60 60
 export CORE_AREA = 8.28 8.16 51.52 51.68
 export PLACE_DENSITY = 0.4
