@@ -1,4 +1,4 @@
-"""Logic bench and reset test of the phase sequencer in Icarus, on the RTL and the gate netlist.
+"""Logic bench and reset test of the phase sequencer in Icarus, on the RTL and the routed gate netlist.
 
 failures and reset_unknowns are printed once for each netlist. A missing tool, a failed compile or run,
 or a missing or garbled summary ends the bench with a non-zero exit.
@@ -15,7 +15,8 @@ import sys
 from pathlib import Path
 
 RTL = Path("rtl/flarix_seq.sv")
-GATES = Path("build/seq/flarix_seq.v")
+# The routed netlist, clock buffer and hold buffer included
+GATES = Path("build/seq/flarix_seq_final.v")
 BENCH = Path("benches/flarix_seq_bench.sv")
 RESET_TEST = Path("benches/flarix_seq_reset.sv")
 CELL_MODELS = ("primitives.v", "sky130_fd_sc_hd.v")
