@@ -13,10 +13,9 @@ LIBERTY_TT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/flarix_core.gds
 STRESS := build/stress/gate_save.spice build/stress/powerup_save.spice
-RAIL := build/rail/powerup_save.spice build/rail/enable_save.spice build/rail/railramp_save.spice
+RAIL := build/rail/powerup_save.spice build/rail/railramp_save.spice
 # The rail's node in each deck that reads its wells
 RAIL_NODE_powerup := xdut.xpath.rail
-RAIL_NODE_enable := xdut.xpath.rail
 RAIL_NODE_railramp := rail
 # The gate bench holds lone switches, the powerup bench the whole core.
 STRESS_CELLS_gate := flarix_boost flarix_phasegen flarix_core_gate
