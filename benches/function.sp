@@ -20,9 +20,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(inp) v(inn) vsupply#branch
-tran 0.1n 3u
+* The gain is fitted over the last microsecond, half a period of the tone.
+tran 0.5n 1.5u
+rusage traniter tranpoints
 * 33 whole sequencer cycles at the end of the run
-meas tran supply_current avg i(vsupply) from=2.01u to=3u
+meas tran supply_current avg i(vsupply) from=0.51u to=1.5u
 let idd_ma = -supply_current * 1000
 print idd_ma
 wrdata function.txt v(outp) v(outn) v(inp) v(inn)

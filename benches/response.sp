@@ -16,17 +16,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(inp) v(inn)
+* 2.6 us a code, 1.5 us in a mismatch sample
+set run_time = $&run_time
 foreach trim_code 0 15
   alterparam code = $trim_code
-  alterparam tones = 1
   reset
-  tran 0.1n 3u
+  tran 0.5n $run_time
+  rusage traniter tranpoints
   wrdata response_code{$trim_code}.txt v(outp) v(outn) v(inp) v(inn)
-  destroy all
-  alterparam tones = 0
-  reset
-  tran 0.1n 3u
-  wrdata response_code{$trim_code}_step.txt v(outp) v(outn) v(inp) v(inn)
   destroy all
 end
 .endc

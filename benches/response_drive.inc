@@ -1,12 +1,25 @@
-* DC step of +-10 mV per side, reversed at 1.5 us, under two 10 mV tones, which tones = 0 removes
-.param tones=1
-vstepp sourcep tone2p pwl(0 0.81 1.5u 0.81 1.501u 0.79)
-vstepn sourcen tone2n pwl(0 0.79 1.5u 0.79 1.501u 0.81)
-vpassp tone2p tone10p sin(0 {5m * tones} 2meg)
-vpassn tone2n tone10n sin(0 {-5m * tones} 2meg)
-* The 10 MHz tone moves a quarter period later over the step's 1 ns reversal. The ADC's switching at
-* 10 MS/s folds the tone onto itself, so its two phases give the direct and the folded terms. The ADC's
-* edges also kick the output at 10 MHz in proportion to its DC level, so a run of the step alone gives
-* that kick, which the reading takes out.
-bstopp tone10p 0 v = {5m * tones} * sin(2 * pi * 10meg * (time - 25n * min(max((time - 1.5u) / 1n, 0), 1)))
-bstopn tone10n 0 v = {-5m * tones} * sin(2 * pi * 10meg * (time - 25n * min(max((time - 1.5u) / 1n, 0), 1)))
+* Input of one run per code, times scaled by window_scale. The 10 MHz tone rises over its first 300 ns
+* and is read from 300 ns to 600 ns, then moves a quarter period later and is read again from 800 ns
+* to 1.1 us. Nothing else enters before then, so that neither the ADC's level-dependent kick nor its
+* mixing of the 2 MHz tone to 8 and 12 MHz reaches the two phases. The level then ramps from zero with
+* the 2 MHz tone, its slope rising over the first 300 ns, and the ramp's last 500 ns give the DC gain
+* from the slope and the 2 MHz response, 1 us after the ramp starts. A mismatch sample
+* (MC_MM_SWITCH = 1) runs the ramp alone.
+.param window_scale=1
+.param rise={300n * window_scale}
+.param ramp_start={1.1u * window_scale * (1 - MC_MM_SWITCH)}
+.param ramp_time={1.5u * window_scale}
+.param move_at={ramp_start - 500n * window_scale}
+.param run_time={ramp_start + ramp_time}
+.csparam run_time={run_time}
+* +-20 mV a side at the ramp's end. The slope must stand well above the ring that the 2 MHz tone's
+* start leaves, and with half of it the reading 900 ns after the start still lay 0.03 dB off. The 2 MHz
+* tone rides on the level where the slope is read, so a gain that follows the level cancels.
+bstepp sourcep tone2p v = 0.8 + 20m * rampshape(time)
+bstepn sourcen tone2n v = 0.8 - 20m * rampshape(time)
+bpassp tone2p tone10p v = 5m * envelope(time - ramp_start) * sin(2 * pi * 2meg * time)
+bpassn tone2n tone10n v = -5m * envelope(time - ramp_start) * sin(2 * pi * 2meg * time)
+bstopp tone10p 0 v = 5m * envelope(time) * sin(2 * pi * 10meg * (time - 25n * min(max((time - move_at) / 1n, 0), 1)))
+bstopn tone10n 0 v = -5m * envelope(time) * sin(2 * pi * 10meg * (time - 25n * min(max((time - move_at) / 1n, 0), 1)))
+.func envelope(t) {t < 0 ? 0 : t < rise ? 0.5 - 0.5 * cos(pi * t / rise) : 1}
+.func rampshape(t) {(t < ramp_start ? 0 : t < ramp_start + rise ? (t - ramp_start) ** 2 / (2 * rise) : t - ramp_start - rise / 2) / (ramp_time - rise / 2)}

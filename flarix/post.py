@@ -20,70 +20,132 @@ def window(text):
     return start, stop
 
 
+def fit(time, values, start, stop, frequencies=(), modulated=(), trend=True, taper=False):
+    """Least-squares fit over [start, stop] of a level, a slope if trend, a tone at each of frequencies, and a tone
+    whose amplitude also changes linearly in time at each of modulated.
+
+    Each sample weighs its share of the window (trapezoid), times a Hann taper if taper. Returns the level and the
+    slope at the middle of the window and the complex amplitude of each tone there, with the phase of a cosine at
+    time zero as measure.tone gives it. A window need not hold whole periods, since every term is fitted.
+    """
+    grid, series = measure._window(time, numpy.asarray(values, dtype=float), start, stop)
+    series = series.real
+    middle, half = (start + stop) / 2, (stop - start) / 2
+    share = numpy.zeros(len(grid))
+    steps = numpy.diff(grid)
+    share[:-1] += steps / 2
+    share[1:] += steps / 2
+    if taper:
+        share = share * numpy.sin(math.pi * (grid - start) / (stop - start)) ** 2
+    u = (grid - middle) / half
+    columns = [numpy.ones(len(grid))] + [u] * trend
+    for frequency in list(frequencies) + list(modulated):
+        phase = 2 * math.pi * frequency * grid
+        columns += [numpy.cos(phase), numpy.sin(phase)]
+    for frequency in modulated:
+        phase = 2 * math.pi * frequency * grid
+        columns += [u * numpy.cos(phase), u * numpy.sin(phase)]
+    basis = numpy.column_stack(columns)
+    root = numpy.sqrt(share)
+    if numpy.linalg.matrix_rank(basis * root[:, None]) < basis.shape[1]:
+        raise measure.MeasureError(f"the window {start:g} to {stop:g} s cannot part the fitted terms")
+    found = numpy.linalg.lstsq(basis * root[:, None], series * root, rcond=None)[0]
+    level, slope = found[0], (found[1] / half if trend else 0.0)
+    found = found[1 + trend:]
+    tones = {}
+    for index, frequency in enumerate(list(frequencies) + list(modulated)):
+        cosine, sine = found[2 * index], found[2 * index + 1]
+        tones[frequency] = complex(cosine, -sine)
+    return float(level), float(slope), tones
+
+
 def function(folder, arguments):
     table = measure.read_table(folder / "function.txt")
     time = measure.column(table, "time")
     start, stop = window(arguments.window)
-    output = measure.tone(time, differential(table, "v(outp)", "v(outn)"), arguments.tone_hz, start, stop)
-    source = measure.tone(time, differential(table, "v(inp)", "v(inn)"), arguments.tone_hz, start, stop)
-    print(f"gain_db = {measure.db(abs(output / source)):.4f}")
+    # The window holds half a period of the tone, so the tone and a level are fitted together.
+    readings = [fit(time, differential(table, *pair), start, stop, [arguments.tone_hz], trend=False)[2][arguments.tone_hz]
+                for pair in (("v(outp)", "v(outn)"), ("v(inp)", "v(inn)"))]
+    if not abs(readings[1]) > 0:
+        raise measure.MeasureError(f"no {arguments.tone_hz / 1e3:g} kHz tone at the input")
+    print(f"gain_db = {measure.db(abs(readings[0] / readings[1])):.4f}")
 
 
-def folded_terms(time, output, source, frequency, first, second, kicks):
-    """Direct and folded terms, H0 and H1, of a tone that a load switched at the tone's frequency folds onto itself.
+def folded_terms(inputs, outputs, levels):
+    """Direct and folded terms, H0 and H1, of a tone that a load switched at the tone's frequency folds onto
+    itself, and the load's own output at that frequency per volt of the output's DC level, K.
 
-    The output phasor of each half is Y = H0 X + H1 conj(X) + K, with X the measured input phasor of that
-    half and K the load's own output at that frequency in that half, so two halves with the tone at
-    different phases give two equations. The phases must differ by at least 30 degrees for the two to be
-    independent.
+    The output phasor of each of three stretches is Y = H0 X + H1 conj(X) + K L, with X the measured input phasor
+    and L the output's DC level there. The first two stretches hold the tone at two phases at least 30 degrees
+    apart, and the third holds it at another level.
     """
-    inputs = [measure.tone(time, source, frequency, *half) for half in (first, second)]
-    outputs = [measure.tone(time, output, frequency, *half) - kick for half, kick in zip((first, second), kicks)]
     if not all(abs(value) > 0 for value in inputs):
-        raise measure.MeasureError(f"no {frequency / 1e6:g} MHz tone at the input in one half")
-    matrix = numpy.array([[value, value.conjugate()] for value in inputs])
-    moved = abs(numpy.linalg.det(matrix)) / (2 * abs(inputs[0]) * abs(inputs[1]))
+        raise measure.MeasureError("no tone at the input in one stretch")
+    moved = abs(inputs[0] * inputs[1].conjugate() - inputs[0].conjugate() * inputs[1]) / (2 * abs(inputs[0]) * abs(inputs[1]))
     if not moved >= 0.5:
         degrees = math.degrees(math.asin(min(moved, 1.0)))
-        raise measure.MeasureError(f"the {frequency / 1e6:g} MHz tone moved by {degrees:.1f} degrees between the halves, "
+        raise measure.MeasureError(f"the tone moved by {degrees:.1f} degrees between the first two stretches, "
                                    "too little to part the direct term from the folded one")
-    direct, folded = numpy.linalg.solve(matrix, numpy.array(outputs))
-    return complex(direct), complex(folded), inputs[0]
+    if not abs(levels[2] - levels[1]) >= 0.5 * max(abs(levels[2]), abs(levels[1])) > 0:
+        raise measure.MeasureError(f"the output level moved from {levels[1]:g} V to {levels[2]:g} V, "
+                                   "too little to part the kick from the tone")
+    matrix = numpy.array([[value, value.conjugate(), level] for value, level in zip(inputs, levels)])
+    direct, folded, kick = numpy.linalg.solve(matrix, numpy.array(outputs))
+    return complex(direct), complex(folded), complex(kick)
 
 
 def response(folder, arguments):
-    high, low = window(arguments.high_window), window(arguments.low_window)
+    scale = arguments.scale
+    ramp, read, part, gap = (value * scale for value in (arguments.ramp, arguments.read, arguments.stretch, arguments.gap))
+    ends = {"corner": arguments.run * scale, "sample": arguments.sample_run * scale}
+    # The ADC's edges put its own period's harmonics into the output in proportion to the output's level, and
+    # its sampling mixes the 2 MHz tone up beside each of them.
+    harmonics = [order * arguments.adc_hz for order in range(1, 5)]
+    mixed = [order * arguments.adc_hz + side * arguments.pass_hz for order in range(1, 4) for side in (-1, 1)]
+    if arguments.stop_hz not in harmonics:
+        raise measure.MeasureError(f"the {arguments.stop_hz / 1e6:g} MHz tone is no harmonic of the ADC's rate read here")
     for code in arguments.codes:
         table = measure.read_table(folder / f"response_code{code}.txt")
         time = measure.column(table, "time")
         output = differential(table, "v(outp)", "v(outn)")
         source = differential(table, "v(inp)", "v(inn)")
-        output_step = measure.mean(time, output, *high) - measure.mean(time, output, *low)
-        source_step = measure.mean(time, source, *high) - measure.mean(time, source, *low)
-        dc = output_step / source_step
+        kind = [name for name, end in ends.items() if abs(time[-1] - end) <= 1e-3 * end]
+        if len(kind) != 1:
+            raise measure.MeasureError(f"code {code}: the record ends at {time[-1]:g} s, neither a corner run's "
+                                       f"{ends['corner']:g} s nor a mismatch sample's {ends['sample']:g} s")
+        # The ramp's last stretch gives the DC gain from the slopes and the 2 MHz response.
+        last = (time[-1] - read, time[-1])
+        fitted = [fit(time, wave, *last, [arguments.pass_hz] + mixed, harmonics) for wave in (output, source)]
+        if not fitted[1][1] > 0:
+            raise measure.MeasureError(f"code {code}: the input does not ramp up in the last {read * 1e9:g} ns")
+        dc = fitted[0][1] / fitted[1][1]
         if dc <= 0:
             raise measure.MeasureError(f"code {code}: the DC gain reads {dc:g}, not positive")
-        passed = measure.tone(time, output, arguments.pass_hz, *low) / measure.tone(time, source, arguments.pass_hz, *low)
-        # The ADC's edges kick the output at its own rate in proportion to the output's level. The run of the
-        # step alone gives that kick in each half.
-        alone = measure.read_table(folder / f"response_code{code}_step.txt")
-        alone_time = measure.column(alone, "time")
-        alone_source = differential(alone, "v(inp)", "v(inn)")
-        for half in (high, low):
-            if abs(measure.tone(alone_time, alone_source, arguments.stop_hz, *half)) > 0.01 * abs(measure.tone(time, source, arguments.stop_hz, *half)):
-                raise measure.MeasureError(f"code {code}: the run of the step alone carries the {arguments.stop_hz / 1e6:g} MHz tone")
-        kicks = [measure.tone(alone_time, differential(alone, "v(outp)", "v(outn)"), arguments.stop_hz, *half) for half in (high, low)]
-        direct, folded, first = folded_terms(time, output, source, arguments.stop_hz, high, low, kicks)
+        passed = fitted[0][2][arguments.pass_hz] / fitted[1][2][arguments.pass_hz]
         print(f"dc_gain_db = {measure.db(dc):.4f}")
         print(f"resp_2mhz_db = {measure.db(abs(passed) / dc):.4f}")
+        if kind[0] == "sample":
+            continue
+        # Two stretches at zero level before the ramp hold the 10 MHz tone alone at its two phases.
+        ramp_start = time[-1] - ramp
+        stretches = [(ramp_start - 2 * part - gap, ramp_start - part - gap), (ramp_start - part, ramp_start)]
+        before = [[fit(time, wave, *stretch, harmonics, taper=True) for wave in (output, source)]
+                  for stretch in stretches]
+        inputs = [pair[1][2][arguments.stop_hz] for pair in before] + [fitted[1][2][arguments.stop_hz]]
+        outputs = [pair[0][2][arguments.stop_hz] for pair in before] + [fitted[0][2][arguments.stop_hz]]
+        levels = [pair[0][0] for pair in before] + [fitted[0][0]]
+        try:
+            direct, folded, kick = folded_terms(inputs, outputs, levels)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"code {code}: {error}") from None
         # The worst phase adds the two terms in phase.
         print(f"rej_10mhz_db = {measure.db(dc / (abs(direct) + abs(folded))):.4f}")
-        # The bench read one phase before the tone moved, that of the first half, in the low half, with the
-        # low level's kick in its reading.
-        one_phase = (direct * first + folded * first.conjugate() + kicks[1]) / first
+        # The phase of the first stretch alone, with the kick taken out
+        one_phase = direct + folded * inputs[0].conjugate() / inputs[0]
         print(f"rej_10mhz_one_phase_db = {measure.db(dc / abs(one_phase)):.4f}")
         print(f"fold_10mhz_db = {measure.db(abs(folded) / abs(direct)):.4f}")
-        print(f"kick_10mhz_db = {measure.db(abs(kicks[1]) / abs(measure.mean(time, output, *low))):.4f}")
+        print(f"kick_10mhz_db = {measure.db(abs(kick)):.4f}")
+        print(f"zero_level_mv = {max(abs(level) for level in levels[:2]) * 1000:.3f}")
 
 
 def period_means(time, values, first_edge, period):
@@ -288,15 +350,21 @@ def main(argv=None):
     benches = parser.add_subparsers(dest="bench", required=True)
     one = benches.add_parser("function")
     one.add_argument("--tone-hz", type=float, default=500e3)
-    one.add_argument("--window", default="1e-6:3e-6")
+    one.add_argument("--window", default="0.5e-6:1.5e-6")
     one = benches.add_parser("response")
     one.add_argument("--codes", type=codes, default="0,15")
     one.add_argument("--pass-hz", type=float, default=2e6)
     one.add_argument("--stop-hz", type=float, default=10e6)
-    one.add_argument("--high-window", default="1.0e-6:1.5e-6")
-    one.add_argument("--low-window", default="2.5e-6:3.0e-6")
+    one.add_argument("--adc-hz", type=float, default=10e6, help="the ADC's sampling rate")
+    one.add_argument("--run", type=float, default=2.6e-6, help="length of a corner run, s")
+    one.add_argument("--sample-run", type=float, default=1.5e-6, help="length of a mismatch sample's run, s")
+    one.add_argument("--ramp", type=float, default=1.5e-6, help="the level's ramp, which ends each run, s")
+    one.add_argument("--read", type=float, default=0.5e-6, help="the ramp's last stretch, read for DC and 2 MHz, s")
+    one.add_argument("--stretch", type=float, default=0.3e-6, help="each of the two stretches at zero level before the ramp, s")
+    one.add_argument("--gap", type=float, default=0.2e-6, help="from the 10 MHz tone's move to the second stretch, s")
+    one.add_argument("--scale", type=float, default=1.0, help="factor on every time above")
     one = benches.add_parser("cmstep")
-    one.add_argument("--step-at", type=float, default=1.51e-6, help="end of the reference's ramp")
+    one.add_argument("--step-at", type=float, default=0.41e-6, help="end of the reference's ramp")
     one.add_argument("--step-mv", type=float, default=50.0)
     one.add_argument("--reference", type=float, default=0.9, help="the reference before its step, V")
     one.add_argument("--band-mv", type=float, default=2.5)

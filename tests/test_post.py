@@ -22,13 +22,16 @@ def figures(text, name):
 
 
 def test_function_gain_of_a_known_tone(tmp_path, capsys):
-    time = numpy.linspace(0, 3e-6, 30001)
+    # The window holds half a period of the tone, over an offset and the ADC's 10 MHz ripple.
+    time = numpy.linspace(0, 1.5e-6, 6001)
     source = 0.025 * numpy.sin(2 * math.pi * 5e5 * time)
-    output = 10 ** (20.3 / 20) * 0.025 * numpy.sin(2 * math.pi * 5e5 * time - 0.4)
+    output = 10 ** (20.3 / 20) * 0.025 * numpy.sin(2 * math.pi * 5e5 * time - 0.4) + 0.03 + 0.002 * numpy.cos(2 * math.pi * 1e7 * time)
     write(tmp_path / "function.txt", ["time", "v(outp)", "v(outn)", "v(inp)", "v(inn)"],
           [time, 0.9 + output / 2, 0.9 - output / 2, 0.8 + source / 2, 0.8 - source / 2])
     code, out, _ = run(capsys, ["--folder", str(tmp_path), "function"])
     assert code == 0
+    assert figures(out, "gain_db") == [pytest.approx(20.3, abs=1e-3)]
+    code, out, _ = run(capsys, ["--folder", str(tmp_path), "function", "--window", "0.2e-6:1.5e-6"])
     assert figures(out, "gain_db") == [pytest.approx(20.3, abs=1e-3)]
 
 
@@ -38,25 +41,44 @@ def test_function_missing_record_fails(tmp_path, capsys):
     assert "no such data file" in err
 
 
-def response_record(path, dc_gain, pass_gain, direct, folded, moved=25e-9, kick=0.004, tones=1.0):
-    """The response bench's record, with the 10 MHz tone moved by `moved` at the step's reversal.
+def test_fit_of_known_terms_on_a_part_period():
+    time = numpy.sort(numpy.concatenate((numpy.linspace(0, 1e-6, 3001), numpy.linspace(0.2e-6, 0.9e-6, 777))))
+    wave = (0.1 + 3e4 * (time - 0.5e-6) + 0.2 * numpy.cos(2 * math.pi * 2e6 * time + 0.3)
+            + (0.01 + 2e4 * (time - 0.5e-6)) * numpy.cos(2 * math.pi * 1e7 * time - 1.2))
+    for taper in (False, True):
+        level, slope, tones = post.fit(time, wave, 0.3e-6, 0.7e-6, [2e6], [1e7], taper=taper)
+        assert level == pytest.approx(0.1, abs=1e-9)
+        assert slope == pytest.approx(3e4, rel=1e-8)
+        assert tones[2e6] == pytest.approx(0.2 * numpy.exp(0.3j), abs=1e-9)
+        assert tones[1e7] == pytest.approx(0.01 * numpy.exp(-1.2j), abs=1e-9)
 
-    The 10 MHz output is Re((direct X + folded conj(X) + K) exp(j w t)) for the input phasor X of each half,
-    where the ADC's kick K follows the output's level. Beside it goes the run of the step alone.
+
+RUN, SAMPLE_RUN, RAMP = 2.6e-6, 1.5e-6, 1.5e-6
+
+
+def response_record(path, dc_gain, pass_gain, direct, folded, kick=0.004, offset=0.02, moved=25e-9, end=RUN, ramp=0.02, scale=1):
+    """The response bench's record: the 10 MHz tone moving by `moved` 500 ns before the ramp, at zero input level,
+    then a ramp of the input level and the 2 MHz tone over the run's last 1.5 us.
+
+    The 10 MHz output is Re((direct X + folded conj(X) + kick L) exp(j w t)) for the input phasor X, where the ADC's
+    kick follows the output's level L, offset included, and brings its second harmonic too.
     """
-    time = numpy.linspace(0, 3e-6, 60001)
-    # As in the bench, both change just after 1.5 us.
-    first = time <= 1.5e-6
-    step = numpy.where(first, 0.02, -0.02)
+    end = end * scale
+    time = numpy.linspace(0, end, int(round(end / 0.25e-9)) + 1)
+    ramp_start = end - RAMP * scale
+    level = ramp * numpy.clip((time - ramp_start) / (RAMP * scale), 0, None)
     w = 2 * math.pi * 1e7
-    kicked = kick * dc_gain * step * numpy.exp(0.4j)
-    for suffix, amplitude in (("", tones), ("_step", 0.0)):
-        stop_in = amplitude * 0.01 * numpy.exp(-0.5j * math.pi - 1j * w * numpy.where(first, 0, moved))
-        tones_in = amplitude * 0.01 * numpy.sin(2 * math.pi * 2e6 * time) + (stop_in * numpy.exp(1j * w * time)).real
-        stop_out = ((direct * stop_in + folded * stop_in.conjugate() + kicked) * numpy.exp(1j * w * time)).real
-        output = dc_gain * step + amplitude * pass_gain * 0.01 * numpy.sin(2 * math.pi * 2e6 * time - 1.0) + stop_out + 0.003
-        write(path.with_name(path.stem + suffix + ".txt"), ["time", "v(outp)", "v(outn)", "v(inp)", "v(inn)"],
-              [time, 0.9 + output / 2, 0.9 - output / 2, 0.8 + (step + tones_in) / 2, 0.8 - (step + tones_in) / 2])
+    stop_in = 0.01 * numpy.exp(-0.5j * math.pi - 1j * w * numpy.where(time < ramp_start - 0.5e-6 * scale, 0, moved))
+    level_out = dc_gain * level + offset
+    passing = time >= ramp_start
+    source = level + passing * 0.01 * numpy.sin(2 * math.pi * 2e6 * time) + (stop_in * numpy.exp(1j * w * time)).real
+    # The ADC mixes the 2 MHz tone to 8 and 12 MHz.
+    output = (level_out + passing * pass_gain * 0.01 * (numpy.sin(2 * math.pi * 2e6 * time - 1.0)
+                                                       + 0.3 * numpy.cos(2 * math.pi * 8e6 * time) - 0.2 * numpy.sin(2 * math.pi * 12e6 * time))
+              + ((direct * stop_in + folded * stop_in.conjugate() + kick * level_out) * numpy.exp(1j * w * time)).real
+              + 0.5 * kick * level_out * numpy.cos(2 * w * time + 0.3))
+    write(path, ["time", "v(outp)", "v(outn)", "v(inp)", "v(inn)"],
+          [time, 0.9 + output / 2, 0.9 - output / 2, 0.8 + source / 2, 0.8 - source / 2])
 
 
 def stop_terms(dc_gain, direct_db, folded_db):
@@ -64,46 +86,73 @@ def stop_terms(dc_gain, direct_db, folded_db):
     return dc_gain * 10 ** (-direct_db / 20) * numpy.exp(0.7j), dc_gain * 10 ** (-folded_db / 20) * numpy.exp(-1.9j)
 
 
+def worst_phase(direct_db, folded_db):
+    return -20 * math.log10(10 ** (-direct_db / 20) + 10 ** (-folded_db / 20))
+
+
 def test_response_of_known_gains_in_both_code_orders(tmp_path, capsys):
     # Code 0 has the larger direct term, code 15 the larger folded term.
     response_record(tmp_path / "response_code0.txt", 10.0, 10.0 * 10 ** (-1.1 / 20), *stop_terms(10.0, 35, 45))
     response_record(tmp_path / "response_code15.txt", 13.0, 13.0 * 10 ** (-0.7 / 20), *stop_terms(13.0, 44, 38))
-    worst = {0: -20 * math.log10(10 ** (-35 / 20) + 10 ** (-45 / 20)), 15: -20 * math.log10(10 ** (-44 / 20) + 10 ** (-38 / 20))}
+    worst = {0: worst_phase(35, 45), 15: worst_phase(44, 38)}
     one_phase = {}
     for code, dc_gain, levels in ((0, 10.0, (35, 45)), (15, 13.0, (44, 38))):
         direct, folded = stop_terms(dc_gain, *levels)
         x = 0.01 * numpy.exp(-0.5j * math.pi)
-        low_kick = 0.004 * dc_gain * -0.02 * numpy.exp(0.4j)
-        one_phase[code] = 20 * math.log10(dc_gain / abs(direct + folded * x.conjugate() / x + low_kick / x))
+        one_phase[code] = 20 * math.log10(dc_gain / abs(direct + folded * x.conjugate() / x))
     for order in ("0,15", "15,0"):
         code, out, _ = run(capsys, ["--folder", str(tmp_path), "response", "--codes", order])
         assert code == 0
         codes = [int(part) for part in order.split(",")]
-        assert figures(out, "resp_2mhz_db") == [pytest.approx({0: -1.1, 15: -0.7}[c], abs=0.01) for c in codes]
-        assert figures(out, "rej_10mhz_db") == [pytest.approx(worst[c], abs=0.05) for c in codes]
-        assert figures(out, "rej_10mhz_one_phase_db") == [pytest.approx(one_phase[c], abs=0.05) for c in codes]
-        assert figures(out, "fold_10mhz_db") == [pytest.approx({0: -10, 15: 6}[c], abs=0.05) for c in codes]
-        assert figures(out, "kick_10mhz_db") == [pytest.approx(20 * math.log10(0.004), abs=0.2)] * 2
+        assert figures(out, "dc_gain_db") == [pytest.approx(20 * math.log10({0: 10.0, 15: 13.0}[c]), abs=1e-4) for c in codes]
+        assert figures(out, "resp_2mhz_db") == [pytest.approx({0: -1.1, 15: -0.7}[c], abs=1e-4) for c in codes]
+        assert figures(out, "rej_10mhz_db") == [pytest.approx(worst[c], abs=1e-3) for c in codes]
+        assert figures(out, "rej_10mhz_one_phase_db") == [pytest.approx(one_phase[c], abs=1e-3) for c in codes]
+        assert figures(out, "fold_10mhz_db") == [pytest.approx({0: -10, 15: 6}[c], abs=1e-3) for c in codes]
+        assert figures(out, "kick_10mhz_db") == [pytest.approx(20 * math.log10(0.004), abs=1e-3)] * 2
+        assert figures(out, "zero_level_mv") == [pytest.approx(20, abs=1e-3)] * 2
     assert worst[0] < one_phase[0] - 0.2 and worst[15] < one_phase[15] - 0.2
 
 
 def test_response_kick_of_either_sign(tmp_path, capsys):
-    # The kick is larger than the folded term, so a reading that kept it or added it with the wrong sign
-    # would move the figures by decibels.
+    # The kick at the offset's level is 8% of the 10 MHz output, so a reading that kept it, or took it out with
+    # the wrong sign, would move the rejection by over half a decibel.
     for kick in (0.004, -0.004):
         response_record(tmp_path / "response_code0.txt", 10.0, 10.0, *stop_terms(10.0, 35, 45), kick=kick)
         code, out, _ = run(capsys, ["--folder", str(tmp_path), "response", "--codes", "0"])
         assert code == 0
-        assert figures(out, "rej_10mhz_db") == [pytest.approx(-20 * math.log10(10 ** (-35 / 20) + 10 ** (-45 / 20)), abs=0.05)]
-        assert figures(out, "fold_10mhz_db") == [pytest.approx(-10, abs=0.05)]
+        assert figures(out, "rej_10mhz_db") == [pytest.approx(worst_phase(35, 45), abs=1e-3)]
+        assert figures(out, "fold_10mhz_db") == [pytest.approx(-10, abs=1e-3)]
 
 
 def test_response_tone_moved_the_other_way(tmp_path, capsys):
     response_record(tmp_path / "response_code0.txt", 10.0, 10.0, *stop_terms(10.0, 35, 45), moved=-25e-9)
     code, out, _ = run(capsys, ["--folder", str(tmp_path), "response", "--codes", "0"])
     assert code == 0
-    assert figures(out, "rej_10mhz_db") == [pytest.approx(-20 * math.log10(10 ** (-35 / 20) + 10 ** (-45 / 20)), abs=0.05)]
-    assert figures(out, "fold_10mhz_db") == [pytest.approx(-10, abs=0.05)]
+    assert figures(out, "rej_10mhz_db") == [pytest.approx(worst_phase(35, 45), abs=1e-3)]
+    assert figures(out, "fold_10mhz_db") == [pytest.approx(-10, abs=1e-3)]
+
+
+def test_response_of_a_mismatch_sample_reads_the_2mhz_response_alone(tmp_path, capsys):
+    response_record(tmp_path / "response_code0.txt", 10.0, 10.0 * 10 ** (-1.3 / 20), *stop_terms(10.0, 35, 45), end=SAMPLE_RUN)
+    response_record(tmp_path / "response_code15.txt", 11.0, 11.0 * 10 ** (-0.9 / 20), *stop_terms(11.0, 35, 45), end=SAMPLE_RUN)
+    for order in ("0,15", "15,0"):
+        code, out, _ = run(capsys, ["--folder", str(tmp_path), "response", "--codes", order])
+        assert code == 0
+        codes = [int(part) for part in order.split(",")]
+        assert figures(out, "resp_2mhz_db") == [pytest.approx({0: -1.3, 15: -0.9}[c], abs=1e-4) for c in codes]
+        assert figures(out, "rej_10mhz_db") == []
+
+
+def test_response_with_twice_the_window(tmp_path, capsys):
+    response_record(tmp_path / "response_code0.txt", 10.0, 10.0 * 10 ** (-1.1 / 20), *stop_terms(10.0, 35, 45), scale=2)
+    code, _, err = run(capsys, ["--folder", str(tmp_path), "response", "--codes", "0"])
+    assert code == 1
+    assert "neither a corner run" in err
+    code, out, _ = run(capsys, ["--folder", str(tmp_path), "response", "--codes", "0", "--scale", "2"])
+    assert code == 0
+    assert figures(out, "resp_2mhz_db") == [pytest.approx(-1.1, abs=1e-4)]
+    assert figures(out, "rej_10mhz_db") == [pytest.approx(worst_phase(35, 45), abs=1e-3)]
 
 
 def test_response_with_a_tone_that_did_not_move_fails(tmp_path, capsys):
@@ -113,31 +162,22 @@ def test_response_with_a_tone_that_did_not_move_fails(tmp_path, capsys):
     assert "moved by 0.0 degrees" in err
 
 
-def test_response_with_an_inverted_step_fails(tmp_path, capsys):
+def test_response_with_an_inverted_or_missing_ramp_fails(tmp_path, capsys):
     response_record(tmp_path / "response_code0.txt", -10.0, 10.0, *stop_terms(10.0, 35, 45))
     code, _, err = run(capsys, ["--folder", str(tmp_path), "response", "--codes", "0"])
     assert code == 1
     assert "not positive" in err
-
-
-def test_response_with_a_tone_in_the_step_run_fails(tmp_path, capsys):
-    response_record(tmp_path / "response_code0.txt", 10.0, 10.0, *stop_terms(10.0, 35, 45))
-    (tmp_path / "response_code0_step.txt").write_text((tmp_path / "response_code0.txt").read_text())
+    response_record(tmp_path / "response_code0.txt", 10.0, 10.0, *stop_terms(10.0, 35, 45), ramp=-0.02)
     code, _, err = run(capsys, ["--folder", str(tmp_path), "response", "--codes", "0"])
     assert code == 1
-    assert "step alone carries" in err
+    assert "does not ramp up" in err
 
 
-def test_response_with_a_missing_or_garbled_record_fails(tmp_path, capsys):
+def test_response_with_a_missing_garbled_or_short_record_fails(tmp_path, capsys):
     response_record(tmp_path / "response_code0.txt", 10.0, 10.0, *stop_terms(10.0, 35, 45))
     code, _, err = run(capsys, ["--folder", str(tmp_path), "response"])
     assert code == 1
     assert "response_code15.txt: no such data file" in err
-    (tmp_path / "response_code0_step.txt").unlink()
-    code, _, err = run(capsys, ["--folder", str(tmp_path), "response", "--codes", "0"])
-    assert code == 1
-    assert "response_code0_step.txt: no such data file" in err
-    response_record(tmp_path / "response_code0.txt", 10.0, 10.0, *stop_terms(10.0, 35, 45))
     lines = (tmp_path / "response_code0.txt").read_text().splitlines()
     garbled = list(lines)
     garbled[3000] = garbled[3000].replace("e", "x", 1)
@@ -145,17 +185,18 @@ def test_response_with_a_missing_or_garbled_record_fails(tmp_path, capsys):
     code, _, err = run(capsys, ["--folder", str(tmp_path), "response", "--codes", "0"])
     assert code == 1
     assert "not numbers" in err
-    (tmp_path / "response_code0.txt").write_text("\n".join(lines[:50000]) + "\n")
+    # A run cut short at 2.0 us ends neither as a corner run nor as a sample's.
+    (tmp_path / "response_code0.txt").write_text("\n".join(lines[:8002]) + "\n")
     code, _, err = run(capsys, ["--folder", str(tmp_path), "response", "--codes", "0"])
     assert code == 1
-    assert "outside the record" in err
+    assert "neither a corner run" in err
 
 
-def cmstep_record(path, step, settling_constant, ripple):
-    """Common mode stepping by `step` at 1.51 us with a first-order settling, under a ripple that the ADC's
+def cmstep_record(path, step, settling_constant, ripple, step_at=0.41e-6, end=1.2e-6):
+    """Common mode stepping by `step` at step_at with a first-order settling, under a ripple that the ADC's
     edges at 52 ns + k 100 ns kick, each kick decaying over 10 ns."""
-    time = numpy.linspace(0, 3e-6, 30001)
-    since = numpy.clip(time - 1.51e-6, 0, None)
+    time = numpy.linspace(0, end, int(round(end / 0.1e-9)) + 1)
+    since = numpy.clip(time - step_at, 0, None)
     common = 0.9 + step * (1 - numpy.exp(-since / settling_constant))
     phase = numpy.mod(time - 52e-9, 100e-9)
     kick = numpy.where(phase < 50e-9, 1.0, -1.0) * numpy.exp(-numpy.mod(phase, 50e-9) / 10e-9)
@@ -164,25 +205,30 @@ def cmstep_record(path, step, settling_constant, ripple):
 
 
 def test_cmstep_settling_of_a_known_step_under_ripple(tmp_path, capsys):
-    # 150 ns to 2.5 mV of 50 mV is 150 ln(20) = 449 ns, which the ripple of 6 mV would hide.
-    cmstep_record(tmp_path / "cmstep.txt", 0.05, 150e-9, 0.006)
+    # 100 ns to 2.5 mV of 50 mV is 100 ln(20) = 300 ns, which the ripple of 6 mV would hide.
+    cmstep_record(tmp_path / "cmstep.txt", 0.05, 100e-9, 0.006)
     code, out, _ = run(capsys, ["--folder", str(tmp_path), "cmstep"])
     assert code == 0
-    assert figures(out, "cm_step_settle_ns") == [pytest.approx(150 * math.log(20), abs=10)]
+    assert figures(out, "cm_step_settle_ns") == [pytest.approx(100 * math.log(20), abs=10)]
     assert figures(out, "cm_step_mv") == [pytest.approx(50, abs=0.2)]
     assert figures(out, "cm_ripple_mv") == [pytest.approx(6, abs=0.5)]
-    # At 300 ns the last period, which sets the final level, still lies 0.5 mV short of it.
-    cmstep_record(tmp_path / "cmstep.txt", 0.05, 300e-9, 0.006)
+    # At 150 ns the last period, which sets the final level, still lies 0.5 mV short of it.
+    cmstep_record(tmp_path / "cmstep.txt", 0.05, 150e-9, 0.006)
     code, out, _ = run(capsys, ["--folder", str(tmp_path), "cmstep"])
-    short = 0.05 * math.exp(-(2.902e-6 - 1.51e-6) / 300e-9)
-    assert figures(out, "cm_step_settle_ns") == [pytest.approx(300 * math.log(0.05 / (0.0025 + short)), abs=10)]
+    short = 0.05 * math.exp(-(1.102e-6 - 0.41e-6) / 150e-9)
+    assert short > 0.0004
+    assert figures(out, "cm_step_settle_ns") == [pytest.approx(150 * math.log(0.05 / (0.0025 + short)), abs=10)]
+    # The same step later in a longer record
+    cmstep_record(tmp_path / "cmstep.txt", 0.05, 100e-9, 0.006, step_at=1.51e-6, end=3e-6)
+    code, out, _ = run(capsys, ["--folder", str(tmp_path), "cmstep", "--step-at", "1.51e-6"])
+    assert figures(out, "cm_step_settle_ns") == [pytest.approx(100 * math.log(20), abs=10)]
 
 
 def test_cmstep_falling_step(tmp_path, capsys):
-    cmstep_record(tmp_path / "cmstep.txt", -0.05, 150e-9, 0.006)
+    cmstep_record(tmp_path / "cmstep.txt", -0.05, 100e-9, 0.006)
     code, out, _ = run(capsys, ["--folder", str(tmp_path), "cmstep", "--step-mv", "-50"])
     assert code == 0
-    assert figures(out, "cm_step_settle_ns") == [pytest.approx(150 * math.log(20), abs=10)]
+    assert figures(out, "cm_step_settle_ns") == [pytest.approx(100 * math.log(20), abs=10)]
     assert figures(out, "cm_step_mv") == [pytest.approx(-50, abs=0.2)]
 
 
@@ -194,7 +240,7 @@ def test_cmstep_with_a_swapped_step_fails(tmp_path, capsys):
 
 
 def test_cmstep_that_never_settles_fails(tmp_path, capsys):
-    cmstep_record(tmp_path / "cmstep.txt", 0.05, 1e-6, 0.006)
+    cmstep_record(tmp_path / "cmstep.txt", 0.05, 400e-9, 0.006)
     code, _, err = run(capsys, ["--folder", str(tmp_path), "cmstep"])
     assert code == 1
     assert "last three periods" in err
@@ -204,9 +250,9 @@ def test_cmstep_with_a_missing_or_garbled_record_fails(tmp_path, capsys):
     code, _, err = run(capsys, ["--folder", str(tmp_path), "cmstep"])
     assert code == 1
     assert "no such data file" in err
-    cmstep_record(tmp_path / "cmstep.txt", 0.05, 150e-9, 0.006)
+    cmstep_record(tmp_path / "cmstep.txt", 0.05, 100e-9, 0.006)
     lines = (tmp_path / "cmstep.txt").read_text().splitlines()
-    (tmp_path / "cmstep.txt").write_text("\n".join(lines[:12000]) + "\n")
+    (tmp_path / "cmstep.txt").write_text("\n".join(lines[:8000]) + "\n")
     code, _, err = run(capsys, ["--folder", str(tmp_path), "cmstep"])
     assert code == 1
     assert "four after it" in err
