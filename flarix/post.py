@@ -144,6 +144,8 @@ def response(folder, arguments):
         one_phase = direct + folded * inputs[0].conjugate() / inputs[0]
         print(f"rej_10mhz_one_phase_db = {measure.db(dc / abs(one_phase)):.4f}")
         print(f"fold_10mhz_db = {measure.db(abs(folded) / abs(direct)):.4f}")
+        # Read on the ramp, K also holds the part of the ADC's kick that follows the slope, so it serves only the
+        # small correction at the stretches' level near zero.
         print(f"kick_10mhz_db = {measure.db(abs(kick)):.4f}")
         print(f"zero_level_mv = {max(abs(level) for level in levels[:2]) * 1000:.3f}")
 
@@ -364,7 +366,7 @@ def main(argv=None):
     one.add_argument("--gap", type=float, default=0.2e-6, help="from the 10 MHz tone's move to the second stretch, s")
     one.add_argument("--scale", type=float, default=1.0, help="factor on every time above")
     one = benches.add_parser("cmstep")
-    one.add_argument("--step-at", type=float, default=0.41e-6, help="end of the reference's ramp")
+    one.add_argument("--step-at", type=float, default=0.81e-6, help="end of the reference's ramp")
     one.add_argument("--step-mv", type=float, default=50.0)
     one.add_argument("--reference", type=float, default=0.9, help="the reference before its step, V")
     one.add_argument("--band-mv", type=float, default=2.5)

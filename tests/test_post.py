@@ -192,7 +192,7 @@ def test_response_with_a_missing_garbled_or_short_record_fails(tmp_path, capsys)
     assert "neither a corner run" in err
 
 
-def cmstep_record(path, step, settling_constant, ripple, step_at=0.41e-6, end=1.2e-6):
+def cmstep_record(path, step, settling_constant, ripple, step_at=0.81e-6, end=1.6e-6):
     """Common mode stepping by `step` at step_at with a first-order settling, under a ripple that the ADC's
     edges at 52 ns + k 100 ns kick, each kick decaying over 10 ns."""
     time = numpy.linspace(0, end, int(round(end / 0.1e-9)) + 1)
@@ -215,7 +215,7 @@ def test_cmstep_settling_of_a_known_step_under_ripple(tmp_path, capsys):
     # At 150 ns the last period, which sets the final level, still lies 0.5 mV short of it.
     cmstep_record(tmp_path / "cmstep.txt", 0.05, 150e-9, 0.006)
     code, out, _ = run(capsys, ["--folder", str(tmp_path), "cmstep"])
-    short = 0.05 * math.exp(-(1.102e-6 - 0.41e-6) / 150e-9)
+    short = 0.05 * math.exp(-(1.502e-6 - 0.81e-6) / 150e-9)
     assert short > 0.0004
     assert figures(out, "cm_step_settle_ns") == [pytest.approx(150 * math.log(0.05 / (0.0025 + short)), abs=10)]
     # The same step later in a longer record
@@ -252,7 +252,7 @@ def test_cmstep_with_a_missing_or_garbled_record_fails(tmp_path, capsys):
     assert "no such data file" in err
     cmstep_record(tmp_path / "cmstep.txt", 0.05, 100e-9, 0.006)
     lines = (tmp_path / "cmstep.txt").read_text().splitlines()
-    (tmp_path / "cmstep.txt").write_text("\n".join(lines[:8000]) + "\n")
+    (tmp_path / "cmstep.txt").write_text("\n".join(lines[:12000]) + "\n")
     code, _, err = run(capsys, ["--folder", str(tmp_path), "cmstep"])
     assert code == 1
     assert "four after it" in err
