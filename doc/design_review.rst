@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit existed, and the first circuits added findings of their own
 (R18 to R20). A second review of the changed plan gave R21 to R28, and a reading of the drawn and
-trimmed macro's netlists and records gave R29 to R34. Each finding keeps the failing case that showed
+trimmed macro's netlists and records gave R29 to R34. A reading of the landed start-up work with a
+clean-clone CI run of it, and a review of the simulation budget, gave R40 to R50. Each finding keeps the failing case that showed
 it, its severity, what was done, and the test or run that covers it. Where the covering run is not built yet, it is listed in signoff/pending.
 
 .. list-table::
@@ -293,3 +294,79 @@ it, its severity, what was done, and the test or run that covers it. Where the c
        from pulse sources at the generator's levels and edges. signoff/flarix_core.toml lists the
        core alone.
      - core bench (core_response_2mhz) in signoff/flarix_core.toml at every corner
+   * - R40
+     - A clean clone ran .ci/run in 7,223 s and 881 CPU-minutes on 8 cores, past CI's 7,200 s. Its
+       whole-circuit benches simulated about 216 us.
+     - serious
+     - The budget is set in simulated microseconds. Each whole-circuit window is as short as its
+       settling needs, the response bench makes one run a code, the trim's probes read one level, a
+       mismatch sample runs only what a sampled row reads, and benches that read no distortion use a
+       0.5 ns step limit. The README's table counts the microseconds of each bench.
+     - the README's table of simulated microseconds, each window's run at twice its length
+       (doc/simulation.rst), and the CI cost in signoff/pending (simulation_cost)
+   * - R41
+     - The sequencer's kit-cell netlists carry no junction areas and no wiring.
+     - moderate
+     - Every whole-circuit bench simulates the Magic extraction of the stock flow's routed block
+       (capacitance only, with junction areas) through the layout key of flarix_seq.
+     - signoff/flarix_seq.toml (DRC, LVS against the flow's final netlist, sequence_in_turn at every
+       corner, planted fault sequence_outputs_swapped); every bench of signoff/flarix.toml
+   * - R42
+     - At 1.98 V and 85 C the kit's own inverters overshoot the 1.98 V rating on their edges, so the
+       stress over every device at every instant cannot be met by vdd logic at ff_hot.
+     - serious
+     - gate_stress and powerup_stress carry out_of_reach with three recorded attempts each and a run of
+       the kit's inverter chain at ff_hot (2.084 V with one inv_1 load, 2.037 V with four). Both stay
+       printed as unmet, and a second figure holds what the boost adds (R47).
+     - gate and powerup benches; benches/inverter_chain.sp (crossings/inverter_chain.toml, outside CI)
+   * - R43
+     - The output common mode's static error (-16.4 mV at ss_cold, +13.8 mV at ff_hot) was unexplained
+       and not shown under mismatch.
+     - moderate
+     - The transconductor and its CMFB set it (README, Results). The enable bench prints the output
+       common mode 1 us after the ramp.
+     - cm_end_mismatch, five samples at ss_cold; cmfb block runs at the corners and supplies (README)
+   * - R44
+     - A budget of 130 us at 75 s a microsecond does not fit 60 minutes on the slower machine.
+     - serious
+     - As R40, with 110 us for the 2 MHz channel.
+     - as R40
+   * - R45
+     - The 1 MHz channel at three corners would add about 72 us.
+     - serious
+     - Belongs to the second channel's work: its rows in CI run at tt, power-up at ss_cold and the
+       phase margin at every corner, and a make target runs the rest. Not built yet.
+     - signoff/pending (second_channel)
+   * - R46
+     - The shortest windows leave little room, and a probe that reverses the input needs about 1.8 us.
+     - moderate
+     - The trim's probes read one level after a code change and settle 0.7 us. Each window was run at
+       twice its length at tt, and the README lists what each run gave. The response bench's sample
+       window misses that check by 6 mdB at code 15 (README).
+     - the README's table; doc/simulation.rst
+   * - R47
+     - An out-of-reach stress row at ff_hot would hide stress that the boost adds.
+     - serious
+     - The gate and powerup benches print stress_boost_max_v, over every thin-oxide device with a
+       terminal on the rail or an nfet phase line, read only while that terminal is above vdd.
+     - gate_stress_boost and powerup_stress_boost at every corner; tests of the reading with a
+       device whose boosted terminal is below vdd at its worst instant
+   * - R48
+     - The boost's enable samples run in the channel that does not bound them.
+     - serious for that row
+     - Belongs to the second channel's work: the samples move to bw high once bw exists.
+     - signoff/pending (second_channel)
+   * - R49
+     - On 2 cores of a slow machine even the budget does not fit.
+     - moderate, later
+     - None yet. Fewer devices in the boost and the sequencer, and device bypass where no gain is read,
+       are the levers left.
+     - signoff/pending (simulation_cost)
+   * - R50
+     - The routed sequencer held 26 cells against the 14 that the benches simulated.
+     - serious
+     - The flow is set for a block inside the macro. It places no port buffers, its clock tree is one
+       clkbuf_2 (flow/post_cts.tcl), and hold is repaired only where a corner misses, which keeps one
+       dlygate4sd3_1 after the second synchroniser flop. The routed block holds 16 cells, and its
+       extraction is what every bench simulates.
+     - as R41; flow bench (flow_routed, flow_slack_slow, flow_slack_fast)

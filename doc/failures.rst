@@ -454,3 +454,70 @@ stepping that followed dropped the sequencer's nodeset. The deck now allows 1000
 of states 2 and 3 at ss_cold, code 0, converged without gmin stepping and held each state (signoff sim,
 extracted core, outside CI). At tt and ff_hot the operating points converged before and after.
 
+
+HD3 followed the length of the trim's search
+--------------------------------------------
+
+The trim switched its 1 MHz tone on by altering the source with no delay, so the sine's phase counted
+from time zero and the tone began with a step of whatever value the sine had when the search ended. The
+ring's ringing from that step was still comparable with the 0.1 mV third harmonic after 1 us, and HD3
+read -66.8 dBc at tt against -63.9 dBc in a run with twice the search timing (trim bench, extracted core,
+runs outside CI). The tone now starts at zero phase when it is switched on, and the two runs then gave
+-65.1 dBc and -65.5 dBc.
+
+Rail-well reading moved with the step limit
+-------------------------------------------
+
+At a 0.5 ns step limit the enable bench read the rail wells' forward bias 10.7 mV lower than at 0.1 ns
+(0.2945 V against 0.3052 V at tt), more than a tenth of the margin that the 0.4 V limit leaves. No row
+reads that figure from the enable bench, so the bench runs at 0.5 ns without it, and rail_well_forward
+reads it from the powerup bench at 0.1 ns.
+
+The ADC mixed the 2 MHz tone beside the 10 MHz tone
+---------------------------------------------------
+
+In the first one-run response deck the 2 MHz tone stayed on while the 10 MHz tone was read over 300 ns
+stretches, and code 0 at tt read 19.6 dB of rejection against 33.1 dB before. The ADC's 10 MS/s
+sampling moves the 2 MHz output to 8 MHz and 12 MHz, which a 300 ns stretch cannot part from 10 MHz.
+The 2 MHz tone now starts with the ramp, after both 10 MHz stretches, and the ramp's reading fits the
+mixing products at 8, 12, 18, 22, 28 and 32 MHz as well.
+
+The response ramp was read before it settled
+--------------------------------------------
+
+Read from 0.7 us to 1.2 us after its start, the ramp's slope gave 17.40 dB of DC gain at code 0 at tt,
+where a run of twice the window gave 17.25 dB, and the 2 MHz response read 0.18 dB low. The ring's error
+falls only about seven times every 300 ns, so the reading now starts 900 ns after the ramp does. A ramp
+of 10 mV a side was still moving by 0.07 dB from one 100 ns step of the window to the next at code 15,
+because the 2 MHz tone's start rings the ring by an amount that does not follow the ramp, so the ramp
+reaches 20 mV a side.
+
+The 10 MHz tone's move rang the output
+--------------------------------------
+
+Moving the 10 MHz tone a quarter period in 1 ns leaves a 6 mV ring at the output, which moved the second
+stretch's reading by up to 1 dB when the stretch started at the move. The second stretch starts 200 ns
+after it.
+
+The common-mode step came before the common mode had settled
+------------------------------------------------------------
+
+With the vcm step at 400 ns the cmstep bench at ff_hot read a move of 18.5 mV for the 50 mV step, since
+the output common mode starts from the operating point 110 mV high there and was still 13 mV off at
+400 ns. The step now comes at 800 ns in a 1.6 us run.
+
+The routed sequencer's ports lay on no metal
+--------------------------------------------
+
+The stock flow's stream-out draws each port of the routed sequencer in the pin purpose only, and the clk
+label sat at 0.40 um, beyond the routed wire that starts at 0.46 um. Magic therefore found no port on any
+signal net, and the first LVS of the extraction failed with 117 nets against 109. `make` now draws each
+pin shape in its metal before the extraction (`python3 -m flarix.flow --layout`).
+
+The clock tree would not shrink
+-------------------------------
+
+For five flops TritonCTS built a root buffer and two branch buffers whatever cluster size, diameter or
+buffer distance it was given. flow/post_cts.tcl moves the flops onto the root buffer's net and removes
+the branch buffers before timing is repaired. The hold repair at the fast corner still finds the count's
+reset removal check 52 ps short, so one dlygate4sd3_1 stays after the second synchroniser flop.

@@ -162,10 +162,11 @@ class Timing:
 
     Each reading averages the last `read` of its segment, a whole number of the ADC's 100 ns periods. A level
     change reverses the whole step and needs longer than a code change with the input held, which moves the
-    output by a third of it at most. At twice these times the trimmed gain at tt moved 0.017 dB.
+    output by a third of it at most. A run at tt with every time doubled and the first step at 2.4 us kept the
+    same code, and its trimmed gain lay 0.019 dB from this timing's.
     """
 
-    first: float = 1.2e-6
+    first: float = 1.0e-6
     level: float = 1.0e-6
     code: float = 0.7e-6
     read: float = 0.2e-6

@@ -416,7 +416,7 @@ def test_corner_run_reads_the_tone_at_the_trimmed_code(monkeypatch, tmp_path, ca
 
 
 def test_tone_starts_at_zero_phase_where_it_is_switched_on():
-    fake = FakeSession(linear_table(), ripple=0.0, settle=1e-9)
+    fake = FakeSession(linear_table(), ripple=0.0, settle=1e-9, third=0.01)
     tester = powered(fake)
     tester.step(8)
     start = tester.now
