@@ -7,15 +7,17 @@ import sys
 import tomllib
 from pathlib import Path
 
-CONFIGURATIONS = ("flarix", "flarix_core")
+CONFIGURATIONS = ("flarix", "flarix_core", "flarix_seq")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 # Netlist behind each bench's figures
+WHOLE = "extracted core and sequencer"
 SOURCE = {
-    "function": "extracted core", "trim": "extracted core", "response": "extracted core", "cmloop": "extracted core",
-    "powerup": "extracted core", "enable": "extracted core", "cmstep": "extracted core", "core": "extracted core", "model": "model",
-    "bias": "schematic", "noise": "schematic", "gm": "schematic", "cmfb": "schematic", "phasegen": "schematic",
-    "gate": "schematic", "railramp": "schematic", "trip": "schematic", "adc_switch": "schematic", "unitnets": "extraction", "logic": "RTL in Icarus", "flow": "routed layout",
+    "function": WHOLE, "trim": WHOLE, "response": WHOLE, "cmloop": WHOLE, "powerup": WHOLE, "enable": WHOLE,
+    "cmstep": WHOLE, "core": "extracted core", "model": "model", "bias": "schematic", "noise": "schematic",
+    "gm": "schematic", "cmfb": "schematic", "phasegen": "schematic, extracted sequencer", "gate": "schematic, extracted sequencer",
+    "railramp": "schematic, extracted sequencer", "trip": "schematic", "adc_switch": "schematic", "unitnets": "extraction",
+    "sequence": "extracted sequencer", "logic": "RTL in Icarus", "flow": "routed layout",
 }
 
 # Trim codes behind each row; None marks a row read at the code the trim found
@@ -23,8 +25,8 @@ CODES = {
     "function_typical": "8", "function_corners": "8", "supply_current": "8", "output_offset": "8",
     "gain": None, "hd3": None, "gain_mismatch": None,
     "response_2mhz": "0, 15", "rejection_10mhz": "0, 15", "response_2mhz_mismatch": "0, 15",
-    "cm_phase_margin": "0 to 15", "cm_startup": "0, 15", "powerup_stress": "0, 15", "rail_well_forward": "0, 15",
-    "boost_enable": "8", "boost_enable_mismatch": "8", "cm_step_settling": "8",
+    "cm_phase_margin": "0 to 15", "cm_startup": "0, 15", "powerup_stress": "0, 15", "powerup_stress_boost": "0, 15",
+    "rail_well_forward": "0, 15", "boost_enable": "0, 15", "boost_enable_mismatch": "8", "cm_end_mismatch": "8", "cm_step_settling": "8",
     "input_noise": "8", "model_agreement": "8", "model_im3": "8", "core_response_2mhz": "8",
     "gm_code0": "0", "gm_code8": "8", "gm_code15": "15", "gm_largest_step": "0 to 15", "trim_span_low": "0, 9",
     "trim_span_high": "9, 15", "gm_pair_hd3": "8", "gm_headroom": "8", "cmfb_alone_margin": "0, 15",

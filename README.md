@@ -46,14 +46,25 @@ every ramp of vdd and no junction of a well on the rail is forward biased, and t
 the rail is above 1.44 times vdd, which keeps the line drivers' thick pMOS devices off in a slow ramp.
 Every device that sees the whole rail is a thick-oxide g5v0d10v5 device or sits under a cascode.
 
-The gain is trimmed at production test. The production script applies a DC differential step, reads
-the output at both levels, binary-searches the code whose gain lies nearest 20.0 dB, probes the
-neighbouring code and keeps the nearer one (`flarix/trim.py`). The sixteen codes reach 2.67 dB below
-and 2.62 dB above code 9, the centre of the trim, in steps of at most 0.48 dB, and code 8 carries the
-nominal gain with the ring's stand-in resistor (gm bench at tt, schematic). On the extracted core the
-trim finds code 9 at tt (19.94 dB). The segment lengths sit a little off binary, because the
-gain goes as the inverse of the degeneration and binary segments could not meet both spans and the
-largest step with any margin.
+The gain is trimmed at production test. The production script (`flarix/trim.py`) reads code 8 at both
+levels of a DC differential step, which gives its gain and the output offset before trim, and refers
+that offset to the input. Each later probe changes the code with the input held and reads that one
+level, as a tester would, since a code change moves the output by a third of the step at most and
+settles sooner than a reversal. The script binary-searches the code whose gain lies nearest 20.0 dB,
+probes the neighbouring code, keeps the nearer one and reads it again at both levels, so that the
+reported gain rests on that code's own offset. The sixteen codes reach 2.67 dB below and 2.62 dB above
+code 9, the centre of the trim, in steps of at most 0.48 dB, and code 8 carries the nominal gain with
+the ring's stand-in resistor (gm bench at tt, schematic). The segment lengths sit a little off binary,
+because the gain goes as the inverse of the degeneration and binary segments could not meet both spans
+and the largest step with any margin.
+
+Part of a mismatched part's offset is not input-referred, so a one-level probe can read up to 0.09 dB
+off that code's two-level gain (fourth of five mismatch samples at tt, trim bench, extracted core, a run
+outside CI). The reported gain is always the two-level one, but where two neighbouring codes lie nearly
+equally far from 20.0 dB the search can keep the farther. That sample kept code 10, whose one-level probe read
+20.09 dB and its two-level reading 20.18 dB, against 19.75 dB for code 9 at one level, so code 9 may
+have lain nearer. Reading both neighbours at both levels would mend it for about
+1.7 us more of a close search.
 
 ## Blocks
 
@@ -65,7 +76,7 @@ largest step with any margin.
 | Filter core | spice/flarix_core.spice, layout/flarix_core.tcl | CH, CM, CO of 60, 65 and 44 cap_mim_m3_1 units of 6.65 um per side, six CS units of four, 36 transmission gates, drawn in Magic |
 | Phase generator | spice/flarix_phasegen.spice | six non-overlap slices sensing the previous phase at its lines, and drivers, the nfet lines from the boosted rail |
 | Boost | spice/flarix_boost.spice | cross-coupled doubler of thick-oxide switches run by clk, gated once a cycle by a clocked comparator against a reference from vbn and by a second one that holds the rail below 1.44 vdd, held off with the rail at vdd until the mean of outp and outn passes about 0.45 V and the clock runs, with its reservoir from the rail to vdd |
-| Sequencer | rtl/flarix_seq.sv | three-bit Johnson count decoded to six states, in which every register value sets one output at most and either illegal code loads a legal one at the next clock, with a two-flop reset synchroniser. `make` synthesises it with Yosys into sky130_fd_sc_hd cells and writes the transistor netlist that every whole-circuit run simulates (`flarix/seqnet.py`) |
+| Sequencer | rtl/flarix_seq.sv | three-bit Johnson count decoded to six states, in which every register value sets one output at most and either illegal code loads a legal one at the next clock, with a two-flop reset synchroniser. `make` synthesises it with Yosys into sky130_fd_sc_hd cells, places and routes it in the stock OpenROAD flow as a block inside the macro (16 cells, no port buffers, one clock buffer, one hold buffer), and extracts the routed layout, which every whole-circuit run simulates |
 | Top level | spice/flarix_top.spice | flarix_path (everything but the CMFB) and flarix_top, with estimated wire loads in spice/flarix_wires.spice |
 
 ## Pins
@@ -276,7 +287,20 @@ kit's KLayout deck and Magic's full rules, LVS by Magic's extraction and Netgen 
 spice/flarix_core.spice, and the core bench, which drives the extracted core alone from a Norton
 stand-in for the transconductor, the ADC's switched load and phase lines from sources at the
 generator's levels and edges. Every bench of signoff/flarix.toml simulates the same extraction in
-place of the schematic core. The other blocks are not drawn yet.
+place of the schematic core.
+
+The sequencer is laid out by the stock OpenROAD flow (`make flow`, flow/config.mk), set for a block
+inside the macro, since its outputs drive the generator's slices beside it and are no chip pins. The
+flow places no port buffers, flow/post_cts.tcl cuts the clock tree that TritonCTS builds for the five
+flops down to its root clkbuf_2, and hold is repaired only where the slow or fast corner misses, which
+leaves one dlygate4sd3_1 on the reset of the count. The routed block holds 16 cells (210 transistors)
+where the landed flow placed 26. `make` draws each pin shape in its metal, since the flow's stream-out
+draws ports in the pin purpose alone, and `signoff extract` writes the extraction (capacitance only,
+with junction areas) that every bench of signoff/flarix.toml simulates through the cell's layout key.
+`signoff run signoff/flarix_seq.toml` runs DRC and LVS against the flow's final netlist, and its
+sequence bench clocks the extracted block alone at 200 MHz with each output loaded as by a generator
+slice and counts the periods whose high output is not the next in turn and any spell of two outputs
+that are not neighbours. The other analog blocks are not drawn yet.
 
 ![Filter core layout](doc/plots/flarix_core_layout.png)
 
