@@ -521,3 +521,19 @@ For five flops TritonCTS built a root buffer and two branch buffers whatever clu
 buffer distance it was given. flow/post_cts.tcl moves the flops onto the root buffer's net and removes
 the branch buffers before timing is repaired. The hold repair at the fast corner still finds the count's
 reset removal check 52 ps short, so one dlygate4sd3_1 stays after the second synchroniser flop.
+
+Phase line kicked above vdd at its falling edge
+-----------------------------------------------
+
+The thick pull-up pfet and the cascoded pull-down of each nfet phase line shared one gate node, so the
+pfet's channel and overlap charge reached the line before the pull-down conducted and lifted it about
+38 mV above the rail. With the routed sequencer's extraction in place, 13 ns after the supply ramp at
+ff_hot, with the rail at 1.967 V and the ring still at 0 V, that put ph1 at 2.000 V and a core switch at
+1.984 V from gate to drain, and the boosted-stress row of the powerup bench missed. The pfet's gate now
+has its own inverter with a weak pull-up, so it rises after the pull-down's gate, and the lines stay
+within 5 mV of the rail (1.565 V at ff_hot). Four sizings were run on the powerup and phasegen benches
+at ff_hot: a long pull-up drew 255.7 uA in the generator bench, the kept one 249.2 uA, a smaller en2b
+nfet 248.9 uA and the landed en2b inverter 253.3 uA. The lighter en2b node now rings on successive time
+points at its turn-on, and the stress over every device in the powerup bench rose to 2.220 V at ff_hot
+and 1.990 V at tt (from 2.193 V and 1.978 V), at the gate to drain of the en2b inverter's nfet. That row
+stays out of reach at ff_hot, and its tt figure is now over the rating too.
