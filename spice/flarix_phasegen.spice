@@ -25,10 +25,15 @@ xpa2 enb pprevb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 xpa3 enb s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ turn-off path, sets the end of the on-time
 
 * Split to the two lines
-xin1 en enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ fanout about four into both chains
+xin1 en enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ fanout about four into the three chains
 xip1 en enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
-xin2 en2b en vss vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 nf=1 $ about 20 fF of thick and thin gates in the phase driver
-xip2 en2b en vdd vdd sky130_fd_pr__pfet_01v8 w=2.56 l=0.15 ad=0.7424 as=0.7424 pd=6.24 ps=6.24 nf=1
+xin2 en2b en vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nf=1 $ about 5 fF of pull-down gate
+xip2 en2b en vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 nf=1 $ rises ahead of en2p
+* The thick pfet's gate rises after the pull-down's, so the pull-down already conducts when the
+* pfet's channel and overlap charge reach the line. With one gate node for both, that charge lifted
+* the line about 38 mV above the rail at ff_hot, above vdd while the rail still sat below it.
+xin3 en2p en vss vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 nf=1 $ about 15 fF of thick gate, fast turn-on
+xip3 en2p en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ weak, slow turn-off
 
 * Complement line driver
 xdpn phb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ about 60 fF of pfet gates and wire, 10 to 90% edges 80 to 150 ps at tt
@@ -37,7 +42,7 @@ xdpp phb en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 * Phase line driver from the rail
 * The thick pfet is off with its gate at vdd, since the rail is at most 0.8 V above vdd and its
 * threshold is near 1 V. The cascode holds the lower nfet below vdd while the line is at the rail.
-xdnp ph en2b rail rail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ about 45 fF of nfet gates and wire
+xdnp ph en2p rail rail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ about 45 fF of nfet gates and wire
 xdnc ph vdd dnc vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ cascode
 xdnn dnc en2b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
 .ends flarix_phasegen_slice
