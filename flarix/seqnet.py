@@ -279,6 +279,7 @@ def phasegen_nodesets(gen_prefix):
         lines.append(".nodeset v(%s.enb)={%s ? 0 : vdd}" % (inst, on))
         lines.append(".nodeset v(%s.en)={%s ? vdd : 0}" % (inst, on))
         lines.append(".nodeset v(%s.en2b)={%s ? 0 : vdd}" % (inst, on))
+        lines.append(".nodeset v(%s.en2p)={%s ? 0 : vdd}" % (inst, on))
     return lines
 
 
