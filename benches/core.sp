@@ -51,12 +51,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(inp) v(inn)
-tran 0.1n 3u
+* One run of the response bench's input, 2.6 us
+set run_time = $&run_time
+tran 0.1n $run_time
 wrdata response_code8.txt v(outp) v(outn) v(inp) v(inn)
-destroy all
-alterparam tones = 0
-reset
-tran 0.1n 3u
-wrdata response_code8_step.txt v(outp) v(outn) v(inp) v(inn)
 .endc
 .end
