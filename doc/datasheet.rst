@@ -124,17 +124,21 @@ gain rises with the code, and code 9 sits at the centre of the range at tt.
      - 0.48 dB
 
 The production test finds the code as follows. With the part powered and clocked, the tester holds the
-input common mode at 0.8 V and applies a DC differential input of +10 mV and then -10 mV, waiting for
-the output to settle at each level and averaging it over two ADC periods. The gain at a code is the
-change of the differential output over the change of the input. The tester binary-searches the code
-whose gain lies nearest 20.0 dB, also reads the neighbouring code, since a plain search can end a
-whole step short, and keeps the nearer of the two. The output offset is read at code 8 before the trim
-and is not corrected.
+input common mode at 0.8 V and sets code 8 with a DC differential input of +10 mV and then -10 mV,
+waiting for the output to settle at each level and averaging it over two ADC periods. That gives the
+gain at code 8 and the output offset before trim, which is not corrected, and the offset is referred
+to the input. The tester then changes the code with the input held, reads the one level, and takes the
+gain against the input less that offset. It binary-searches the code whose gain lies nearest 20.0 dB,
+also reads the neighbouring code, since a plain search can end a whole step short, keeps the nearer of
+the two, and reads that code again at both levels, so that the gain it records rests on the code's own
+offset.
 
-The first reading settles for 1.2 us from power-up, a change of level for 1.0 us and a change of
-code for 0.7 us. A search of five or six probes therefore takes about 9 us of test time. The script
-that runs the search is flarix/trim.py, and its figures in the table below come from the transistors
-of the whole circuit with the extracted core at each corner.
+The first reading settles for 1.0 us from power-up, a change of level for 1.0 us and a change of code
+for 0.7 us. A search therefore takes 5.1 us to 5.8 us of test time. Part of a mismatched part's offset
+sits at the output, so a one-level probe can read up to 0.09 dB off, and where two neighbouring codes lie
+nearly equally far from 20.0 dB the search can keep the farther one. The script that runs the search is
+flarix/trim.py, and its figures in the table below come from the transistors of the whole circuit with
+the extracted core and sequencer at each corner.
 
 Performance
 -----------
@@ -145,8 +149,12 @@ Rows that are judged at tt alone give no figure at the other corners. A cell giv
 corner, or the range of the figures printed there, such as those of two trim codes or of the
 mismatch samples. The netlist column says what was simulated.
 
-- extracted core: the whole circuit, with the filter core as extracted from its layout by Magic
-  (capacitance only) and the other blocks as schematics.
+- extracted core and sequencer: the whole circuit, with the filter core and the routed sequencer as
+  extracted from their layouts by Magic (capacitance only) and the other blocks as schematics.
+- extracted core: the filter core alone, extracted, in its own configuration.
+- schematic, extracted sequencer: a block bench of the generator, the gates or the rail, with the
+  routed sequencer extracted.
+- extracted sequencer: the routed sequencer alone, in its own configuration.
 - schematic: a block bench on schematics alone.
 - extraction: a figure read from the extracted netlist itself.
 - model: the real-number SystemVerilog model in Icarus, with its parameters from block simulations at
@@ -160,12 +168,14 @@ stands on the project's pending list with its reason.
 
 .. include:: datasheet_results.rst
 
-Signoff's own status calls the simulated rows "on the schematic", since the blocks around the core have
-no layout yet, although every whole-circuit bench simulates the extracted core. The core's own row in
-its configuration (core_response_2mhz) stands on the pending list for that reason alone, and its
-figures lie inside the limit. The rows that miss are the thin-oxide stress at ff_hot, where vdd is the
-1.98 V rating itself, the transconductor's headroom against the plan's 50 mV margin, and the wiring of
-the sampling-unit nets, and each stands on the pending list with its reason.
+Signoff's own status calls the simulated rows of the main configuration "on the schematic", since the
+transconductor, CMFB, bias, generator and boost have no layout yet, although every whole-circuit bench
+simulates the extracted core and sequencer. The rows that miss are the thin-oxide stress over every
+device at ff_hot (and at tt in the powerup bench), where vdd is the 1.98 V rating itself and the kit's
+own inverters overshoot it, the transconductor's headroom against the plan's 50 mV margin, and the
+wiring of the sampling-unit nets. Each stands on the pending list with its reason, and the two stress
+rows carry out_of_reach with three recorded attempts. The stress that the boost adds is held by its own
+rows and met at every corner.
 
 Behavioural model
 -----------------

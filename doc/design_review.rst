@@ -342,7 +342,7 @@ it, its severity, what was done, and the test or run that covers it. Where the c
      - moderate
      - The trim's probes read one level after a code change and settle 0.7 us. Each window was run at
        twice its length at tt, and the README lists what each run gave. The response bench's sample
-       window misses that check by 6 mdB at code 15 (README).
+       window misses that check by 6 mdB at code 15 (doc/simulation.rst).
      - the README's table; doc/simulation.rst
    * - R47
      - An out-of-reach stress row at ff_hot would hide stress that the boost adds.

@@ -132,90 +132,144 @@ needs the trim to read through it, or a buffer.
 
 ## Results
 
-The figures below come from `signoff run signoff/flarix.toml` and `signoff run
-signoff/flarix_core.toml` in a run of `.ci/run` on a clean clone of commit e9628dd. Every whole-circuit
-bench simulates the extracted filter core (Magic, capacitance only) with the other blocks as
-schematics, marked "extracted core". A block bench that has no core in it simulates schematics alone,
-marked "schematic". Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and
-capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The trim code is given
-beside each trimmed figure. The model's figures come from the real-number model in Icarus, marked
-"model". The crossings are in doc/crossings.rst, and doc/datasheet.rst gives every row of the run.
+The figures below come from `signoff run` on signoff/flarix.toml, signoff/flarix_core.toml and
+signoff/flarix_seq.toml in a run of `.ci/run` on a clean clone of commit b203484. Every
+whole-circuit bench simulates the extracted filter core and the extracted routed sequencer (Magic,
+capacitance only) with the other blocks as schematics, marked "extracted core and sequencer". The
+generator, gate and slow-ramp benches simulate the extracted sequencer with schematic blocks, marked
+"schematic, extracted sequencer", and a block bench with neither simulates schematics alone, marked
+"schematic". Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high)
+and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The trim code is given beside each trimmed
+figure. The model's figures come from the real-number model in Icarus, marked "model". The crossings
+are in doc/crossings.rst, and doc/datasheet.rst gives every row of the run.
 
 | Figure (bench, netlist) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Gain at 500 kHz, code 8 (function, extracted core) | 16 to 24 dB | 19.74 dB | 17.65 dB | 21.87 dB |
-| Supply current (function, extracted core) | at most 1.2 mA | 1.03 mA | | |
-| DC gain after trim (trim, extracted core) | 19.5 to 20.5 dB | 19.94 dB, code 9 | 20.00 dB, code 14 | 19.99 dB, code 2 |
-| HD3, 100 mVpp at 1 MHz, trimmed code (trim, extracted core) | at most -50 dBc | -66.4 dBc, code 9 | -61.9 dBc, code 14 | -65.6 dBc, code 2 |
-| Response at 2 MHz, codes 0 and 15 (response, extracted core) | -1.6 to -0.4 dB | -1.13, -1.17 dB | -1.11, -1.14 dB | -1.19, -1.26 dB |
-| Rejection at 10 MHz, worst phase, codes 0 and 15 (response, extracted core) | at least 30 dB | 33.1 dB | 33.2 dB | 32.8 dB |
-| Rejection at 10 MHz at the old bench's single phase, codes 0 and 15 (response, extracted core) | printed | 34.2 dB | 34.2 dB | 33.9 dB |
-| CM loop phase margin, six held phases, every code (cmloop, extracted core) | at least 55 deg | 93.7 deg | 95.1 deg | 93.2 deg |
-| Output CM error from 1 us after the supply ramp, codes 0 and 15 (powerup, extracted core) | at most 50 mV | 1.2 mV | 20.7 mV | 15.1 mV |
-| Thin-oxide stress through power-up (powerup, extracted core) | at most 1.98 V | 1.978 V | 1.776 V | **2.196 V** |
-| Largest forward bias of a rail-well junction, codes 0 and 15 (powerup, extracted core) | at most 0.4 V | 0.307 V | 0.236 V | 0.354 V |
-| Boost running after the supply ramp, code 8 (enable, extracted core) | at most 450 ns | 220 ns | 345 ns | 155 ns |
-| Boost running, five mismatch samples (enable, extracted core) | at most 450 ns | | 330 to 361 ns | |
-| Rail above vdd in a 2 us ramp with rst_n high (railramp, schematic) | at most 0.8 V | 0.589 V | 0.581 V | 0.577 V |
-| Detector trip, and its distance from the reference (trip, schematic) | reported | 0.440 V, 11 mV | 0.455 V, 18 mV | 0.407 V, -20 mV |
-| Gain after trim, five mismatch samples (trim, extracted core) | 19.5 to 20.5 dB | 19.81 to 20.16 dB, codes 9 and 10 | | |
-| Response at 2 MHz, codes 0 and 15, five mismatch samples (response, extracted core) | -1.6 to -0.4 dB | -1.11 to -1.18 dB | | |
-| Output offset before trim, sigma of five samples (trim, extracted core) | reported | 15.0 mV | | |
+| Gain at 500 kHz, code 8 (function, extracted core and sequencer) | 16 to 24 dB | 19.75 dB | 17.66 dB | 21.88 dB |
+| Supply current (function, extracted core and sequencer) | at most 1.2 mA | 1.08 mA | | |
+| DC gain after trim (trim, extracted core and sequencer) | 19.5 to 20.5 dB | 19.93 dB, code 9 | 20.01 dB, code 14 | 19.99 dB, code 2 |
+| HD3, 100 mVpp at 1 MHz, trimmed code (trim, extracted core and sequencer) | at most -50 dBc | -64.9 dBc, code 9 | -58.7 dBc, code 14 | -62.3 dBc, code 2 |
+| Response at 2 MHz, codes 0 and 15 (response, extracted core and sequencer) | -1.6 to -0.4 dB | -1.13, -1.18 dB | -1.11, -1.15 dB | -1.21, -1.33 dB |
+| Rejection at 10 MHz, worst phase, codes 0 and 15 (response, extracted core and sequencer) | at least 30 dB | 33.2 dB | 33.3 dB | 32.9 dB |
+| CM loop phase margin, six held phases, every code (cmloop, extracted core and sequencer) | at least 55 deg | 93.7 deg | 95.1 deg | 93.2 deg |
+| Output CM error from 1 us after the supply ramp, codes 0 and 15 (powerup, extracted core and sequencer) | at most 50 mV | 1.2 mV | 21.1 mV | 15.1 mV |
+| Thin-oxide stress through power-up, out of reach (powerup, extracted core and sequencer) | at most 1.98 V | **1.990 V** | 1.775 V | **2.220 V** |
+| Thin-oxide stress that the boost adds through power-up (powerup, extracted core and sequencer) | at most 1.98 V | 1.506 V | 1.659 V | 1.565 V |
+| Largest forward bias of a rail-well junction, codes 0 and 15 (powerup, extracted core and sequencer) | at most 0.4 V | 0.308 V | 0.236 V | 0.346 V |
+| Boost running after the supply ramp, codes 0 and 15 (powerup, extracted core and sequencer) | at most 450 ns | 220 ns | 345 ns | 155 ns |
+| Boost running, code 8, five mismatch samples (enable, extracted core and sequencer) | at most 450 ns | | 330 to 370 ns | |
+| Output CM 1 us after the ramp, code 8, five mismatch samples (enable, extracted core and sequencer) | within 50 mV | | 14.8 to 34.0 mV low | |
+| Rail above vdd in a 2 us ramp with rst_n high (railramp, schematic, extracted sequencer) | at most 0.8 V | 0.570 V | 0.572 V | 0.566 V |
+| Detector trip, and its distance from the reference (trip, schematic) | reported | 0.439 V, 11 mV | 0.455 V, 18 mV | 0.406 V, -20 mV |
+| Gain after trim, five mismatch samples (trim, extracted core and sequencer) | 19.5 to 20.5 dB | 19.99 to 20.18 dB, codes 9 and 10 | | |
+| Response at 2 MHz, codes 0 and 15, five mismatch samples (response, extracted core and sequencer) | -1.6 to -0.4 dB | -1.10 to -1.24 dB | | |
+| Output offset before trim, sigma of five samples (trim, extracted core and sequencer) | reported | 15.0 mV | | |
 | Input noise, 10 kHz to 2 MHz, an estimate from .noise (noise, schematic) | at most 30 uVrms | 14.7 uVrms | 13.2 uVrms | 15.5 uVrms |
 | Bias start-up after a 200 ns ramp (bias, schematic) | at most 500 ns | 116 ns | 194 ns | 89 ns |
 | Bias current 2 us after the ramp (bias, schematic) | at least 20 uA | 40.7 uA | 28.3 uA | 56.5 uA |
-| Sequencer and generator current (phasegen, schematic) | at most 250 uA | 171 uA | 160 uA | 199 uA |
-| Shortest phase on-time at the gates (phasegen, schematic) | at least 4.2 ns | 4.50 ns | 4.42 ns | 4.60 ns |
-| Smallest gap between phases (phasegen, schematic) | at least 150 ps | 306 ps | 345 ps | 242 ps |
-| Gate on-resistance, 0.45 V to 1.35 V (gate, schematic) | at most 1.5 kOhm | 0.87 kOhm | 1.31 kOhm | 0.57 kOhm |
-| Thin-oxide stress, boost, generator and gates (gate, schematic) | at most 1.98 V | 1.949 V | 1.795 V | **2.105 V** |
+| Sequencer and generator current (phasegen, schematic, extracted sequencer) | at most 250 uA | 216 uA | 203 uA | 249 uA |
+| Shortest phase on-time at the gates (phasegen, schematic, extracted sequencer) | at least 4.2 ns | 4.47 ns | 4.34 ns | 4.58 ns |
+| Smallest gap between phases (phasegen, schematic, extracted sequencer) | at least 150 ps | 312 ps | 361 ps | 247 ps |
+| Gate on-resistance, 0.45 V to 1.35 V (gate, schematic, extracted sequencer) | at most 1.5 kOhm | 0.86 kOhm | 1.36 kOhm | 0.61 kOhm |
+| Thin-oxide stress, boost, generator and gates, out of reach (gate, schematic, extracted sequencer) | at most 1.98 V | 1.949 V | 1.795 V | **2.105 V** |
+| Thin-oxide stress that the boost adds, boost, generator and gates (gate, schematic, extracted sequencer) | at most 1.98 V | 1.771 V | 1.777 V | 1.861 V |
 | Largest trim step (gm, schematic) | at most 0.5 dB | 0.48 dB | 0.48 dB | 0.46 dB |
 | Trim reach below and above code 9 (gm, schematic) | at least 2.6 dB | 2.67 dB, 2.62 dB | | |
 | Headroom of pair, cascodes, tails and loads (gm, schematic) | at least 50 mV | 55.1 mV | **33.2 mV** | **43.1 mV** |
 | Transconductance at code 8 (gm, schematic) | reported | 0.874 mS | 0.764 mS | 1.003 mS |
 | HD3 of the pair alone, code 8 (gm, schematic) | reported | -76.6 dBc | -70.3 dBc | -81.7 dBc |
-| CM margin of transconductor and CMFB alone (cmfb, schematic) | reported | 93.9 deg | 93.8 deg | 93.3 deg |
-| CM settling after a 50 mV step of vcm, ADC periods averaged (cmstep, extracted core) | reported | 425 ns | 499 ns | 392 ns |
-| Response at 2 MHz, code 8, core alone on a Norton drive (core in flarix_core.toml, extracted core) | -1.6 to -0.4 dB | -1.16 dB | -1.13 dB | -1.20 dB |
+| CM margin of transconductor and CMFB alone (cmfb, schematic) | reported | 93.9 deg | 93.8 deg | 93.2 deg |
+| CM settling after a 50 mV step of vcm, ADC periods averaged (cmstep, extracted core and sequencer) | reported | 413 ns | 468 ns | 384 ns |
+| Response at 2 MHz, code 8, core alone on a Norton drive (core in flarix_core.toml, extracted core) | -1.6 to -0.4 dB | -1.19 dB | -1.15 dB | -1.23 dB |
 | Wiring of a sampling-unit net, largest (unitnets, extraction) | at most 10 fF | **32.7 fF** | | |
 | Wiring spread of the six sampling-unit nets (unitnets, extraction) | at most 2 fF | 0.05 fF | | |
-| Model DC gain against the transistors' step, code 8 (model, model and extracted core) | at most 0.3 dB | 0.075 dB | 0.054 dB | 0.100 dB |
+| Sequence faults of the routed sequencer alone (sequence in flarix_seq.toml, extracted sequencer) | at most 0 | 0 | 0 | 0 |
+| Model DC gain against the transistors' step, code 8 (model, model and extracted core and sequencer) | at most 0.3 dB | 0.085 dB | 0.052 dB | 0.102 dB |
 | IM3 at 100 kHz, tones at 14.0 and 27.9 MHz, code 8 (model, model) | reported | -69.7 dBc | -64.1 dBc | -74.7 dBc |
-| Logic bench failures, RTL and gate netlist (logic, Icarus) | at most 0 | 0 | | |
+| Logic bench failures, RTL and routed gate netlist (logic, Icarus) | at most 0 | 0 | | |
 | Outputs unknown after reset (logic, Icarus) | at most 0 | 0 | | |
 | Routing and DRC violations (flow, stock OpenROAD flow) | at most 0 | 0 | | |
-| Worst slack at ss_n40C_1v60 and ff_n40C_1v95, 5% derate (flow, routed) | at least 0 ns | 0.694 ns, 0.207 ns | | |
+| Worst slack at ss_n40C_1v60 and ff_n40C_1v95, 5% derate (flow, routed) | at least 0 ns | 0.707 ns, 0.213 ns | | |
 
 signoff's own report calls every simulated row of signoff/flarix.toml "on the schematic", since the
-blocks around the core have no layout yet, and the model's rows too. The core's own row in
-signoff/flarix_core.toml stands on the extraction, since its bench now holds the core alone. The bold
-figures miss, and each stands in signoff/pending with its reason. At ff_hot vdd is 1.98 V, the rating
-itself, so any overshoot of a logic node past the rails fails the two stress rows, which now hold three
-recorded attempts each. The sampling-unit nets carry most of their wiring in the generator cells
-themselves. The transconductor's headroom misses the plan's 50 mV at ss_cold and ff_hot.
+transconductor, CMFB, bias, generator and boost have no layout yet, and the model's rows too. Every
+whole-circuit bench simulates the extracted core and the extracted routed sequencer, and the block
+benches of the generator, the gate and the rail (phasegen, gate, railramp) the extracted sequencer. The
+core's own row in signoff/flarix_core.toml and the sequencer's in signoff/flarix_seq.toml stand on
+their extractions. The bold figures miss, and each stands in signoff/pending with its reason.
 
-The 10 MHz rejection is read at the worst phase of the tone against the ADC's 10 MS/s switching, which
-folds the tone onto itself. The folded term lies 19.3 dB to 19.9 dB below the direct one, which costs
-about 1 dB against the single phase that the old bench read. The ADC's edges also kick the output at
-10 MHz in proportion to its DC level, 43 dB to 50 dB below it, so each code runs the DC step alone as
-well and that kick is taken out (doc/failures.rst). The common-mode step is read on the mean of each
-100 ns ADC period, and no longer reads the ADC's kick as settling.
+At ff_hot vdd is 1.98 V, the rating itself, and the kit's own inv_1 driven by an inv_4 puts 2.084 V
+across its devices there with one inv_1 load and 2.037 V with four (benches/inverter_chain.sp, the kit
+cells extracted with junction areas, run outside CI with `signoff sim crossings/inverter_chain.toml
+inverter_chain --corner ff_hot`). With that run and three recorded attempts each, gate_stress and
+powerup_stress carry out_of_reach and print as unmet. The stress that the boost adds is held by two
+rows of its own, read over every thin-oxide device with a terminal on the rail or an nfet phase line
+while that terminal is above vdd, and both are met at every corner. Each line driver's thick pull-up
+now has its own gate inverter, which keeps the lines within 5 mV of the rail on their falling edges
+(doc/failures.rst), at the cost of a ringing en2b node that raised powerup_stress to 1.990 V at tt.
 
-All four planted faults were caught (the phase line driver returned to vdd, a sampling-unit net
-routed the long way, a trim segment drawn twice its length, and the sequencer's majority term dropped).
+The output common mode's static error is set at H by the transconductor and its CMFB, not by the ring.
+The cmfb block bench alone gives -16.3 mV at ss_cold and +13.8 mV at ff_hot, the whole circuit's
+figures within 0.1 mV (runs outside CI). The fixed PMOS loads, mirrored from a replica of the tails,
+carry 85.3%, 87.4% and 88.7% of the tail current at ss_cold, tt and ff_hot, while the steering pair
+gives about 12.6% at zero error at every corner, so the steering falls 4.5 uA short at ss_cold and
+6.2 uA over at ff_hot. The diode-loaded error pair turns a common-mode error into only 0.31 mS to
+0.48 mS of steering a side, which makes those currents -16 mV and +14 mV. About a third of it follows
+the supply (-4.9 mV and +2.9 mV at tt with 1.62 V and 1.98 V) and two thirds process and temperature.
+The enable bench reads the output common mode 1 us after the ramp over five mismatch samples at
+ss_cold, and it lay 14.8 mV to 34.0 mV below 0.9 V there, still settling towards its static error.
 
-Every whole-circuit run simulates 3 us or less, except the trim, which keeps one part powered
-through libngspice for 9.3 us, or 7.3 us for a mismatch sample, which skips the tone. A search with
-every settling time 1.5 times as long found the same code at tt (doc/design_review.rst, R9).
+The response bench makes one run a code. The 10 MHz tone rises alone over the first 300 ns and is
+read from 300 ns to 600 ns and, moved a quarter period later, from 800 ns to 1.1 us, with the
+differential level at zero in both, so that neither the ADC's level-dependent kick nor its mixing of
+the 2 MHz tone reaches them. The two phases give the direct and folded terms, and the rejection is
+taken at the worst phase, where the output is abs(H0) + abs(H1). A ramp to 20 mV a side with the 2 MHz
+tone then starts at 1.1 us, and a fit over the last 500 ns, 1 us after the ramp starts, gives the DC
+gain from the slope and the 2 MHz response. A mismatch sample runs the ramp alone, since no sampled
+row reads the rejection. At ff_hot code 15 now reads 0.07 dB lower than the two-run bench of the last landing read it.
 
-The function deck at tt (3 us and its operating point) took 271 s of CPU, about 90 s per simulated
-microsecond, run alone with `/usr/bin/time` around `signoff sim` on a clean clone of commit 7406a3d,
-which has the same circuits, against the plan's budget of 30 s (doc/design_review.rst, R19). The
-Johnson count cut the sequencer from 242 kit transistors to 196, and the boost's detector and rail
-limit added some back. The run of `.ci/run` that gave the figures above took 2,446 s of wall time and
-295 CPU-minutes on 8 cores, with nothing else on the machine, far over CI's aim of 30 minutes, and the
-cost stands on the pending list (simulation_cost). The run of the DC step alone in the response bench
-doubles that bench's cost.
+All five planted faults were caught (the phase line driver returned to vdd, a sampling-unit net
+routed the long way, a trim segment drawn twice its length, the sequencer's majority term dropped, and
+two of the sequencer's output decodes exchanged in the routed block).
+
+## Simulation budget
+
+CI's cost is the whole-circuit time its benches simulate, times the cost of one simulated microsecond.
+Each window is as short as its reading needs to settle, each was checked by a run at tt with twice the
+window, and every bench that reads no distortion runs at a 0.5 ns step limit where its figures at tt
+agreed with 0.1 ns (doc/simulation.rst). The table counts the runs of one CI run.
+
+| Bench | Runs per CI run | Simulated per run | Simulated per CI run |
+|---|---|---|---|
+| response, corner runs | 3 corners, codes 0 and 15 | 2.6 us | 15.6 us |
+| response, mismatch samples | 5 samples at tt, codes 0 and 15 | 1.5 us | 15.0 us |
+| trim, corner runs | 3 corners | 7.1 us to 7.8 us, search and HD3 tone | 22.7 us |
+| trim, mismatch samples | 5 samples at tt | 5.1 us to 5.8 us, search alone | 26.9 us |
+| model, the transistors' step | 3 corners | 2.0 us | 6.0 us |
+| powerup | 3 corners, codes 0 and 15 | 1.3 us | 7.8 us |
+| enable | 5 samples at ss_cold | 1.2 us | 6.0 us |
+| function | 3 corners | 1.5 us | 4.5 us |
+| cmstep | 3 corners | 1.6 us | 4.8 us |
+| Whole circuit in one CI run | | | 109.3 us |
+
+The slow-ramp deck (railramp) runs the boost, generator, sequencer and bias without the core and the
+transconductor, 2.3 us at each corner, 6.9 us in all. The core bench of signoff/flarix_core.toml runs
+the extracted core alone for two 3 us runs at each corner. The trim's search takes 5.1 us when its last
+probe is the final code and 5.8 us when the final code lies one code change back, so its share moves by
+about a microsecond with the codes that the corners and samples give.
+
+The run of `.ci/run` that gave the figures above, on a clean clone of commit b203484 with nothing else
+on the machine (8 cores), took 1,991 s of wall time and 214 CPU-minutes. The last landing's clean-clone runs took 2,446 s
+on one 8-core machine and 7,223 s on another. Of the time that the main
+configuration's benches spent simulating, the trim took 44%, the response bench 21%, powerup 5%, the
+model bench 5%, cmloop 5%, enable 4%, railramp 4%, function 3% and cmstep 3%, read from the run
+folders' times with eight runs side by side. One microsecond of the function deck at tt, cut to 1 us
+with its operating point, took 79.7 s of CPU alone on this machine after that run, against 83.4 s for
+the landed deck (commit 0c4bf4e) run the same way just before it, 0.96 of the landed cost against the
+plan's 0.85. The 0.5 ns step limit saved a fifth to a quarter of the CPU in the
+benches that use it (runs made with other work on the machine, doc/simulation.rst), and the routed
+sequencer's extraction, with 686 wiring capacitors and junction areas, and the line drivers' new
+gate inverters take most of that back. simulation_cost therefore stays on the pending list.
 
 ![Whole circuit at tt](doc/plots/function_tt.png)
 
@@ -224,9 +278,9 @@ doubles that bench's cost.
 ![Trim per corner](doc/plots/trim_corners.png)
 
 The plots are drawn by `make plots` from the records of that run: the function bench at tt, code 8, on
-the extracted core; the model bench's response at each corner, at code 8, with the response bench's
-transistor figures at 2 MHz and 10 MHz for codes 0 and 15; and the trim's probes at each corner, with
-the code it kept.
+the extracted core and sequencer; the model bench's response at each corner, at code 8, with the
+response bench's transistor figures at 2 MHz and 10 MHz for codes 0 and 15; and the trim's probes at
+each corner, with the code it kept.
 
 ## Real-number model
 
@@ -251,15 +305,15 @@ of 100 mVpp differential each, relative to the output that a 100 kHz tone of the
 The model takes the coupling between ring nets as capacitance to ground, and the ADC switches' own
 capacitance is left out.
 
-The figures below come from the model bench in the CI run of the Results. The transistor gain simulates the extracted core with the other blocks as schematics, the
+The figures below come from the model bench in the CI run of the Results. The transistor gain simulates the extracted core and sequencer with the other blocks as schematics, the
 parameters come from the transconductor's schematic and the extracted core, and every other figure is the
 model's, at code 8.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| DC gain, transistors (trim step, extracted core) | reported | 19.592 dB | 17.494 dB | 21.730 dB |
-| DC gain, model (trim step) | reported | 19.667 dB | 17.548 dB | 21.830 dB |
-| Distance of the model from the transistors | at most 0.3 dB | 0.075 dB | 0.054 dB | 0.100 dB |
+| DC gain, transistors (trim step, extracted core and sequencer) | reported | 19.588 dB | 17.502 dB | 21.732 dB |
+| DC gain, model (trim step) | reported | 19.672 dB | 17.554 dB | 21.834 dB |
+| Distance of the model from the transistors | at most 0.3 dB | 0.085 dB | 0.052 dB | 0.102 dB |
 | Response at 2 MHz (model) | reported | -1.22 dB | -1.15 dB | -1.31 dB |
 | Rejection at 10 MHz (model) | reported | 34.7 dB | 34.9 dB | 34.6 dB |
 | IM3 at 100 kHz, two tones of 100 mVpp (model) | reported | -69.7 dBc | -64.1 dBc | -74.7 dBc |
@@ -268,9 +322,10 @@ model's, at code 8.
 | Sampling unit CS (core block run, extracted) | reported | 430.7 fF | 486.9 fF | 378.6 fF |
 | Node totals over CS, H, M, O (extracted core) | about 14.8 | 15.3, 15.2, 15.1 | 15.3, 15.3, 15.1 | 15.3, 15.2, 15.1 |
 
-At tt the model's 2 MHz point lies 0.05 dB to 0.09 dB below that of the response bench at codes 0 and 15
-in the CI run of the Results, and its 10 MHz rejection 0.5 dB above the bench's single-phase reading and
-1.6 dB above its worst phase. G_H R at ff_hot is over the plan's
+At tt the model's 2 MHz point lies 0.04 dB to 0.10 dB below that of the response bench at codes 0 and 15
+in the CI run of the Results, and its 10 MHz rejection 1.5 dB above the bench's worst phase. The
+transistors' step is the trim's first two-level step, 1.0 us at each level at a 0.5 ns step limit, and
+the model reads its own step with the same timing. G_H R at ff_hot is over the plan's
 0.15 and stands on the pending list (loss_at_h). `make model-sweep` runs the model from 100 kHz to
 50 MHz at the parameters of a tt record and writes doc/model_response_tt.txt. Run on the tt record of the
 CI run of commit 58a1672, it gave the committed file unchanged, and it was not run again on this landing.
@@ -315,7 +370,7 @@ line is SIGNOFF PASS is signed off. This landing ends SIGNOFF OPEN, with every m
 
 | Command | What it does |
 |---|---|
-| `make` | synthesises the sequencer and writes its transistor netlist and nodeset under build/seq |
+| `make` | synthesises the sequencer, places and routes it in the stock flow, extracts the routed block and writes the cmloop nodeset, under build/seq and build/extracted |
 | `make typical` | the main job: the whole circuit at tt, printing its figures and the rows it meets |
 | `make check` | the test command: the project's tests, then `signoff run` on each configuration in signoff/ |
 | `make layout` | draws the filter core in Magic into build/layout/flarix_core.gds |
@@ -337,3 +392,5 @@ line is SIGNOFF PASS is signed off. This landing ends SIGNOFF OPEN, with every m
 - doc/design_review.rst: the findings of the design review, their fixes and the runs that cover them.
 - doc/failures.rst: the design failures met so far, with cause and fix.
 - doc/crossings.rst: the runs at the crossings of process, supply, temperature and passives.
+- doc/simulation.rst: the runs that set each whole-circuit window and step limit.
+- doc/attempts/: the three recorded attempts behind each row that stands out of reach.
