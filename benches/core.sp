@@ -27,8 +27,8 @@ bholdn hn 0 i = 0.4m * ((v(hp) + v(hn)) / 2 - v(vcm))
 
 * Phase lines at the generator's levels and edges. The nfet lines swing from vss to the boost's
 * regulated rail near 2.2 V, and the pfet lines from vss to vdd. Edges of 120 ps and a flat top of
-* 4.44 ns give an on-time of 4.56 ns, as the phasegen bench reads at tt, and a gap of 0.44 ns at half
-* swing, 0.34 ns at a tenth. Phase k turns on 5 ns after phase k - 1, from 0.2 ns after a clock edge of
+* 4.44 ns give an on-time of 4.56 ns, as the phasegen bench read at tt before each line driver's pull-up
+* got its own gate inverter (4.47 ns since), and a gap of 0.44 ns at half swing, 0.34 ns at a tenth. Phase k turns on 5 ns after phase k - 1, from 0.2 ns after a clock edge of
 * the drive.
 .param rail=2.2 edge=120p top=4.44n
 vph1 ph1 0 pulse(0 {rail} 2.2n {edge} {edge} {top} 30n)

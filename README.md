@@ -210,7 +210,7 @@ now has its own gate inverter, which keeps the lines within 5 mV of the rail on 
 
 The output common mode's static error is set at H by the transconductor and its CMFB, not by the ring.
 The cmfb block bench alone gives -16.3 mV at ss_cold and +13.8 mV at ff_hot, the whole circuit's
-figures within 0.1 mV (runs outside CI). The fixed PMOS loads, mirrored from a replica of the tails,
+figures within 0.1 mV (cmfb bench at each corner and at 1.62 V and 1.98 V, schematic, runs outside CI). The fixed PMOS loads, mirrored from a replica of the tails,
 carry 85.3%, 87.4% and 88.7% of the tail current at ss_cold, tt and ff_hot, while the steering pair
 gives about 12.6% at zero error at every corner, so the steering falls 4.5 uA short at ss_cold and
 6.2 uA over at ff_hot. The diode-loaded error pair turns a common-mode error into only 0.31 mS to
