@@ -1,6 +1,6 @@
 Flarix bench ADC's switches, their on-resistance and the charge that they kick into the output
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8 code=8 reset_release=20n vcm_level=0.9 reference_step=0 clock_on=0 reset_start=0 probe=1u
+.param vdd=1.8 bw=0 code=8 reset_release=20n vcm_level=0.9 reference_step=0 clock_on=0 reset_start=0 probe=1u
 .include benches/drive.spice
 
 vsupply vdd 0 {vdd}

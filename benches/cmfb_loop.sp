@@ -13,12 +13,14 @@ vt0 t0 0 {vdd*b0}
 vt1 t1 0 {vdd*b1}
 vt2 t2 0 {vdd*b2}
 vt3 t3 0 {vdd*b3}
+* 2 MHz channel
+vbw bw 0 0
 vip inp 0 0.8
 vin inn 0 0.8
 
 xb vbn vdd 0 flarix_bias
-xg inp inn hp hn vbn vcmc_load t0 t1 t2 t3 vdd 0 flarix_gm
-xc hp hn vcm vbn vcmc_driver vdd 0 flarix_cmfb
+xg inp inn hp hn vbn vcmc_load t0 t1 t2 t3 bw vdd 0 flarix_gm
+xc hp hn vcm vbn vcmc_driver bw vdd 0 flarix_cmfb
 xring hp hn 0 flarix_ring_standin
 
 * loop opened at vcmc, Middlebrook's injections one at a time

@@ -1,13 +1,13 @@
 Flarix common-mode loop margin with the clock held in each phase, every trim code
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8 code=0 state=1 reset_release=1n vcm_level=0.9 reference_step=0 clock_on=0 reset_start=1
+.param vdd=1.8 bw=0 code=0 state=1 reset_release=1n vcm_level=0.9 reference_step=0 clock_on=0 reset_start=1
 .include spice/flarix_top.spice
 .include benches/drive.spice
 .include build/seq/flarix_seq_nodeset.spice
 
 * the macro's wiring, opened at vcmc between the CMFB and the transconductor
-xpath inp inn hp hn outp outn clk rst_n t0 t1 t2 t3 vbn vcmc_load vdd 0 flarix_path
-xcmfb hp hn vcm vbn vcmc_driver vdd 0 flarix_cmfb
+xpath inp inn hp hn outp outn clk rst_n t0 t1 t2 t3 bw vbn vcmc_load vdd 0 flarix_path
+xcmfb hp hn vcm vbn vcmc_driver bw vdd 0 flarix_cmfb
 xwires vcmc_driver 0 flarix_top_wires
 
 * Middlebrook's injections, one at a time

@@ -12,14 +12,19 @@ vt1 t1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 vt2 t2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
 vt3 t3 0 {vdd * floor(code / 8)}
 
+* channel on an ideal level, high for the 1 MHz channel
+vbw bw 0 {vdd * bw}
+
 * ADC reference
 vreference vcm 0 pwl(0 {vcm_level} 1.5u {vcm_level} 1.51u {vcm_level + reference_step})
 
-* ADC sampling capacitor, 10 MS/s, tracking 50 ns in every 100 ns from clock edges
-* It floats while it holds and returns with the charge of its last sample, since the converter senses
-* it without moving that charge. With the clock stopped it stays tracking.
-vtrack track_source 0 pulse({vdd} {vdd * (1 - clock_on)} 52n 100p 100p 49.9n 100n)
-vhold hold_source 0 pulse(0 {vdd * clock_on} 52n 100p 100p 49.9n 100n)
+* ADC sampling capacitor, fS / 20, tracking half of each period from clock edges
+* 10 MS/s in the 2 MHz channel and 5 MS/s in the 1 MHz channel. It floats while it holds and returns
+* with the charge of its last sample, since the converter senses it without moving that charge. With
+* the clock stopped it stays tracking.
+.param adc_period={100n * (1 + bw)}
+vtrack track_source 0 pulse({vdd} {vdd * (1 - clock_on)} 52n 100p 100p {adc_period / 2 - 100p} {adc_period})
+vhold hold_source 0 pulse(0 {vdd * clock_on} 52n 100p 100p {adc_period / 2 - 100p} {adc_period})
 rtrack track_source track 50
 rhold hold_source hold 50
 xadc adc_top adc_bottom sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF

@@ -1,11 +1,11 @@
 Flarix boost enable after a 200 ns supply ramp, code 8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8 code=8 reset_release=200n vcm_level=0.9 reference_step=0 clock_on=1 reset_start=0
+.param vdd=1.8 bw=0 code=8 reset_release=200n vcm_level=0.9 reference_step=0 clock_on=1 reset_start=0
 .include spice/flarix_top.spice
 .include benches/drive.spice
 .save v(vdd) v(outp) v(outn) v(xdut.hp) v(xdut.hn) v(xdut.xpath.xboost.en) v(xdut.xpath.xboost.enp) v(xdut.xpath.xboost.m1) v(xdut.xpath.xboost.cmref)
 
-xdut inp inn outp outn clk rst_n t0 t1 t2 t3 vcm vdd 0 flarix_top
+xdut inp inn outp outn clk rst_n t0 t1 t2 t3 bw vcm vdd 0 flarix_top
 
 * rst_n rises at 200 ns, the end of the ramp and the latest moment the pin table allows.
 * The boost runs about 350 ns later at ss_cold, and the run ends 1 us after the ramp, where the output

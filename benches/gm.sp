@@ -16,20 +16,22 @@ vt0 t0 0 {vdd*b0}
 vt1 t1 0 {vdd*b1}
 vt2 t2 0 {vdd*b2}
 vt3 t3 0 {vdd*b3}
+* 2 MHz channel
+vbw bw 0 0
 * differential input around 0.8 V
 vip inp 0 dc {0.8+vid/2} ac 0.5 sin({0.8+vid/2} {adif/4} 1Meg)
 vin inn 0 dc {0.8-vid/2} ac -0.5 sin({0.8-vid/2} {-adif/4} 1Meg)
 
 * transconductor with its loop and the stand-in load
 xb vbn vddb 0 flarix_bias
-xg inp inn hp hn vbn vcmc t0 t1 t2 t3 vddg 0 flarix_gm
-xc hp hn vcm vbn vcmc vddc 0 flarix_cmfb
+xg inp inn hp hn vbn vcmc t0 t1 t2 t3 bw vddg 0 flarix_gm
+xc hp hn vcm vbn vcmc bw vddc 0 flarix_cmfb
 xring hp hn 0 flarix_ring_standin
 
 * second copy with its outputs held at 0.9 V gives the short-circuit output current
 xb2 vbn2 vdd 0 flarix_bias
-xg2 inp inn sp sn vbn2 vcmc2 t0 t1 t2 t3 vdd 0 flarix_gm
-xc2 sp sn vcm vbn2 vcmc2 vdd 0 flarix_cmfb
+xg2 inp inn sp sn vbn2 vcmc2 t0 t1 t2 t3 bw vdd 0 flarix_gm
+xc2 sp sn vcm vbn2 vcmc2 bw vdd 0 flarix_cmfb
 vsp sp 0 0.9
 vsn sn 0 0.9
 

@@ -9,14 +9,16 @@ vt0 t0 0 {vdd*b0}
 vt1 t1 0 {vdd*b1}
 vt2 t2 0 {vdd*b2}
 vt3 t3 0 {vdd*b3}
+* 2 MHz channel
+vbw bw 0 0
 
 * input copy, differential input around 0.8 V, short-circuit output current
 vip inp 0 dc 0.8 ac 0.5
 vmirror mirror 0 1.6
 ein inn mirror inp 0 -1
 xbias1 vbn1 vdd 0 flarix_bias
-xgm1 inp inn sp sn vbn1 vcmc1 t0 t1 t2 t3 vdd 0 flarix_gm
-xcmfb1 sp sn vcm vbn1 vcmc1 vdd 0 flarix_cmfb
+xgm1 inp inn sp sn vbn1 vcmc1 t0 t1 t2 t3 bw vdd 0 flarix_gm
+xcmfb1 sp sn vcm vbn1 vcmc1 bw vdd 0 flarix_cmfb
 vsp sp 0 0.9
 vsn sn 0 0.9
 
@@ -24,8 +26,8 @@ vsn sn 0 0.9
 vrp restp 0 0.8
 vrn restn 0 0.8
 xbias2 vbn2 vdd 0 flarix_bias
-xgm2 restp restn hp hn vbn2 vcmc2 t0 t1 t2 t3 vdd 0 flarix_gm
-xcmfb2 hp hn vcm vbn2 vcmc2 vdd 0 flarix_cmfb
+xgm2 restp restn hp hn vbn2 vcmc2 t0 t1 t2 t3 bw vdd 0 flarix_gm
+xcmfb2 hp hn vcm vbn2 vcmc2 bw vdd 0 flarix_cmfb
 vhp hp 0 dc 0.9 ac 0.5
 vhn hn 0 dc 0.9 ac -0.5
 

@@ -10,8 +10,8 @@ Flarix input-referred noise estimate from the transconductor and the switched-ca
 * ngspice has no periodic noise analysis, so the ring is stood in for by its DC resistance R = 1/(fS CS)
 * between the H nodes and by its capacitance CH on each. This is an estimate and is printed as one.
 xbias vbn vdd 0 flarix_bias
-xgm inp inn hp hn vbn vcmc t0 t1 t2 t3 vdd 0 flarix_gm
-xcmfb hp hn vcm vbn vcmc vdd 0 flarix_cmfb
+xgm inp inn hp hn vbn vcmc t0 t1 t2 t3 bw vdd 0 flarix_gm
+xcmfb hp hn vcm vbn vcmc bw vdd 0 flarix_cmfb
 xring hp hn 0 flarix_ring_standin
 
 vsupply vdd 0 {vdd}
@@ -20,6 +20,8 @@ vt0 t0 0 0
 vt1 t1 0 0
 vt2 t2 0 0
 vt3 t3 0 {vdd}
+* 2 MHz channel
+vbw bw 0 0
 
 * The source resistance is made noiseless, so the figure is the macro's own.
 vcommon common 0 0.8

@@ -1,6 +1,6 @@
 Flarix output common mode after a 200 ns supply ramp, codes 0 and 15
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8 code=0 reset_release=200n vcm_level=0.9 reference_step=0 clock_on=1 reset_start=0
+.param vdd=1.8 bw=0 code=0 reset_release=200n vcm_level=0.9 reference_step=0 clock_on=1 reset_start=0
 .include spice/flarix_top.spice
 .include benches/drive.spice
 * .save lines for the stress measurement, written by make from this deck
@@ -8,7 +8,7 @@ Flarix output common mode after a 200 ns supply ramp, codes 0 and 15
 * .save lines of the rail's wells, written by make from this deck
 .include build/rail/powerup_save.spice
 
-xdut inp inn outp outn clk rst_n t0 t1 t2 t3 vcm vdd 0 flarix_top
+xdut inp inn outp outn clk rst_n t0 t1 t2 t3 bw vcm vdd 0 flarix_top
 
 * rst_n rises at 200 ns, the end of the ramp and the latest moment the pin table allows.
 * Each run ends one ADC period after the 1 us from the ramp's end that the common mode is judged from.

@@ -1,11 +1,11 @@
 Flarix response at 2 MHz and rejection at 10 MHz, codes 0 and 15
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8 code=0 reset_release=20n vcm_level=0.9 reference_step=0 clock_on=1 reset_start=0
+.param vdd=1.8 bw=0 code=0 reset_release=20n vcm_level=0.9 reference_step=0 clock_on=1 reset_start=0
 .include spice/flarix_top.spice
 .include benches/drive.spice
 .include benches/response_drive.inc
 
-xdut inp inn outp outn clk rst_n t0 t1 t2 t3 vcm vdd 0 flarix_top
+xdut inp inn outp outn clk rst_n t0 t1 t2 t3 bw vcm vdd 0 flarix_top
 
 vsupply vdd 0 {vdd}
 

@@ -1,6 +1,6 @@
 * Flarix common-mode feedback
 
-.subckt flarix_cmfb outp outn vcm vbn vcmc vdd vss
+.subckt flarix_cmfb outp outn vcm vbn vcmc bw vdd vss
 * sense resistors, 330 kOhm each
 * At ff_hot R = 1/(fS CS) rises to 14.3 kOhm as the MIM falls, while res_high_po falls by 14%, so the
 * sense resistors are sized for 20 R there, 286 kOhm, and not at tt.

@@ -1,6 +1,6 @@
 * Flarix transconductor
 
-.subckt flarix_gm inp inn outp outn vbn vcmc t0 t1 t2 t3 vdd vss
+.subckt flarix_gm inp inn outp outn vbn vcmc t0 t1 t2 t3 bw vdd vss
 * input pair, gm near 6 mS at 320 uA for the lowest VGS the tail headroom allows
 xm1 da inp sa vss sky130_fd_pr__nfet_01v8_lvt w=150 l=0.35 ad=43.5 as=43.5 pd=300.58 ps=300.58 nf=2
 xm2 db inn sb vss sky130_fd_pr__nfet_01v8_lvt w=150 l=0.35 ad=43.5 as=43.5 pd=300.58 ps=300.58 nf=2
