@@ -22,7 +22,7 @@ STRESS_CELLS_gate := flarix_boost flarix_phasegen flarix_core_gate
 STRESS_CELLS_powerup := flarix_boost flarix_phasegen flarix_core
 NETLISTS := $(wildcard spice/*.spice) $(SEQ)
 
-.PHONY: all test signoff check typical plots clean layout layout-plot crossings logic flow model model-sweep datasheet
+.PHONY: all test signoff check typical plots clean layout layout-plot crossings logic flow model model-sweep model-sweep-1mhz datasheet second-channel
 
 all: $(SEQ) $(NODESET) $(SEQ_GDS) $(STRESS) $(RAIL) build/seq/flarix_seq.v model
 
@@ -92,6 +92,25 @@ MODEL_RECORD ?= build/signoff/flarix.sim.model/spec/model/tt/model_record.json
 
 model-sweep: model
 	$(PYTHON) -m flarix.model sweep --record $(MODEL_RECORD) --corner tt --out doc/model_response_tt.txt
+
+# The model's response in the 1 MHz channel from the same record, outside CI
+MODEL_SWEEP_1MHZ ?= build/model/model_response_1mhz_tt.txt
+model-sweep-1mhz: model
+	$(PYTHON) -m flarix.model sweep --record $(MODEL_RECORD) --corner tt --bw 1 --out $(MODEL_SWEEP_1MHZ)
+
+# Every row of the 1 MHz channel at the three corners, outside CI, HD3 at tt and ss_cold and the supply
+# current at tt. Each bench runs its corners one after another, so `make -j2 second-channel` runs two
+# benches at a time. The table of figures, with the run behind each, is written to SECOND_CHANNEL_RECORD,
+# failures too, and the target fails if any figure is missing.
+SECOND_CHANNEL_RECORD ?= records/second_channel.md
+SECOND_CHANNEL_CORNERS := tt ss_cold ff_hot
+SECOND_CHANNEL_BENCHES := response_1mhz trim_1mhz powerup_1mhz modechange
+
+second-channel: $(addprefix second-channel-,$(SECOND_CHANNEL_BENCHES))
+	$(PYTHON) -m flarix.second_channel table --out $(SECOND_CHANNEL_RECORD)
+
+second-channel-%: all $(LAYOUT)
+	$(PYTHON) -m flarix.second_channel run $* $(SECOND_CHANNEL_CORNERS)
 
 # The whole circuit at the typical corner
 typical: all

@@ -9,8 +9,8 @@ vt0 t0 0 {vdd*b0}
 vt1 t1 0 {vdd*b1}
 vt2 t2 0 {vdd*b2}
 vt3 t3 0 {vdd*b3}
-* 2 MHz channel
-vbw bw 0 0
+* channel, bw set by flarix.model for each block run
+vbw bw 0 {vdd * bw}
 
 * input copy, differential input around 0.8 V, short-circuit output current
 vip inp 0 dc 0.8 ac 0.5

@@ -1,6 +1,7 @@
 * Production trim on one powered part
-* flarix.trim moves the code, the step and the tone with alter while the transient stands.
-.param bw=0 code=8 reset_release=20n vcm_level=0.9 reference_step=0 clock_on=1 reset_start=0
+* flarix.trim moves the code, the step and the tone with alter while the transient stands. It sets bw
+* for the channel it searches.
+.param code=8 reset_release=20n vcm_level=0.9 reference_step=0 clock_on=1 reset_start=0
 
 xdut inp inn outp outn clk rst_n t0 t1 t2 t3 bw vcm vdd 0 flarix_top
 

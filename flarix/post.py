@@ -94,6 +94,11 @@ def folded_terms(inputs, outputs, levels):
     return complex(direct), complex(folded), complex(kick)
 
 
+def megahertz(frequency):
+    """A tone's name in a figure, 2e6 as 2mhz."""
+    return f"{frequency / 1e6:g}mhz".replace(".", "p")
+
+
 def response(folder, arguments):
     scale = arguments.scale
     ramp, read, part, gap = (value * scale for value in (arguments.ramp, arguments.read, arguments.stretch, arguments.gap))
@@ -105,7 +110,7 @@ def response(folder, arguments):
     if arguments.stop_hz not in harmonics:
         raise measure.MeasureError(f"the {arguments.stop_hz / 1e6:g} MHz tone is no harmonic of the ADC's rate read here")
     for code in arguments.codes:
-        table = measure.read_table(folder / f"response_code{code}.txt")
+        table = measure.read_table(folder / f"{arguments.stem}_code{code}.txt")
         time = measure.column(table, "time")
         output = differential(table, "v(outp)", "v(outn)")
         source = differential(table, "v(inp)", "v(inn)")
@@ -123,7 +128,7 @@ def response(folder, arguments):
             raise measure.MeasureError(f"code {code}: the DC gain reads {dc:g}, not positive")
         passed = fitted[0][2][arguments.pass_hz] / fitted[1][2][arguments.pass_hz]
         print(f"dc_gain_db = {measure.db(dc):.4f}")
-        print(f"resp_2mhz_db = {measure.db(abs(passed) / dc):.4f}")
+        print(f"resp_{megahertz(arguments.pass_hz)}_db = {measure.db(abs(passed) / dc):.4f}")
         if kind[0] == "sample":
             continue
         # Two stretches at zero level before the ramp hold the 10 MHz tone alone at its two phases.
@@ -139,14 +144,15 @@ def response(folder, arguments):
         except measure.MeasureError as error:
             raise measure.MeasureError(f"code {code}: {error}") from None
         # The worst phase adds the two terms in phase.
-        print(f"rej_10mhz_db = {measure.db(dc / (abs(direct) + abs(folded))):.4f}")
+        stop = megahertz(arguments.stop_hz)
+        print(f"rej_{stop}_db = {measure.db(dc / (abs(direct) + abs(folded))):.4f}")
         # The phase of the first stretch alone, with the kick taken out
         one_phase = direct + folded * inputs[0].conjugate() / inputs[0]
-        print(f"rej_10mhz_one_phase_db = {measure.db(dc / abs(one_phase)):.4f}")
-        print(f"fold_10mhz_db = {measure.db(abs(folded) / abs(direct)):.4f}")
+        print(f"rej_{stop}_one_phase_db = {measure.db(dc / abs(one_phase)):.4f}")
+        print(f"fold_{stop}_db = {measure.db(abs(folded) / abs(direct)):.4f}")
         # Read on the ramp, K also holds the part of the ADC's kick that follows the slope, so it serves only the
         # small correction at the stretches' level near zero.
-        print(f"kick_10mhz_db = {measure.db(abs(kick)):.4f}")
+        print(f"kick_{stop}_db = {measure.db(abs(kick)):.4f}")
         print(f"zero_level_mv = {max(abs(level) for level in levels[:2]) * 1000:.3f}")
 
 
@@ -197,6 +203,52 @@ def cmstep(folder, arguments):
     print(f"cm_step_overshoot_mv = {numpy.max((level - final) * numpy.sign(expected)) * 1000:.3f}")
     print(f"cm_step_mv = {(final - arguments.reference) * 1000:.3f}")
     print(f"cm_ripple_mv = {(numpy.max(ripple) - numpy.min(ripple)) * 1000:.3f}")
+
+
+def modechange(folder, arguments):
+    """The output common mode through a change of bw, averaged over each ADC period, against the reference."""
+    table = measure.read_table(folder / "modechange.txt")
+    time = measure.column(table, "time")
+    common = (measure.column(table, "v(outp)") + measure.column(table, "v(outn)")) / 2
+    channel = measure.column(table, "v(bw)")
+    hold = measure.column(table, "v(hold)")
+    supply = measure.column(table, "v(vdd)")
+    if not numpy.min(supply) > 0.5:
+        raise measure.MeasureError(f"vdd falls to {numpy.min(supply):g} V in the record")
+    vdd = float(numpy.mean(supply))
+    changes = sorted(arguments.changes)
+    ends = changes[1:] + [time[-1]]
+    # The level of bw after each change, which alternates
+    levels = [arguments.first_bw, 1 - arguments.first_bw] * len(changes)
+    worst = {}
+    for index, (change, end) in enumerate(zip(changes, ends)):
+        high = levels[index]
+        period = arguments.period * (1 + high)
+        before = measure.mean(time, channel, change - 20e-9, change - 2e-9)
+        after = measure.mean(time, channel, change + 2e-9, min(change + 20e-9, end))
+        if not (abs(before - (1 - high) * vdd) < 0.1 * vdd and abs(after - high * vdd) < 0.1 * vdd):
+            raise measure.MeasureError(f"bw reads {before:.3f} V before {change * 1e9:g} ns and {after:.3f} V after it, "
+                                       f"not the change to {'high' if high else 'low'}")
+        count = int(math.floor((end * (1 + 1e-9) - change) / period))
+        if count < 2:
+            raise measure.MeasureError(f"the record holds fewer than two of the ADC's {period * 1e9:g} ns periods after {change * 1e9:g} ns")
+        # The ADC's hold must rise once a period at the new rate.
+        rises = numpy.nonzero((hold[1:] > vdd / 2) & (hold[:-1] <= vdd / 2))[0]
+        rise_times = time[rises][(time[rises] >= change - 1e-9) & (time[rises] < change + count * period - 1e-9)]
+        if len(rise_times) != count:
+            raise measure.MeasureError(f"the ADC's hold rises {len(rise_times)} times in the {count} periods of {period * 1e9:g} ns "
+                                       f"after {change * 1e9:g} ns")
+        _, means = period_means(time, common, change, period)
+        means = means[:count]
+        name = "up" if high else "down"
+        worst[name] = numpy.max(numpy.abs(means - arguments.reference))
+        print(f"cm_{name}_error_mv = {worst[name] * 1000:.3f}")
+        print(f"cm_{name}_final_mv = {(means[-1] - arguments.reference) * 1000:.3f}")
+    first = changes[0]
+    period = arguments.period * (2 - levels[0])
+    _, means = period_means(time, common, first - period, period)
+    print(f"cm_before_mv = {(means[0] - arguments.reference) * 1000:.3f}")
+    print(f"cm_error_mv = {max(worst.values()) * 1000:.3f}")
 
 
 def cmloop(folder, arguments):
@@ -375,6 +427,7 @@ def main(argv=None):
     one.add_argument("--stretch", type=float, default=0.3e-6, help="each of the two stretches at zero level before the ramp, s")
     one.add_argument("--gap", type=float, default=0.2e-6, help="from the 10 MHz tone's move to the second stretch, s")
     one.add_argument("--scale", type=float, default=1.0, help="factor on every time above")
+    one.add_argument("--stem", default="response", help="records are STEM_codeC.txt")
     one = benches.add_parser("cmstep")
     one.add_argument("--step-at", type=float, default=0.81e-6, help="end of the reference's ramp")
     one.add_argument("--step-mv", type=float, default=50.0)
@@ -382,6 +435,12 @@ def main(argv=None):
     one.add_argument("--band-mv", type=float, default=2.5)
     one.add_argument("--first-edge", type=float, default=52e-9, help="an ADC track edge, s")
     one.add_argument("--period", type=float, default=100e-9, help="the ADC's sampling period, s")
+    one = benches.add_parser("modechange")
+    one.add_argument("--changes", type=lambda text: [float(part) for part in text.split(",")], default="552e-9,1752e-9",
+                     help="times at which bw changes, each at the start of an ADC hold, s")
+    one.add_argument("--first-bw", type=int, choices=[0, 1], default=1, help="the level bw takes at the first change")
+    one.add_argument("--period", type=float, default=100e-9, help="the ADC's period with bw low, s, twice that with bw high")
+    one.add_argument("--reference", type=float, default=0.9, help="the reference, V")
     one = benches.add_parser("cmloop")
     one.add_argument("--codes", type=codes, default="0-15")
     one.add_argument("--states", type=codes, default="1-6", help="held phases; 0 where no clock is held")
@@ -425,7 +484,7 @@ def main(argv=None):
     one.add_argument("--switch-cell", default="flarix_core_gate", help="its gate-to-body is printed apart")
     one.add_argument("--boosted", nargs="+", default=None, help="with --cells: the rail and the nfet phase lines, as the simulator names them")
     arguments = parser.parse_args(argv)
-    benches_by_name = {"function": function, "response": response, "cmstep": cmstep, "cmloop": cmloop, "gm": gm, "gate": gate,
+    benches_by_name = {"function": function, "response": response, "cmstep": cmstep, "modechange": modechange, "cmloop": cmloop, "gm": gm, "gate": gate,
                        "stress": stress_figures, "rail": rail_figures}
     try:
         benches_by_name[arguments.bench](Path(arguments.folder), arguments)

@@ -5,6 +5,9 @@ both levels, which gives the gain and the output offset before trim. The offset 
 later probe changes the code with the input held and reads that one level. The trim binary-searches the code whose
 gain lies nearest the target, probes the neighbouring code as well (a plain search can end a whole step short), and
 reads the final code at both levels, so that its reported gain rests on its own offset.
+
+Each channel has its own code. With bw high the ring runs at half the rate and settles half as fast, so every
+settling time and reading window doubles, and the ADC's period with it.
 """
 
 import argparse
@@ -183,8 +186,9 @@ class PoweredTester:
     the code with the input held and reads that level.
     """
 
-    def __init__(self, session, vdd, step_volts=0.01, common=0.8, timing=Timing()):
+    def __init__(self, session, vdd, step_volts=0.01, common=0.8, timing=Timing(), bw=0):
         self.session, self.vdd, self.step_volts, self.common, self.timing = session, vdd, step_volts, common, timing
+        self.bw = bw
         self.code, self.level, self.now, self.segments = None, 1, 0.0, 0
 
     def apply_code(self, code):
@@ -221,7 +225,15 @@ class PoweredTester:
         values = self.session.vector(positive) - self.session.vector(negative)
         return measure.mean(time, values, self.now - self.timing.read if start is None else start, self.now)
 
+    def check_channel(self):
+        """The part must run in the channel being searched, so bw is read back with every reading."""
+        time = self.session.vector("time")
+        level = measure.mean(time, self.session.vector("bw"), self.now - self.timing.read, self.now)
+        if not abs(level - self.bw * self.vdd) <= 0.1 * self.vdd:
+            raise TrimError(f"bw reads {level:.3f} V, not the {self.bw * self.vdd:g} V of the channel being searched")
+
     def reading(self):
+        self.check_channel()
         return self.read("inp", "inn"), self.read("outp", "outn")
 
     def step(self, code):
@@ -229,7 +241,7 @@ class PoweredTester:
         if self.segments == 0:
             self.apply_code(code)
             self.apply_level(1)
-            self.session.command("save outp outn inp inn")
+            self.session.command("save outp outn inp inn bw")
             self.run(self.timing.first)
         elif code != self.code:
             self.apply_code(code)
@@ -270,9 +282,10 @@ class PoweredTester:
         return measure.db(third / fundamental)
 
 
-def deck(path, root, header, netlist, body):
+def deck(path, root, header, netlist, body, bw=0):
     path.write_text("\n".join([
         "* Flarix production trim, one powered part",
+        f".param bw={bw}",
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{root}/spice/flarix_top.spice"',
@@ -288,7 +301,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m flarix.trim")
     parser.add_argument("--target-db", type=float, default=20.0)
     parser.add_argument("--body", default="benches/trim_session.inc")
-    parser.add_argument("--tone-hz", type=float, default=1e6)
+    parser.add_argument("--bw", type=int, choices=[0, 1], default=0, help="the channel searched, 1 for the 1 MHz channel")
+    parser.add_argument("--tone-hz", type=float, default=None, help="default 1 MHz, or 0.5 MHz with bw high")
     parser.add_argument("--tone-volts", type=float, default=0.025, help="peak a side, so 0.025 is 100 mVpp differential")
     parser.add_argument("--library", default=None, help="libngspice to load")
     parser.add_argument("--stretch", type=float, default=1.0, help="settling times times this, for a check of the settling")
@@ -302,7 +316,9 @@ def main(argv=None):
             raise TrimError(f"{', '.join(missing)} not set: the trim runs under the sign-off command bench")
         root = Path(__file__).resolve().parent.parent
         folder = Path(os.environ["SIGNOFF_DIR"])
-        path = deck(folder / "trim.sp", root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root / arguments.body)
+        path = deck(folder / "trim.sp", root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root / arguments.body,
+                    arguments.bw)
+        tone_hz = arguments.tone_hz or 1e6 / (1 + arguments.bw)
         # A mismatch sample is judged on gain and offset alone, so it skips the tone and its transient ends with
         # the search.
         sample = bool(os.environ.get("SIGNOFF_SEED"))
@@ -312,27 +328,34 @@ def main(argv=None):
             session = Session(log, **({"library": arguments.library} if arguments.library else {}))
             session.command(f"source {path}")
             base = Timing()
-            timing = dataclasses.replace(base, first=base.first * arguments.stretch, level=base.level * arguments.stretch,
-                                         code=base.code * arguments.stretch, end=base.end * arguments.stretch,
+            # The 1 MHz channel settles half as fast, and its ADC period is twice as long.
+            slow = 1 + arguments.bw
+            stretch = arguments.stretch * slow
+            # The tone is read over one period after the channel's settling time.
+            timing = dataclasses.replace(base, first=base.first * stretch, level=base.level * stretch,
+                                         code=base.code * stretch, end=base.end * stretch, read=base.read * slow,
+                                         tone_settle=base.tone_settle * slow, tone_window=1 / tone_hz,
                                          print_step=print_step)
-            tester = PoweredTester(session, float(os.environ["SIGNOFF_VDD"]), timing=timing)
+            tester = PoweredTester(session, float(os.environ["SIGNOFF_VDD"]), timing=timing, bw=arguments.bw)
             trim = search(tester, arguments.target_db)
-            hd3 = tester.distortion(trim.code, arguments.tone_volts, arguments.tone_hz) if tone else None
+            hd3 = tester.distortion(trim.code, arguments.tone_volts, tone_hz) if tone else None
     except (TrimError, SessionError, measure.MeasureError, OSError) as error:
         print(f"trim failed: {error}", file=sys.stderr)
         return 1
-    record = trim.record() | {"corner": os.environ.get("SIGNOFF_CORNER", ""), "seed": os.environ.get("SIGNOFF_SEED", ""),
+    record = trim.record() | {"bw": arguments.bw, "tone_hz": tone_hz, "corner": os.environ.get("SIGNOFF_CORNER", ""), "seed": os.environ.get("SIGNOFF_SEED", ""),
                               "hd3_dbc": hd3, "simulated_us": tester.now * 1e6, "segments": tester.segments,
                               "print_step_ns": timing.print_step * 1e9, "stretch": arguments.stretch}
     (folder / "trim_record.json").write_text(json.dumps(record, indent=1) + "\n")
-    print(f"offset_mv = {trim.offset_at_mid * 1e3:.4f}")
-    print(f"input_offset_mv = {trim.input_offset * 1e3:.4f}")
-    print(f"final_offset_mv = {trim.final.offset * 1e3:.4f}")
-    print(f"code = {trim.code}")
-    print(f"gain_db = {trim.gain_db:.4f}")
+    # The 1 MHz channel's figures carry its name.
+    channel = "_1mhz" if arguments.bw else ""
+    print(f"offset{channel}_mv = {trim.offset_at_mid * 1e3:.4f}")
+    print(f"input_offset{channel}_mv = {trim.input_offset * 1e3:.4f}")
+    print(f"final_offset{channel}_mv = {trim.final.offset * 1e3:.4f}")
+    print(f"code{channel} = {trim.code}")
+    print(f"gain{channel}_db = {trim.gain_db:.4f}")
     if hd3 is not None:
-        print(f"hd3_dbc = {hd3:.2f}")
-    print(f"simulated_us = {tester.now * 1e6:.2f}")
+        print(f"hd3{channel}_dbc = {hd3:.2f}")
+    print(f"simulated{channel}_us = {tester.now * 1e6:.2f}")
     if trim.at_end:
         print(f"note: the search ended on code {trim.code}, an end of the trim range", file=sys.stderr)
     return 0

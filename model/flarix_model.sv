@@ -9,6 +9,8 @@
 module flarix_model #(
     parameter int  SUBSTEPS = 10,
     parameter real PHASE_SECONDS = 5e-9,
+    // bw high: each phase lasts two clock periods, so the ring runs at half the rate
+    parameter int  BW = 0,
 
     // transconductance per output, its cubic term and the loss at each H node, at codes 0, 8 and 15
     parameter real GM_CODE0 = 0.0,
@@ -56,7 +58,7 @@ module flarix_model #(
 );
 
     localparam int  HP = 0, MP = 1, OP = 2, HN = 3, MN = 4, ON = 5;
-    localparam real STEP_SECONDS = PHASE_SECONDS / SUBSTEPS;
+    localparam real STEP_SECONDS = PHASE_SECONDS * (1 + BW) / SUBSTEPS;
 
     real node_voltage [0:5];
     real unit_voltage [0:5];

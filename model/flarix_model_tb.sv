@@ -7,7 +7,7 @@ module flarix_model_tb;
     `include "flarix_model_parameters.svh"
 
     localparam real PI = 3.14159265358979323846;
-    localparam real TICK_PS = PHASE_SECONDS * 1e12 / SUBSTEPS;
+    localparam real TICK_PS = PHASE_SECONDS * (1 + BW) * 1e12 / SUBSTEPS;
 
     logic       tick = 1'b0;
     logic       reset = 1'b1;
@@ -18,7 +18,7 @@ module flarix_model_tb;
     logic       phase_start;
 
     flarix_model #(
-        .SUBSTEPS(SUBSTEPS), .PHASE_SECONDS(PHASE_SECONDS),
+        .SUBSTEPS(SUBSTEPS), .PHASE_SECONDS(PHASE_SECONDS), .BW(BW),
         .GM_CODE0(GM_CODE0), .GM_CODE8(GM_CODE8), .GM_CODE15(GM_CODE15),
         .G3_CODE0(G3_CODE0), .G3_CODE8(G3_CODE8), .G3_CODE15(G3_CODE15),
         .GH_CODE0(GH_CODE0), .GH_CODE8(GH_CODE8), .GH_CODE15(GH_CODE15),

@@ -266,3 +266,84 @@ def test_transistor_step_is_the_trims_first_step_at_the_step_limit(monkeypatch, 
     assert reading.code == 8 and reading.gain_db == pytest.approx(linear_table()[8], abs=1e-3)
     assert [command for command in fakes[0].commands if command.startswith("tran")] == [f"tran {model.STEP_LIMIT:g} 4e-05"]
     assert model.STEP_LIMIT == pytest.approx(0.5e-9)
+
+
+# The 1 MHz channel
+
+@pytest.fixture(scope="module")
+def ideal_model_1mhz(tmp_path_factory):
+    if not (shutil.which("iverilog") and shutil.which("vvp")):
+        pytest.fail("Icarus Verilog is not installed")
+    return model.Model(model.ideal(bw=1), tmp_path_factory.mktemp("ideal_1mhz"))
+
+
+def test_1mhz_channel_runs_a_phase_every_two_clock_periods(ideal_model_1mhz):
+    parameters = ideal_model_1mhz.parameters
+    assert parameters.phase_seconds == pytest.approx(10e-9)
+    assert parameters.resistance == pytest.approx(2 * model.ideal().resistance)
+    assert "localparam int  BW = 1;" in parameters.include().splitlines()
+    table = ideal_model_1mhz.run("phases", 8, stop=200e-9)
+    assert numpy.allclose(numpy.diff(measure.column(table, "time")), 10e-9, rtol=1e-6)
+
+
+def test_1mhz_channel_dc_gain_is_gm_r_at_twice_r(ideal_model_1mhz):
+    parameters = ideal_model_1mhz.parameters
+    gain = model.step_gain(ideal_model_1mhz, 8, timing=model.channel_timing(1, model.SETTLED))
+    assert gain == pytest.approx(parameters.gm[8] * parameters.resistance, rel=1e-4)
+    assert gain == pytest.approx(10.0, rel=1e-4)
+
+
+def test_1mhz_channel_response_is_the_2mhz_channels_at_half_the_frequency(ideal_model, ideal_model_1mhz):
+    # The same ring at half the rate has the same shape at half the frequency, and not at the same frequency.
+    fast = model.step_gain(ideal_model, 8, timing=model.SETTLED)
+    slow = model.step_gain(ideal_model_1mhz, 8, timing=model.channel_timing(1, model.SETTLED))
+    for frequency in (2e6, 10e6):
+        expected = measure.db(abs(model.tone_response(ideal_model, 8, frequency)) / fast)
+        found = measure.db(abs(model.tone_response(ideal_model_1mhz, 8, frequency / 2)) / slow)
+        assert found == pytest.approx(expected, abs=0.02)
+    assert measure.db(abs(model.tone_response(ideal_model_1mhz, 8, 2e6)) / slow) < -5.0
+
+
+def test_model_figures_name_each_channels_tones(ideal_model_1mhz):
+    figures = model.model_figures(ideal_model_1mhz)
+    assert figures["bw"] == 1 and figures["hd3_hz"] == 0.5e6
+    assert figures["resp_1mhz_db"] == pytest.approx(-1.0, abs=0.1)
+    assert figures["rej_5mhz_db"] == pytest.approx(37.0, abs=1.0)
+    assert "resp_2mhz_db" not in figures and "rej_10mhz_db" not in figures
+    assert [point["hz"] for point in figures["response"]][0] == 100e3 and figures["response"][-1]["hz"] == 50e6
+
+
+@pytest.mark.parametrize("bw", [0, 1])
+def test_cubic_term_gives_the_textbook_hd3_in_either_channel(tmp_path, bw):
+    # i = gm v - g3 v^3 puts g3 A^3 / 4 at 3f against gm A at f, and the ring then passes 3f less than f.
+    # The tone is half the channel's own HD3 tone, where 3f lies in the band. At the channel's own tone the
+    # model reads 0.25 dB above this with 3f attenuated by 9 dB, a difference not traced here.
+    base = model.ideal(bw=bw)
+    ratio = 0.24
+    cubic = model.Model(dataclasses.replace(base, g3={code: ratio * base.gm[code] for code in model.CODES}), tmp_path)
+    frequency = model.HD3_HZ[bw] / 2
+    found = model.hd3(cubic, 8, frequency)
+    linear = model.Model(base, tmp_path / "linear")
+    ring = abs(model.tone_response(linear, 8, 3 * frequency)) / abs(model.tone_response(linear, 8, frequency))
+    assert found == pytest.approx(20 * math.log10(ratio * model.HD3_VOLTS ** 2 / 4 * ring), abs=0.05)
+
+
+def test_parameters_of_another_channel_fail_and_old_records_read_as_the_2mhz_channel():
+    with pytest.raises(model.ModelError, match="bw is 2"):
+        dataclasses.replace(model.ideal(), bw=2).check()
+    record = model.ideal(bw=1).record()
+    assert model.Parameters.from_record(record).bw == 1
+    del record["bw"]
+    assert model.Parameters.from_record(record).bw == 0
+
+
+def test_sweep_of_the_1mhz_channel_needs_its_parameters(tmp_path):
+    record = tmp_path / "record.json"
+    out = tmp_path / "out.txt"
+    record.write_text(json.dumps({"corner": "tt", "parameters": model.ideal().record()}))
+    assert model.main(["sweep", "--record", str(record), "--corner", "tt", "--out", str(out), "--bw", "1"]) == 1
+    # Parameters of the 2 MHz channel filed as the 1 MHz channel's
+    record.write_text(json.dumps({"corner": "tt", "parameters": model.ideal().record(),
+                                  "channel_1mhz": {"parameters": model.ideal().record()}}))
+    assert model.main(["sweep", "--record", str(record), "--corner", "tt", "--out", str(out), "--bw", "1"]) == 1
+    assert not out.exists()

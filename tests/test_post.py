@@ -56,9 +56,11 @@ def test_fit_of_known_terms_on_a_part_period():
 RUN, SAMPLE_RUN, RAMP = 2.6e-6, 1.5e-6, 1.5e-6
 
 
-def response_record(path, dc_gain, pass_gain, direct, folded, kick=0.004, offset=0.02, moved=25e-9, end=RUN, ramp=0.02, scale=1):
+def response_record(path, dc_gain, pass_gain, direct, folded, kick=0.004, offset=0.02, moved=25e-9, end=RUN, ramp=0.02, scale=1,
+                    pass_hz=2e6, stop_hz=1e7):
     """The response bench's record: the 10 MHz tone moving by `moved` 500 ns before the ramp, at zero input level,
-    then a ramp of the input level and the 2 MHz tone over the run's last 1.5 us.
+    then a ramp of the input level and the 2 MHz tone over the run's last 1.5 us, each time times scale. The 1 MHz
+    channel's record has its tones at pass_hz and stop_hz, the stop tone at the ADC's rate.
 
     The 10 MHz output is Re((direct X + folded conj(X) + kick L) exp(j w t)) for the input phasor X, where the ADC's
     kick follows the output's level L, offset included, and brings its second harmonic too.
@@ -67,14 +69,15 @@ def response_record(path, dc_gain, pass_gain, direct, folded, kick=0.004, offset
     time = numpy.linspace(0, end, int(round(end / 0.25e-9)) + 1)
     ramp_start = end - RAMP * scale
     level = ramp * numpy.clip((time - ramp_start) / (RAMP * scale), 0, None)
-    w = 2 * math.pi * 1e7
+    w = 2 * math.pi * stop_hz
     stop_in = 0.01 * numpy.exp(-0.5j * math.pi - 1j * w * numpy.where(time < ramp_start - 0.5e-6 * scale, 0, moved))
     level_out = dc_gain * level + offset
     passing = time >= ramp_start
-    source = level + passing * 0.01 * numpy.sin(2 * math.pi * 2e6 * time) + (stop_in * numpy.exp(1j * w * time)).real
+    source = level + passing * 0.01 * numpy.sin(2 * math.pi * pass_hz * time) + (stop_in * numpy.exp(1j * w * time)).real
     # The ADC mixes the 2 MHz tone to 8 and 12 MHz.
-    output = (level_out + passing * pass_gain * 0.01 * (numpy.sin(2 * math.pi * 2e6 * time - 1.0)
-                                                       + 0.3 * numpy.cos(2 * math.pi * 8e6 * time) - 0.2 * numpy.sin(2 * math.pi * 12e6 * time))
+    output = (level_out + passing * pass_gain * 0.01 * (numpy.sin(2 * math.pi * pass_hz * time - 1.0)
+                                                       + 0.3 * numpy.cos(2 * math.pi * (stop_hz - pass_hz) * time)
+                                                       - 0.2 * numpy.sin(2 * math.pi * (stop_hz + pass_hz) * time))
               + ((direct * stop_in + folded * stop_in.conjugate() + kick * level_out) * numpy.exp(1j * w * time)).real
               + 0.5 * kick * level_out * numpy.cos(2 * w * time + 0.3))
     write(path, ["time", "v(outp)", "v(outn)", "v(inp)", "v(inn)"],
@@ -318,3 +321,99 @@ def test_gm_distortion_of_a_known_cubic(tmp_path, capsys):
     assert figures(out, "hd3_pair_code15_dbc") == [pytest.approx(-60, abs=0.01)]
     assert figures(out, "hd3_h_dbc") == [pytest.approx(20 * math.log10(3e-4), abs=0.01)]
     assert figures(out, "vod_pp") == [pytest.approx(1.0, abs=1e-4)]
+
+
+ONE_MEGAHERTZ = ["--stem", "response_1mhz", "--pass-hz", "1e6", "--stop-hz", "5e6", "--adc-hz", "5e6", "--scale", "2"]
+
+
+def test_response_of_the_1mhz_channel_in_both_code_orders(tmp_path, capsys):
+    # Times doubled, tones at 1 and 5 MHz, and the 5 MHz tone moved by its own quarter period, 50 ns.
+    channel = {"scale": 2, "pass_hz": 1e6, "stop_hz": 5e6, "moved": 50e-9}
+    response_record(tmp_path / "response_1mhz_code0.txt", 10.0, 10.0 * 10 ** (-1.2 / 20), *stop_terms(10.0, 33, 41), **channel)
+    response_record(tmp_path / "response_1mhz_code15.txt", 12.0, 12.0 * 10 ** (-0.6 / 20), *stop_terms(12.0, 42, 36), **channel)
+    for order in ("0,15", "15,0"):
+        code, out, _ = run(capsys, ["--folder", str(tmp_path), "response", "--codes", order] + ONE_MEGAHERTZ)
+        assert code == 0
+        codes = [int(part) for part in order.split(",")]
+        assert figures(out, "resp_1mhz_db") == [pytest.approx({0: -1.2, 15: -0.6}[c], abs=1e-4) for c in codes]
+        assert figures(out, "rej_5mhz_db") == [pytest.approx({0: worst_phase(33, 41), 15: worst_phase(42, 36)}[c], abs=1e-3) for c in codes]
+        assert figures(out, "fold_5mhz_db") == [pytest.approx({0: -8, 15: 6}[c], abs=1e-3) for c in codes]
+        assert figures(out, "resp_2mhz_db") == [] and figures(out, "rej_10mhz_db") == []
+
+
+def test_response_of_the_1mhz_channel_read_at_the_wrong_rate_fails(tmp_path, capsys):
+    channel = {"scale": 2, "pass_hz": 1e6, "stop_hz": 5e6, "moved": 50e-9}
+    response_record(tmp_path / "response_1mhz_code0.txt", 10.0, 10.0, *stop_terms(10.0, 33, 41), **channel)
+    code, _, err = run(capsys, ["--folder", str(tmp_path), "response", "--codes", "0", "--stem", "response_1mhz"])
+    assert code == 1
+    assert "neither a corner run" in err
+    code, _, err = run(capsys, ["--folder", str(tmp_path), "response", "--codes", "0"] + ONE_MEGAHERTZ[:-4] + ["--scale", "2"])
+    assert code == 1
+    assert "no harmonic of the ADC's rate" in err
+    code, _, err = run(capsys, ["--folder", str(tmp_path), "response", "--codes", "0"] + ONE_MEGAHERTZ[2:])
+    assert code == 1
+    assert "no such data file" in err
+
+
+def test_megahertz_names():
+    assert [post.megahertz(value) for value in (2e6, 10e6, 1e6, 5e6, 0.5e6)] == ["2mhz", "10mhz", "1mhz", "5mhz", "0p5mhz"]
+
+
+def modechange_record(path, up_mv, down_mv, changes=(552e-9, 1752e-9), end=2552e-9, switch_bw=True, switch_adc=True):
+    """The modechange bench's record: bw and the ADC's period change at `changes`, and the common mode decays
+    from up_mv after the rise of bw and from down_mv after its fall, with 150 ns time constants, under a ripple
+    locked to the ADC's edges that averages to zero over each period."""
+    # Each change stands on the grid twice, just before and just after, as the simulator's breakpoints give it.
+    time = numpy.linspace(0, end, int(round(end / 0.25e-9)) + 1)
+    time = numpy.sort(numpy.concatenate((time[numpy.min(numpy.abs(time[:, None] - numpy.array(changes)), axis=1) > 1e-12],
+                                         numpy.array(changes) - 1e-14, numpy.array(changes) + 1e-14)))
+    vdd = 1.8
+    high = (time >= changes[0]) & (time < changes[1]) if switch_bw else numpy.zeros(len(time), bool)
+    period = numpy.where((time >= changes[0]) & (time < changes[1]) & switch_adc, 200e-9, 100e-9)
+    # Hold rises at 52 ns and every period on, in the period of the stretch.
+    origin = numpy.where(time < changes[0], 52e-9, numpy.where(time < changes[1], changes[0], changes[1]))
+    phase = numpy.mod(time - origin, period) / period
+    hold = vdd * (phase < 0.5)
+    ripple = 0.004 * numpy.sin(2 * math.pi * phase)
+    common = 0.9 + ripple
+    for change, size in zip(changes, (up_mv, down_mv)):
+        after = time >= change
+        common = common + after * size / 1000 * numpy.exp(-numpy.clip(time - change, 0, None) / 150e-9)
+    differential = 0.01 * numpy.sin(2 * math.pi * 1e6 * time)
+    write(path, ["time", "v(outp)", "v(outn)", "v(bw)", "v(hold)", "v(vdd)"],
+          [time, common + differential / 2, common - differential / 2, vdd * high, hold, numpy.full(len(time), vdd)])
+
+
+def first_period_mv(size_mv, period):
+    return size_mv * 150e-9 / period * (1 - math.exp(-period / 150e-9))
+
+
+def test_modechange_of_known_excursions_either_worst(tmp_path, capsys):
+    for up_mv, down_mv in ((30.0, -12.0), (8.0, -40.0)):
+        modechange_record(tmp_path / "modechange.txt", up_mv, down_mv)
+        code, out, _ = run(capsys, ["--folder", str(tmp_path), "modechange"])
+        assert code == 0
+        up = first_period_mv(up_mv, 200e-9)
+        # The rise's decay is 8 periods old by the fall, and adds in.
+        down = first_period_mv(down_mv, 100e-9) + first_period_mv(up_mv, 100e-9) * math.exp(-1200e-9 / 150e-9)
+        assert figures(out, "cm_up_error_mv") == [pytest.approx(abs(up), abs=1e-3)]
+        assert figures(out, "cm_down_error_mv") == [pytest.approx(abs(down), abs=1e-3)]
+        assert figures(out, "cm_error_mv") == [pytest.approx(max(abs(up), abs(down)), abs=1e-3)]
+        assert figures(out, "cm_before_mv") == [pytest.approx(0, abs=1e-3)]
+
+
+def test_modechange_without_the_change_fails(tmp_path, capsys):
+    modechange_record(tmp_path / "modechange.txt", 30.0, -12.0, switch_bw=False)
+    code, _, err = run(capsys, ["--folder", str(tmp_path), "modechange"])
+    assert code == 1
+    assert "not the change to high" in err
+    modechange_record(tmp_path / "modechange.txt", 30.0, -12.0, switch_adc=False)
+    code, _, err = run(capsys, ["--folder", str(tmp_path), "modechange"])
+    assert code == 1
+    assert "hold rises 12 times in the 6 periods" in err
+    code, _, err = run(capsys, ["--folder", str(tmp_path), "modechange", "--changes", "552e-9,2500e-9"])
+    assert code == 1
+    (tmp_path / "modechange.txt").unlink()
+    code, _, err = run(capsys, ["--folder", str(tmp_path), "modechange"])
+    assert code == 1
+    assert "no such data file" in err

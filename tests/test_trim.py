@@ -125,9 +125,9 @@ class FakeSession:
     """Stands in for libngspice: a part with a known gain per code, an offset that follows the gain, a
     first-order settling and the ADC's 10 MHz ripple, sampled every nanosecond."""
 
-    def __init__(self, gains_db, offset=0.003, settle=50e-9, ripple=0.02, third=0.0, swap=False, overshoot=0.0):
+    def __init__(self, gains_db, offset=0.003, settle=50e-9, ripple=0.02, third=0.0, swap=False, overshoot=0.0, bw_volts=0.0):
         self.gains_db, self.offset, self.settle, self.ripple, self.third = gains_db, offset, settle, ripple, third
-        self.swap, self.overshoot = swap, overshoot
+        self.swap, self.overshoot, self.bw_volts = swap, overshoot, bw_volts
         self.bits, self.sources, self.tone = [0, 0, 0, 0], {"vstepp": 0.805, "vstepn": 0.795}, (0.0, 1e6, 0.0)
         self.time, self.input, self.output, self.target, self.started, self.commands = [0.0], [0.0], [0.0], None, False, []
 
@@ -168,7 +168,7 @@ class FakeSession:
         output = numpy.array(self.output) + self.ripple * numpy.sin(2 * math.pi * 10e6 * time)
         sign = -1 if self.swap else 1
         return {"time": time, "inp": numpy.array(self.input) / 2 + 0.8, "inn": -numpy.array(self.input) / 2 + 0.8,
-                "outp": 0.9 + sign * output / 2, "outn": 0.9 - sign * output / 2}[name]
+                "outp": 0.9 + sign * output / 2, "outn": 0.9 - sign * output / 2, "bw": numpy.full(len(time), self.bw_volts)}[name]
 
 
 def powered(fake):
@@ -374,14 +374,14 @@ def test_powered_one_level_probes_hold_the_input():
     assert tester.now == pytest.approx(timing.first + timing.level + 4 * timing.code + timing.level)
 
 
-def sample_environment(monkeypatch, tmp_path, seed):
+def sample_environment(monkeypatch, tmp_path, seed, bw_volts=0.0):
     for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"), ("SIGNOFF_DIR", str(tmp_path)),
                         ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_SEED", seed)):
         monkeypatch.setenv(name, value)
     fakes = []
 
     def session(log, **_):
-        fakes.append(FakeSession(linear_table(), ripple=0.0, settle=20e-9))
+        fakes.append(FakeSession(linear_table(), ripple=0.0, settle=20e-9, bw_volts=bw_volts))
         return fakes[-1]
 
     monkeypatch.setattr(trim, "Session", session)
@@ -426,3 +426,54 @@ def test_tone_starts_at_zero_phase_where_it_is_switched_on():
     time, source = numpy.array(fake.time), numpy.array(fake.input)
     after = (time > start + 0.5e-9) & (time < start + 5e-9)
     assert numpy.all(numpy.abs(source[after]) < 0.05 * 2 * 2 * math.pi * 1e6 * 5e-9 + 1e-12)
+
+
+def test_both_channels_search_on_their_own_bw_level():
+    table = linear_table()
+    for bw, volts in ((0, 0.0), (1, 1.8)):
+        fake = FakeSession(table, bw_volts=volts)
+        tester = trim.PoweredTester(fake, 1.8, timing=trim.Timing(end=20e-6), bw=bw)
+        result = trim.search(tester, table[5] + 0.7 * (table[6] - table[5]))
+        assert result.code == 6
+        assert "save outp outn inp inn bw" in fake.commands
+
+
+@pytest.mark.parametrize("bw, volts", [(1, 0.0), (0, 1.8), (1, 1.2)])
+def test_channel_read_back_wrong_fails(bw, volts):
+    tester = trim.PoweredTester(FakeSession(linear_table(), bw_volts=volts), 1.8, timing=trim.Timing(end=20e-6), bw=bw)
+    with pytest.raises(trim.TrimError, match="bw reads"):
+        trim.search(tester, 20.0)
+
+
+def test_garbled_channel_reading_fails():
+    tester = trim.PoweredTester(FakeSession(linear_table(), bw_volts=float("nan")), 1.8, timing=trim.Timing(end=20e-6), bw=1)
+    with pytest.raises(trim.TrimError, match="bw reads nan"):
+        trim.search(tester, 20.0)
+
+
+def test_1mhz_channel_run_doubles_its_times_and_reads_half_the_tone(monkeypatch, tmp_path, capsys):
+    fakes = sample_environment(monkeypatch, tmp_path, "", bw_volts=1.8)
+    assert trim.main(["--bw", "1"]) == 0
+    fake = fakes[0]
+    record = json.loads((tmp_path / "trim_record.json").read_text())
+    assert record["bw"] == 1 and record["tone_hz"] == 0.5e6
+    assert [command for command in fake.commands if command.startswith("tran")] == ["tran 1e-10 8e-05"]
+    assert ".param bw=1" in (tmp_path / "trim.sp").read_text().splitlines()
+    tone = [command for command in fake.commands if command.startswith("alter @vtonep")]
+    assert len(tone) == 1 and " 500000 " in tone[0]
+    # Search, then 2 us of settling and one 2 us period of the tone
+    timing = trim.Timing()
+    searched = record["simulated_us"] - 4.0
+    assert searched >= 2 * (timing.first + timing.level) * 1e6 - 1e-6
+    printed = capsys.readouterr().out
+    for name in ("gain_1mhz_db", "code_1mhz", "hd3_1mhz_dbc", "offset_1mhz_mv"):
+        assert f"{name} = " in printed
+    assert "gain_db = " not in printed and "hd3_dbc = " not in printed
+    assert record["gain_db"] == pytest.approx(linear_table()[record["code"]], abs=1e-3)
+
+
+def test_1mhz_channel_run_on_a_part_left_in_the_2mhz_channel_fails(monkeypatch, tmp_path, capsys):
+    sample_environment(monkeypatch, tmp_path, "", bw_volts=0.0)
+    assert trim.main(["--bw", "1"]) == 1
+    assert "bw reads 0.000 V" in capsys.readouterr().err
+    assert not (tmp_path / "trim_record.json").exists()
