@@ -1,7 +1,7 @@
 Flarix response at 2 MHz and rejection at 10 MHz, codes 0 and 15
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 bw=0 code=0 reset_release=20n vcm_level=0.9 reference_step=0 clock_on=1 reset_start=0
-.param window_scale=1 pass_hz=2meg stop_hz=10meg
+.param window_scale=1 pass_hz=2meg stop_hz=10meg move_time=1n
 .include spice/flarix_top.spice
 .include benches/drive.spice
 .include benches/response_drive.inc

@@ -1,7 +1,7 @@
 Flarix response at 1 MHz and rejection at 5 MHz in the 1 MHz channel, codes 0 and 15
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 bw=1 code=0 reset_release=20n vcm_level=0.9 reference_step=0 clock_on=1 reset_start=0
-.param window_scale=2 pass_hz=1meg stop_hz=5meg
+.param window_scale=2 pass_hz=1meg stop_hz=5meg move_time={150n * window_scale}
 .include spice/flarix_top.spice
 .include benches/drive.spice
 .include benches/response_drive.inc

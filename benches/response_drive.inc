@@ -20,7 +20,11 @@ bstepp sourcep passp v = 0.8 + 20m * rampshape(time)
 bstepn sourcen passn v = 0.8 - 20m * rampshape(time)
 bpassp passp stopp v = 5m * envelope(time - ramp_start) * sin(2 * pi * pass_hz * time)
 bpassn passn stopn v = -5m * envelope(time - ramp_start) * sin(2 * pi * pass_hz * time)
-bstopp stopp 0 v = 5m * envelope(time) * sin(2 * pi * stop_hz * (time - 0.25 / stop_hz * min(max((time - move_at) / 1n, 0), 1)))
-bstopn stopn 0 v = -5m * envelope(time) * sin(2 * pi * stop_hz * (time - 0.25 / stop_hz * min(max((time - move_at) / 1n, 0), 1)))
+bstopp stopp 0 v = 5m * envelope(time) * sin(2 * pi * stop_hz * (time - 0.25 / stop_hz * moveshape(time - move_at)))
+bstopn stopn 0 v = -5m * envelope(time) * sin(2 * pi * stop_hz * (time - 0.25 / stop_hz * moveshape(time - move_at)))
 .func envelope(t) {t < 0 ? 0 : t < rise ? 0.5 - 0.5 * cos(pi * t / rise) : 1}
+* The move takes the deck's move_time, a raised cosine. A move within 1 ns puts a step into the input,
+* whose ring in the 1 MHz channel still stood at 1 mV to 2 mV, as large as the 5 MHz output, in the
+* second stretch 400 ns later.
+.func moveshape(t) {t < 0 ? 0 : t < move_time ? 0.5 - 0.5 * cos(pi * t / move_time) : 1}
 .func rampshape(t) {(t < ramp_start ? 0 : t < ramp_start + rise ? (t - ramp_start) ** 2 / (2 * rise) : t - ramp_start - rise / 2) / (ramp_time - rise / 2)}
