@@ -3,6 +3,28 @@
 
 module flarix_seq_reset;
 
+    // Each channel powers up its own three parts, with bw tied from the start.
+    flarix_seq_reset_parts #(.BW(1'b0)) channel_2mhz ();
+    flarix_seq_reset_parts #(.BW(1'b1)) channel_1mhz ();
+
+    initial begin
+        wait (channel_2mhz.parts_done == 3 && channel_1mhz.parts_done == 3);
+        $display("powerup_unknowns = %0d", channel_2mhz.powerup_unknowns + channel_1mhz.powerup_unknowns);
+        $display("reset_samples = %0d", channel_2mhz.samples + channel_1mhz.samples);
+        $display("reset_unknowns = %0d", channel_2mhz.unknowns + channel_1mhz.unknowns);
+        $finish;
+    end
+
+    initial begin
+        #(5.0 * 1000);
+        $display("reset test stopped by its watchdog after 1000 clocks");
+        $fatal(1);
+    end
+
+endmodule
+
+module flarix_seq_reset_parts #(parameter logic BW = 1'b0);
+
     localparam real PERIOD = 5.0;
     localparam int CHECKED_CLOCKS = 60;
 
@@ -23,11 +45,13 @@ module flarix_seq_reset;
     int powerup_unknowns = 0;
     int parts_done = 0;
 
-    flarix_seq held (.clk(clk), .rst_n(held_rst_n), .s1(held_state[1]), .s2(held_state[2]), .s3(held_state[3]),
+    wire bw = BW;
+
+    flarix_seq held (.clk(clk), .rst_n(held_rst_n), .bw(bw), .s1(held_state[1]), .s2(held_state[2]), .s3(held_state[3]),
                      .s4(held_state[4]), .s5(held_state[5]), .s6(held_state[6]));
-    flarix_seq pulsed (.clk(clk), .rst_n(pulsed_rst_n), .s1(pulsed_state[1]), .s2(pulsed_state[2]), .s3(pulsed_state[3]),
+    flarix_seq pulsed (.clk(clk), .rst_n(pulsed_rst_n), .bw(bw), .s1(pulsed_state[1]), .s2(pulsed_state[2]), .s3(pulsed_state[3]),
                        .s4(pulsed_state[4]), .s5(pulsed_state[5]), .s6(pulsed_state[6]));
-    flarix_seq stopped (.clk(stopped_clk), .rst_n(stopped_rst_n), .s1(stopped_state[1]), .s2(stopped_state[2]),
+    flarix_seq stopped (.clk(stopped_clk), .rst_n(stopped_rst_n), .bw(bw), .s1(stopped_state[1]), .s2(stopped_state[2]),
                         .s3(stopped_state[3]), .s4(stopped_state[4]), .s5(stopped_state[5]), .s6(stopped_state[6]));
 
     always #(PERIOD / 2) clk = ~clk;
@@ -55,7 +79,7 @@ module flarix_seq_reset;
             samples++;
             if (state[bit_index] !== 1'b0 && state[bit_index] !== 1'b1) begin
                 unknowns++;
-                if (unknowns <= 30) $display("unknown at %0t ps: %s s%0d = %b", $realtime, part.name(), bit_index, state[bit_index]);
+                if (unknowns <= 30) $display("unknown at %0t ps: bw %b %s s%0d = %b", $realtime, BW, part.name(), bit_index, state[bit_index]);
             end
         end
     endtask
@@ -106,20 +130,6 @@ module flarix_seq_reset;
         stopped_clock_on = 1'b1;
         watch(STOPPED);
         parts_done++;
-    end
-
-    initial begin
-        wait (parts_done == 3);
-        $display("powerup_unknowns = %0d", powerup_unknowns);
-        $display("reset_samples = %0d", samples);
-        $display("reset_unknowns = %0d", unknowns);
-        $finish;
-    end
-
-    initial begin
-        #(PERIOD * 1000);
-        $display("reset test stopped by its watchdog after 1000 clocks");
-        $fatal(1);
     end
 
 endmodule

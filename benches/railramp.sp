@@ -20,7 +20,9 @@ rclk clock_source clk 50
 rrst vdd rst_n 50
 
 xbias vbn vdd 0 flarix_bias
-xseq clk rst_n s1 s2 s3 s4 s5 s6 vdd 0 flarix_seq
+* 2 MHz channel
+vbw bw 0 0
+xseq clk rst_n bw s1 s2 s3 s4 s5 s6 vdd 0 flarix_seq
 xgen s1 s2 s3 s4 s5 s6 ph1 ph2 ph3 ph4 ph5 ph6 ph1b ph2b ph3b ph4b ph5b ph6b rail vdd 0 flarix_phasegen
 xboost clk vbn outp outn rail vdd 0 flarix_boost
 

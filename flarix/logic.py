@@ -26,7 +26,10 @@ CELL_MODELS = ("primitives.v", "sky130_fd_sc_hd.v")
 GATE_DEFINES = ("-DGATES", "-DFUNCTIONAL", "-DUNIT_DELAY=#0.3")
 
 # Summary lines of each bench, and the least value that shows the bench ran
-BENCH_SUMMARY = {"checks": 1, "register_values": 8, "illegal_values": 2, "watched_clocks": 1000, "non_neighbour_cycles": 0, "failures": 0}
+# The register values are the eight counts with the hold flop low and high, in each channel, and the
+# changes of bw are one in each clock of each state, each way.
+BENCH_SUMMARY = {"checks": 1, "register_values": 32, "illegal_values": 8, "watched_clocks": 2000, "non_neighbour_cycles": 0,
+                 "bw_changes": 18, "phases_2mhz": 1000, "phases_1mhz": 500, "short_phases": 0, "failures": 0}
 RESET_SUMMARY = {"powerup_unknowns": 1, "reset_samples": 1, "reset_unknowns": 0}
 
 
@@ -114,6 +117,8 @@ def main(argv=None):
     for netlist, bench, reset in results:
         print(f"{netlist} netlist: {bench['checks']} checks, {bench['failures']} failed, "
               f"{bench['non_neighbour_cycles']} clocks with outputs that are not neighbours, "
+              f"{bench['phases_2mhz']} phases with bw low and {bench['phases_1mhz']} with bw high, "
+              f"{bench['short_phases']} shorter than their channel's, {bench['bw_changes']} changes of bw, "
               f"{reset['reset_samples']} output samples after reset, {reset['reset_unknowns']} unknown")
     for netlist, bench, reset in results:
         print(f"failures = {bench['failures']}")

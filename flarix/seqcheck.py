@@ -1,8 +1,9 @@
-"""Order of the sequencer's six outputs in a transient record of the sequencer alone.
+"""Order of the sequencer's six outputs in a transient record of the sequencer alone, in each channel.
 
-After the start, each clock period must end with exactly one output high, the one after the last period's
-(s6 is followed by s1), and at no instant may two outputs that are not neighbours both stand above half
-of vdd. A wrong period and a spell of two non-neighbours high each count one fault.
+After the start, each clock period must end with exactly one output high, and each output must stay high
+for the channel's clocks a state (one with bw low, two with bw high) and then hand over to the next (s6 is
+followed by s1). At no instant may two outputs that are not neighbours both stand above half of vdd. A
+wrong period and a spell of two non-neighbours high each count one fault.
 
     python3 -m flarix.seqcheck [--raw sequence.raw] [--start 30e-9]
 """
@@ -17,7 +18,9 @@ import numpy
 from flarix import stress
 
 OUTPUTS = [f"s{k}" for k in range(1, 7)]
-LEAST_PERIODS = 12
+# The outputs of each channel's sequencer in the record, and its clock periods a state
+CHANNELS = {"2mhz": (OUTPUTS, 1), "1mhz": ([f"{name}_1mhz" for name in OUTPUTS], 2)}
+LEAST_STATES = 12
 
 
 class SequenceError(Exception):
@@ -34,32 +37,47 @@ def rising_edges(time, signal, level):
     return time[k] + (level - signal[k]) * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k])
 
 
-def check(vectors, start, before=0.5e-9):
+def check(vectors, start, outputs=OUTPUTS, clocks=1, before=0.5e-9):
     """Periods read, wrong periods and spells of two non-neighbours high, each a list of findings."""
     time = vectors.get("time")
     if time is None or len(time) < 2 or numpy.any(numpy.diff(time) <= 0):
         raise SequenceError("the record's time is missing, too short or not increasing")
     supply = stress.voltage(vectors, "vdd")
     half = numpy.broadcast_to(supply, time.shape) / 2
-    outputs = numpy.array([stress.voltage(vectors, name) for name in OUTPUTS])
-    high = outputs > half
+    names = list(outputs)
+    high = numpy.array([stress.voltage(vectors, name) for name in names]) > half
     clock = stress.voltage(vectors, "clk")
     edges = rising_edges(time, clock, float(numpy.median(half)))
     edges = edges[edges >= start]
-    if len(edges) < LEAST_PERIODS + 1:
-        raise SequenceError(f"{max(len(edges) - 1, 0)} clock periods after {start * 1e9:g} ns, fewer than {LEAST_PERIODS}")
-    wrong, previous = [], None
+    least = LEAST_STATES * clocks
+    if len(edges) < least + 1:
+        raise SequenceError(f"{max(len(edges) - 1, 0)} clock periods after {start * 1e9:g} ns, fewer than {least}")
+    # held counts the periods of the present output. The first run after the start or after a wrong
+    # period is partial, so it may be short but not long.
+    wrong, previous, held, partial = [], None, 0, True
     for first, last in zip(edges[:-1], edges[1:]):
         at = last - before
         k = int(numpy.searchsorted(time, at))
         lit = [n for n in range(6) if high[n, k]]
         if len(lit) != 1:
-            wrong.append(f"{', '.join(OUTPUTS[n] for n in lit) or 'no output'} high at {at * 1e9:.2f} ns")
+            wrong.append(f"{', '.join(names[n] for n in lit) or 'no output'} high at {at * 1e9:.2f} ns")
             previous = None
             continue
-        if previous is not None and lit[0] != (previous + 1) % 6:
-            wrong.append(f"{OUTPUTS[lit[0]]} after {OUTPUTS[previous]} at {at * 1e9:.2f} ns")
-        previous = lit[0]
+        now = lit[0]
+        if previous is None:
+            held, partial = 1, True
+        elif now == previous:
+            held += 1
+            if held == clocks + 1:
+                wrong.append(f"{names[now]} high for more than {clocks} periods at {at * 1e9:.2f} ns")
+        elif now == (previous + 1) % 6:
+            if not partial and held < clocks:
+                wrong.append(f"{names[previous]} high for {held} periods, not {clocks}, before {at * 1e9:.2f} ns")
+            held, partial = 1, False
+        else:
+            wrong.append(f"{names[now]} after {names[previous]} at {at * 1e9:.2f} ns")
+            held, partial = 1, True
+        previous = now
     after = time >= edges[0]
     both = numpy.zeros(time.shape, dtype=bool)
     for first in range(6):
@@ -68,7 +86,7 @@ def check(vectors, start, before=0.5e-9):
                 both |= high[first] & high[second]
     both &= after
     opens = numpy.nonzero(both & ~numpy.concatenate(([False], both[:-1])))[0]
-    spells = [f"two non-neighbours high from {time[k] * 1e9:.3f} ns" for k in opens]
+    spells = [f"two non-neighbours of {names[0]} to {names[-1]} high from {time[k] * 1e9:.3f} ns" for k in opens]
     return len(edges) - 1, wrong, spells
 
 
@@ -78,13 +96,18 @@ def main(argv=None):
     parser.add_argument("--raw", default="sequence.raw")
     parser.add_argument("--start", type=float, default=30e-9, help="first clock edge read, after the reset and its synchroniser")
     arguments = parser.parse_args(argv)
+    periods, wrong, spells = {}, [], []
     try:
         vectors = stress.read_raw(Path(arguments.folder) / arguments.raw)
-        periods, wrong, spells = check(vectors, arguments.start)
+        for channel, (outputs, clocks) in CHANNELS.items():
+            periods[channel], channel_wrong, channel_spells = check(vectors, arguments.start, outputs, clocks)
+            wrong += channel_wrong
+            spells += channel_spells
     except (SequenceError, stress.StressError, ValueError) as error:
         print(f"Error: sequence: {error}", file=sys.stderr)
         return 1
-    print(f"periods = {periods}")
+    for channel in CHANNELS:
+        print(f"periods_{channel} = {periods[channel]}")
     print(f"steps_wrong = {len(wrong)}")
     print(f"non_neighbour_spells = {len(spells)}")
     print(f"faults = {len(wrong) + len(spells)}")

@@ -16,13 +16,13 @@ export HOLD_SLACK_MARGIN = 0.0
 # A block inside the macro: its outputs drive the generator's slices beside it and are no chip pins.
 export DONT_BUFFER_PORTS = 1
 
-# Five flops take one clock buffer: the tree that TritonCTS builds is cut back to its root, and hold is
+# Six flops take one clock buffer: the tree that TritonCTS builds is cut back to its root, and hold is
 # repaired after that.
 export CTS_ARGS = -repair_clock_nets -buf_list sky130_fd_sc_hd__clkbuf_2 -dont_use_dummy_load
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLARIX_ROOT)/flow/post_cts.tcl
 
-# Sixteen cells in a small die
+# Twenty cells in a small die
 export DIE_AREA = 0 0 60 60
 export CORE_AREA = 8.28 8.16 51.52 51.68
 export PLACE_DENSITY = 0.4

@@ -1,4 +1,4 @@
-# Five flops need one clock buffer. TritonCTS always builds an H-tree of three, so its branch buffers
+# Six flops need one clock buffer. TritonCTS always builds an H-tree of three, so its branch buffers
 # are taken out here and their flops moved onto the root buffer's net, before hold is repaired.
 set block [ord::get_db_block]
 set root [$block findInst clkbuf_0_clk]

@@ -3,11 +3,12 @@
 // codes outside the count, 010 and 101, decode to one output each, so no register value sets two outputs.
 // The middle bit takes the majority of the low bit, itself and the inverted high bit, so that either
 // illegal code loads a legal one at the next rising clk edge. Reset asserts at once and is released
-// through a two-flop synchroniser.
+// through a two-flop synchroniser. With bw high each state lasts two clock periods (fS = 100 MHz).
 
 module flarix_seq (
     input  logic clk,
     input  logic rst_n,
+    input  logic bw,
     output logic s1,
     output logic s2,
     output logic s3,
@@ -32,6 +33,21 @@ module flarix_seq (
         end
     end
 
+    // Held for one extra clock
+    // bw is read only at an edge that moves the count, so the state that edge begins lasts two clocks when
+    // bw is high, and the edge that follows takes no bw at all. A change of bw never shortens or splits a
+    // state. bw comes from a pin asynchronous to clk, but a Johnson step moves one bit, so an unsettled
+    // hold_q can only give a state of one clock or two, never a code outside the count.
+    logic hold_q;
+
+    always_ff @(posedge clk or negedge sync2_q) begin
+        if (!sync2_q) begin
+            hold_q <= 1'b0;
+        end else begin
+            hold_q <= bw & ~hold_q;
+        end
+    end
+
     // Johnson count, s1 to s6 at 000, 001, 011, 111, 110, 100
     // The middle bit's majority term takes 010 to 111 and 101 to 000, and equals count_q[0] on the six
     // legal codes.
@@ -40,7 +56,7 @@ module flarix_seq (
     always_ff @(posedge clk or negedge sync2_q) begin
         if (!sync2_q) begin
             count_q <= 3'b000;
-        end else begin
+        end else if (!hold_q) begin
             count_q[0] <= ~count_q[2];
             count_q[1] <= (count_q[0] & count_q[1]) | (count_q[0] & ~count_q[2]) | (count_q[1] & ~count_q[2]);
             count_q[2] <= count_q[1];

@@ -8,7 +8,7 @@ xgm inp inn hp hn vbn vcmc t0 t1 t2 t3 bw vdd vss flarix_gm
 xcore hp hn outp outn ph1 ph2 ph3 ph4 ph5 ph6 ph1b ph2b ph3b ph4b ph5b ph6b vdd vss flarix_core
 xgenerator s1 s2 s3 s4 s5 s6 ph1 ph2 ph3 ph4 ph5 ph6 ph1b ph2b ph3b ph4b ph5b ph6b rail vdd vss flarix_phasegen
 xboost clk vbn outp outn rail vdd vss flarix_boost
-xseq clk rst_n s1 s2 s3 s4 s5 s6 vdd vss flarix_seq
+xseq clk rst_n bw s1 s2 s3 s4 s5 s6 vdd vss flarix_seq
 xwires hp hn outp outn ph1 ph2 ph3 ph4 ph5 ph6 ph1b ph2b ph3b ph4b ph5b ph6b s1 s2 s3 s4 s5 s6 clk vbn rail vss flarix_path_wires
 .ends
 

@@ -27,18 +27,28 @@ def test_pins_follow_the_kit_order(module):
     instances, flops = seqnet.build(module, KIT)
     order = seqnet.read_kit_pins(KIT, {"sky130_fd_sc_hd__dfrtp_1"})["sky130_fd_sc_hd__dfrtp_1"]
     assert order == ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
-    assert instance(instances, "xreg_count_q_2") == ["clk", "count_q_1", "sync2_q", "vss", "vss", "vdd", "vdd", "count_q_2"]
+    pins = instance(instances, "xreg_count_q_2")
+    assert pins[0] == "clk" and pins[2:] == ["sync2_q", "vss", "vss", "vdd", "vdd", "count_q_2"]
     assert instance(instances, "xreg_sync1_q")[0] == "clk"
-    assert set(flops) == {"count_q_0", "count_q_1", "count_q_2", "sync1_q", "sync2_q"}
+    assert set(flops) == {"count_q_0", "count_q_1", "count_q_2", "hold_q", "sync1_q", "sync2_q"}
 
 
-def test_count_shifts_and_feeds_back_inverted(module):
+def driver(instances, net):
+    return next((kind, nodes) for _, kind, nodes in instances if nodes[-1] == net)
+
+
+def test_count_shifts_unless_held(module):
     instances, _ = seqnet.build(module, KIT)
-    assert instance(instances, "xreg_count_q_2")[1] == "count_q_1"
-    inverted = instance(instances, "xreg_count_q_0")[1]
-    driver = next(nodes for name, kind, nodes in instances if nodes[-1] == inverted)
-    assert driver[0] == "count_q_2"
-    assert any(kind == "sky130_fd_sc_hd__inv_1" and nodes[-1] == inverted for _, kind, nodes in instances)
+    # mux2 pins A0 A1 S: the high bit takes the middle bit, or keeps its own while the hold flop is high
+    kind, nodes = driver(instances, instance(instances, "xreg_count_q_2")[1])
+    assert kind == "sky130_fd_sc_hd__mux2_1" and nodes[:3] == ["count_q_1", "count_q_2", "hold_q"]
+
+
+def test_hold_flop_takes_bw_only_after_a_move(module):
+    instances, _ = seqnet.build(module, KIT)
+    # nor2b pins A B_N: high when the hold flop is low and bw is high
+    kind, nodes = driver(instances, instance(instances, "xreg_hold_q")[1])
+    assert kind == "sky130_fd_sc_hd__nor2b_1" and nodes[:2] == ["hold_q", "bw"]
 
 
 def test_codes_are_a_johnson_count():
@@ -101,6 +111,10 @@ def test_nodeset_selects_one_state(module, tmp_path):
     assert ".nodeset v(xpath.xseq.xreg_count_q_0.a_1283_21#)={(state==2)+(state==3)+(state==4) > 0 ? 0 : vdd}" in text
     assert ".nodeset v(xpath.xseq.xreg_sync2_q.a_1108_47#)={vdd}" in text
     assert ".nodeset v(xpath.xgenerator.xslice3.en)={state==3 ? vdd : 0}" in text
+    # the hold flop is low in either channel and its master follows the deck's bw
+    assert ".nodeset v(xpath.xseq.xreg_hold_q.a_1108_47#)=0" in text
+    assert ".nodeset v(xpath.xseq.xreg_hold_q.a_761_289#)={bw > 0.5 ? vdd : 0}" in text
+    assert ".nodeset v(xpath.xseq.xreg_hold_q.a_543_47#)={bw > 0.5 ? 0 : vdd}" in text
 
 
 def test_nodeset_holds_the_clamp_and_the_boost_off(module, tmp_path):
@@ -148,11 +162,11 @@ def test_nodeset_of_other_flops_fails(module, tmp_path):
 def extraction(path, drop=None):
     """A flat extraction holding every inner flop node that the nodeset names, as signoff names them."""
     nets = []
-    for qname in list(seqnet.SYNC_BITS) + list(seqnet.COUNT_BITS):
+    for qname in list(seqnet.SYNC_BITS) + [seqnet.HOLD_BIT] + list(seqnet.COUNT_BITS):
         for nodes in seqnet.FLOP_NODES["sky130_fd_sc_hd__dfrtp_1"].values():
             nets += [seqnet.extracted_name(f"xreg_{qname}", node) for node in nodes]
     nets = [net for net in nets if net != drop]
-    lines = ["* flarix_seq, extracted by Magic", ".subckt flarix_seq clk rst_n s1 s2 s3 s4 s5 s6 vdd vss"]
+    lines = ["* flarix_seq, extracted by Magic", ".subckt flarix_seq clk rst_n bw s1 s2 s3 s4 s5 s6 vdd vss"]
     lines += [f"X{k} {net} clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15" for k, net in enumerate(nets)]
     lines += ["C0 s1 vss 0.5f", ".ends"]
     path.write_text("\n".join(lines) + "\n")
