@@ -2,7 +2,7 @@
 // The state is a three-bit Johnson count whose six codes each decode to one output s1 to s6, and the two
 // codes outside the count, 010 and 101, decode to one output each, so no register value sets two outputs.
 // The middle bit takes the majority of the low bit, itself and the inverted high bit, so that either
-// illegal code loads a legal one at the next rising clk edge. Reset asserts at once and is released
+// illegal code loads a legal one at the count's next move. Reset asserts at once and is released
 // through a two-flop synchroniser. With bw high each state lasts two clock periods (fS = 100 MHz).
 
 module flarix_seq (
