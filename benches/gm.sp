@@ -6,7 +6,7 @@ Flarix transconductor gain, trim and distortion
 .include spice/flarix_cmfb.spice
 .include benches/ring_standin.spice
 
-.param b0=0 b1=0 b2=0 b3=1 vid=0 adif=0
+.param b0=0 b1=0 b2=0 b3=1 vid=0 adif=0 bw=0 ai=1 ah=0
 vdd vdd 0 {vdd}
 vddb vdd vddb 0
 vddg vdd vddg 0
@@ -16,24 +16,26 @@ vt0 t0 0 {vdd*b0}
 vt1 t1 0 {vdd*b1}
 vt2 t2 0 {vdd*b2}
 vt3 t3 0 {vdd*b3}
-* 2 MHz channel
-vbw bw 0 0
+* channel, high for the 1 MHz channel
+vbw bw 0 {vdd*bw}
 * differential input around 0.8 V
-vip inp 0 dc {0.8+vid/2} ac 0.5 sin({0.8+vid/2} {adif/4} 1Meg)
-vin inn 0 dc {0.8-vid/2} ac -0.5 sin({0.8-vid/2} {-adif/4} 1Meg)
+vip inp 0 dc {0.8+vid/2} ac {ai/2} sin({0.8+vid/2} {adif/4} 1Meg)
+vin inn 0 dc {0.8-vid/2} ac {-ai/2} sin({0.8-vid/2} {-adif/4} 1Meg)
 
 * transconductor with its loop and the stand-in load
 xb vbn vddb 0 flarix_bias
 xg inp inn hp hn vbn vcmc t0 t1 t2 t3 bw vddg 0 flarix_gm
 xc hp hn vcm vbn vcmc bw vddc 0 flarix_cmfb
-xring hp hn 0 flarix_ring_standin
+* R = 1/(fS CS), 12.5 kOhm or 25 kOhm
+xring hp hn 0 flarix_ring_standin length={76 + 77.2 * bw}
 
-* second copy with its outputs held at 0.9 V gives the short-circuit output current
+* second copy with its outputs held at 0.9 V gives the short-circuit output current, and with them
+* driven, the loss at H
 xb2 vbn2 vdd 0 flarix_bias
 xg2 inp inn sp sn vbn2 vcmc2 t0 t1 t2 t3 bw vdd 0 flarix_gm
 xc2 sp sn vcm vbn2 vcmc2 bw vdd 0 flarix_cmfb
-vsp sp 0 0.9
-vsn sn 0 0.9
+vsp sp 0 dc 0.9 ac {ah/2}
+vsn sn 0 dc 0.9 ac {-ah/2}
 
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14
 .control
@@ -42,20 +44,35 @@ set wr_singlescale
 set wr_vecnames
 save hp hn vcmc vbn vsp#branch vsn#branch vdd#branch vddb#branch vddg#branch vddc#branch
 
-* supply currents and common mode at code 8
-alterparam b3=1
+* both channels, 2 MHz first
+foreach channel 0 1
+alterparam bw = $channel
+alterparam ai = 1
+alterparam ah = 0
+alterparam b0 = 0
+alterparam b1 = 0
+alterparam b2 = 0
+alterparam b3 = 1
 reset
 op
-let idd_gm_ua = vddg#branch*1e6
-let idd_cmfb_ua = vddc#branch*1e6
-let idd_bias_ua = vddb#branch*1e6
-let cm_error_mv = ((v(hp)+v(hn))/2-0.9)*1000
-print idd_gm_ua idd_cmfb_ua idd_bias_ua cm_error_mv
+if $channel = 0
+  let idd_gm_ua = vddg#branch*1e6
+  let idd_cmfb_ua = vddc#branch*1e6
+  let idd_bias_ua = vddb#branch*1e6
+  let cm_error_mv = ((v(hp)+v(hn))/2-0.9)*1000
+  print idd_gm_ua idd_cmfb_ua idd_bias_ua cm_error_mv
+else
+  let idd_gm_1mhz_ua = vddg#branch*1e6
+  let idd_cmfb_1mhz_ua = vddc#branch*1e6
+  let cm_error_1mhz_mv = ((v(hp)+v(hn))/2-0.9)*1000
+  print idd_gm_1mhz_ua idd_cmfb_1mhz_ua cm_error_1mhz_mv
+end
 
 * gain and Gm over the sixteen codes
 setplot const
 let gdb = vector(16)*0
 let gms = vector(16)*0
+let ghs = 0
 let c = 0
 while c < 16
   let b = c%2
@@ -73,25 +90,67 @@ while c < 16
   destroy
   let c = c + 1
 end
-let gm_code0_ms = gms[0]
-let gm_code8_ms = gms[8]
-let gm_code15_ms = gms[15]
-let gain_code0_db = gdb[0]
-let gain_code8_db = gdb[8]
-let gain_code15_db = gdb[15]
-* Spans from the trim's centre code, 9, to codes 0 and 15. Code 8 keeps the nominal gain.
-let centre_code = 9
-let gain_code9_db = gdb[9]
-let span_low_db = gdb[9] - gdb[0]
-let span_high_db = gdb[15] - gdb[9]
+* loss at H, the output conductance per side with H held at 0.9 V and driven, code 8, times R
+alterparam b0 = 0
+alterparam b1 = 0
+alterparam b2 = 0
+alterparam b3 = 1
+alterparam ai = 0
+alterparam ah = 1
+reset
+ac lin 1 1k 1k
+let const.ghs = real(vsn#branch - vsp#branch)
+destroy
+setplot const
 let steps = gdb[1,15] - gdb[0,14]
-let step_max_db = vecmax(steps)
-let step_min_db = vecmin(steps)
-print gm_code0_ms gm_code8_ms gm_code15_ms
-print gain_code0_db gain_code8_db gain_code9_db gain_code15_db
-print centre_code
-print span_low_db span_high_db step_max_db step_min_db
-print steps
+* Spans from the trim's centre code, 9, to codes 0 and 15. Code 8 keeps the nominal gain.
+if $channel = 0
+  let gm_code0_ms = gms[0]
+  let gm_code8_ms = gms[8]
+  let gm_code15_ms = gms[15]
+  let gain_code0_db = gdb[0]
+  let gain_code8_db = gdb[8]
+  let gain_code15_db = gdb[15]
+  let centre_code = 9
+  let gain_code9_db = gdb[9]
+  let span_low_db = gdb[9] - gdb[0]
+  let span_high_db = gdb[15] - gdb[9]
+  let step_max_db = vecmax(steps)
+  let step_min_db = vecmin(steps)
+  let ghr_code8 = ghs * 12.5e3
+  print gm_code0_ms gm_code8_ms gm_code15_ms
+  print gain_code0_db gain_code8_db gain_code9_db gain_code15_db
+  print centre_code
+  print span_low_db span_high_db step_max_db step_min_db
+  print ghr_code8
+  print steps
+  let gdb_2mhz = gdb
+else
+  let gm_code0_1mhz_ms = gms[0]
+  let gm_code8_1mhz_ms = gms[8]
+  let gm_code15_1mhz_ms = gms[15]
+  let gain_code0_1mhz_db = gdb[0]
+  let gain_code8_1mhz_db = gdb[8]
+  let gain_code9_1mhz_db = gdb[9]
+  let gain_code15_1mhz_db = gdb[15]
+  let span_low_1mhz_db = gdb[9] - gdb[0]
+  let span_high_1mhz_db = gdb[15] - gdb[9]
+  let step_max_1mhz_db = vecmax(steps)
+  let step_min_1mhz_db = vecmin(steps)
+  let ghr_code8_1mhz = ghs * 25e3
+  * the 1 MHz channel's gain at code 9 less the 2 MHz channel's, each on its own R
+  let centre_offset_1mhz_db = gdb[9] - gdb_2mhz[9]
+  print gm_code0_1mhz_ms gm_code8_1mhz_ms gm_code15_1mhz_ms
+  print gain_code0_1mhz_db gain_code8_1mhz_db gain_code9_1mhz_db gain_code15_1mhz_db
+  print span_low_1mhz_db span_high_1mhz_db step_max_1mhz_db step_min_1mhz_db
+  print ghr_code8_1mhz centre_offset_1mhz_db
+  let steps_1mhz = steps
+  print steps_1mhz
+end
+end
+alterparam bw = 0
+alterparam ai = 1
+alterparam ah = 0
 
 * distortion, 100 mVpp differential, 1 MHz, one coherent period after 2 us, read by flarix.post
 * Code 8 is the trimmed code at tt, code 15 and code 0 those of ss_cold and ff_hot.

@@ -213,8 +213,8 @@ def cmloop(folder, arguments):
             loop = measure.loop_gain((measure.column(voltage, "v(vcmc_driver)"), measure.column(voltage, "v(vcmc_load)")),
                                      (driver, 1 - driver))
             margin, crossing = measure.phase_margin(frequency, loop)
-            print(f"pm_deg = {margin:.3f}")
-            print(f"crossover_mhz = {crossing / 1e6:.4f}")
+            print(f"pm{arguments.suffix}_deg = {margin:.3f}")
+            print(f"crossover{arguments.suffix}_mhz = {crossing / 1e6:.4f}")
             if worst is None or margin < worst[0]:
                 worst = (margin, code, state)
     print(f"note: the smallest margin, {worst[0]:.2f} degrees, is at code {worst[1]}" + f" in phase {worst[2]}" * bool(worst[2]))
@@ -386,6 +386,7 @@ def main(argv=None):
     one.add_argument("--codes", type=codes, default="0-15")
     one.add_argument("--states", type=codes, default="1-6", help="held phases; 0 where no clock is held")
     one.add_argument("--stem", default="cmloop", help="records are STEM_codeC_stateS_voltage.txt and _current.txt")
+    one.add_argument("--suffix", default="", help="added to each figure's name, as in pm_1mhz_deg")
     one = benches.add_parser("gm")
     one.add_argument("--codes", type=codes, default="8,15,0")
     one.add_argument("--tone-hz", type=float, default=1e6)

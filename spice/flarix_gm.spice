@@ -15,33 +15,62 @@ xkr ny nr vss sky130_fd_pr__res_high_po w=1 l=50
 * offset current in and out, 10 uA
 xkp vcas vbl vdd vdd sky130_fd_pr__pfet_01v8 w=6.85 l=2 ad=1.99 as=1.99 pd=14.28 ps=14.28 nf=1
 xks nr vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
-* split tails, 17.8 times the bias diode
-xt1 sa vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=320 l=1 ad=92.8 as=92.8 pd=640.58 ps=640.58 nf=4
-xt2 sb vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=320 l=1 ad=92.8 as=92.8 pd=640.58 ps=640.58 nf=4
+* split tails, 17.8 times the bias diode in the 2 MHz channel
+* Each tail is two halves, and the mode half turns off in the 1 MHz channel.
+xt1 sa vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 nf=2
+xt2 sb vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 nf=2
+xtm1 sa vbnm vss vss sky130_fd_pr__nfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 nf=2
+xtm2 sb vbnm vss vss sky130_fd_pr__nfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 nf=2
 * degeneration, fixed part, for Gm near 0.87 mS at code 8
+* xrfb is shortened by the mode switch's on-resistance, which sits in series in the 2 MHz channel.
 xrfa sa n1 vss sky130_fd_pr__res_high_po w=10 l=3.14
-xrfb n5 sb vss sky130_fd_pr__res_high_po w=10 l=3.14
+xrfb n6 sb vss sky130_fd_pr__res_high_po w=10 l=2.94
+* mode segment, in the 1 MHz channel only
+* Sized so that the 1 MHz channel's untrimmed gain on 25 kOhm sits at code 9 like the 2 MHz channel's.
+xrm n5 n6 vss sky130_fd_pr__res_high_po w=10 l=12.8
+* mode switch, about 3 Ohm
+xsm n5 bwb n6 vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58 nf=2
 * trim segments, weights near 8 4 2 1
 * The lengths sit a little off binary so that the steps in dB stay under 0.5 dB at the top while codes
 * 0 and 15 reach 2.6 dB from code 9.
-xr3a n1 n12 vss sky130_fd_pr__res_high_po w=10 l=4.67
-xr3b n12 n2 vss sky130_fd_pr__res_high_po w=10 l=4.67
-xr2 n2 n3 vss sky130_fd_pr__res_high_po w=10 l=5
-xr1a n3 n4 vss sky130_fd_pr__res_high_po w=10 l=4.82
-xr1b n3 n4 vss sky130_fd_pr__res_high_po w=10 l=4.82
-xr0a n4 n5 vss sky130_fd_pr__res_high_po w=10 l=4.63
-xr0b n4 n5 vss sky130_fd_pr__res_high_po w=10 l=4.63
-xr0c n4 n5 vss sky130_fd_pr__res_high_po w=10 l=4.63
-xr0d n4 n5 vss sky130_fd_pr__res_high_po w=10 l=4.63
+* Each segment is two pieces in series. The second is the landed segment, shorted by a mode switch in the
+* 2 MHz channel. The first is the landed segment less that switch's on-resistance, equal to the trim
+* switch's. So every step is the landed one in the 2 MHz channel and exactly twice it in the 1 MHz channel.
+xr3a n1 n12 vss sky130_fd_pr__res_high_po w=10 l=3.768
+xr3b n12 n2m vss sky130_fd_pr__res_high_po w=10 l=3.768
+xr3c n2m n13 vss sky130_fd_pr__res_high_po w=10 l=4.739
+xr3d n13 n2 vss sky130_fd_pr__res_high_po w=10 l=4.739
+xr2a n2 n3m vss sky130_fd_pr__res_high_po w=10 l=4.036
+xr2b n3m n3 vss sky130_fd_pr__res_high_po w=10 l=5.075
+xr1a n3 n4m vss sky130_fd_pr__res_high_po w=10 l=3.889
+xr1b n3 n4m vss sky130_fd_pr__res_high_po w=10 l=3.889
+xr1c n4m n4 vss sky130_fd_pr__res_high_po w=10 l=4.892
+xr1d n4m n4 vss sky130_fd_pr__res_high_po w=10 l=4.892
+xr0a n4 n5m vss sky130_fd_pr__res_high_po w=10 l=3.735
+xr0b n4 n5m vss sky130_fd_pr__res_high_po w=10 l=3.735
+xr0c n4 n5m vss sky130_fd_pr__res_high_po w=10 l=3.735
+xr0d n4 n5m vss sky130_fd_pr__res_high_po w=10 l=3.735
+xr0e n5m n5 vss sky130_fd_pr__res_high_po w=10 l=4.698
+xr0f n5m n5 vss sky130_fd_pr__res_high_po w=10 l=4.698
+xr0g n5m n5 vss sky130_fd_pr__res_high_po w=10 l=4.698
+xr0h n5m n5 vss sky130_fd_pr__res_high_po w=10 l=4.698
 * trim switches, on-resistance a tenth of each segment
-* Widths scale inversely with the segment.
+* Widths scale inversely with the segment. Each spans both pieces of its segment.
 xs3 n1 t3 n2 vss sky130_fd_pr__nfet_01v8_lvt w=11.75 l=0.15 ad=3.41 as=3.41 pd=24.08 ps=24.08 nf=1
 xs2 n2 t2 n3 vss sky130_fd_pr__nfet_01v8_lvt w=21.95 l=0.15 ad=6.37 as=6.37 pd=44.48 ps=44.48 nf=1
 xs1 n3 t1 n4 vss sky130_fd_pr__nfet_01v8_lvt w=45.5 l=0.15 ad=13.19 as=13.19 pd=91.58 ps=91.58 nf=1
 xs0 n4 t0 n5 vss sky130_fd_pr__nfet_01v8_lvt w=94.8 l=0.15 ad=27.49 as=27.49 pd=190.18 ps=190.18 nf=2
+* segment mode switches, each as its trim switch
+xsm3 n2m bwb n2 vss sky130_fd_pr__nfet_01v8_lvt w=11.75 l=0.15 ad=3.41 as=3.41 pd=24.08 ps=24.08 nf=1
+xsm2 n3m bwb n3 vss sky130_fd_pr__nfet_01v8_lvt w=21.95 l=0.15 ad=6.37 as=6.37 pd=44.48 ps=44.48 nf=1
+xsm1 n4m bwb n4 vss sky130_fd_pr__nfet_01v8_lvt w=45.5 l=0.15 ad=13.19 as=13.19 pd=91.58 ps=91.58 nf=1
+xsm0 n5m bwb n5 vss sky130_fd_pr__nfet_01v8_lvt w=94.8 l=0.15 ad=27.49 as=27.49 pd=190.18 ps=190.18 nf=2
 * fixed loads, Vdsat 0.25 V, long for output resistance
-xl1 outp vbl vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58 nf=2
-xl2 outn vbl vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58 nf=2
+* Each is two halves, and the mode half turns off in the 1 MHz channel.
+xl1 outp vbl vdd vdd sky130_fd_pr__pfet_01v8 w=87 l=2 ad=25.23 as=25.23 pd=174.58 ps=174.58 nf=1
+xl2 outn vbl vdd vdd sky130_fd_pr__pfet_01v8 w=87 l=2 ad=25.23 as=25.23 pd=174.58 ps=174.58 nf=1
+xlm1 outp vblm vdd vdd sky130_fd_pr__pfet_01v8 w=113 l=2 ad=32.77 as=32.77 pd=226.58 ps=226.58 nf=1
+xlm2 outn vblm vdd vdd sky130_fd_pr__pfet_01v8 w=113 l=2 ad=32.77 as=32.77 pd=226.58 ps=226.58 nf=1
 * steering pair, twice the error amplifier diode
 xc1 outp vcmc vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.75 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1
 xc2 outn vcmc vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.75 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1
@@ -52,5 +81,19 @@ xrp2 vbl inn nr vss sky130_fd_pr__nfet_01v8_lvt w=4.7 l=0.35 ad=1.36 as=1.36 pd=
 xrt1 nr vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 xrt2 nr vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 * load diode, sized for 290 uA of fixed load at 320 uA of tail
+* The replica and this diode stay whole in the 1 MHz channel, and the loads halve with the tails.
+* Halving the diode into two 6.8 um devices moved the mirror by its narrow-width effect and the output
+* common mode by 14 mV.
 xld vbl vbl vdd vdd sky130_fd_pr__pfet_01v8 w=13.6 l=2 ad=3.94 as=3.94 pd=27.78 ps=27.78 nf=1
+* channel inverter, minimum
+xbwn bwb bw vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+xbwp bwb bw vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+* mode gate of the tail halves, passed from vbn or pulled low
+* About 3 pF of gate behind a few hundred Ohm settles in a few ns, and the gate carries no DC.
+xgn vbn bwb vbnm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xgd vbnm bw vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+* mode gate of the load halves, passed from vbl or pulled high
+* vbl sits near 0.5 V, too low for a pfet to pass, so the pass device is an nfet.
+xgp vbl bwb vblm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xgu vblm bwb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 .ends

@@ -263,7 +263,7 @@ def test_cmstep_with_a_missing_or_garbled_record_fails(tmp_path, capsys):
     assert "not numbers" in err
 
 
-def loop_files(folder, code, state, gain, second_pole):
+def loop_files(folder, code, state, gain, second_pole, stem="cmloop"):
     """A single-pole driver of output impedance 10 kOhm into a 100 fF gate, with a second pole."""
     frequency = numpy.logspace(3, 10, 141)
     s = 2j * math.pi * frequency
@@ -274,10 +274,10 @@ def loop_files(folder, code, state, gain, second_pole):
     v_driver = v_load - 1
     node = 1 / (1 / load + (1 + forward) / output)
     i_driver = node * (1 + forward) / output
-    write(folder / f"cmloop_code{code}_state{state}_voltage.txt",
+    write(folder / f"{stem}_code{code}_state{state}_voltage.txt",
           ["frequency", "v(vcmc_driver)", "v(vcmc_driver)", "v(vcmc_load)", "v(vcmc_load)"],
           [frequency, v_driver.real, v_driver.imag, v_load.real, v_load.imag])
-    write(folder / f"cmloop_code{code}_state{state}_current.txt",
+    write(folder / f"{stem}_code{code}_state{state}_current.txt",
           ["frequency", "i(vprobe)", "i(vprobe)"], [frequency, i_driver.real, i_driver.imag])
 
 
@@ -295,6 +295,31 @@ def test_cmloop_prints_every_margin_and_names_the_worst(tmp_path, capsys):
         assert margin == pytest.approx(measure.phase_margin(frequency, exact)[0], abs=0.01)
     assert margins[0] > margins[1] + 20
     assert "phase 2" in out
+
+
+def test_cmloop_second_channel_reads_its_own_records_under_its_own_names(tmp_path, capsys):
+    # The 2 MHz records hold the better loop, so a swapped stem would show as a margin 20 degrees high.
+    loop_files(tmp_path, 0, 0, 1000, 5e8, stem="cmfb")
+    loop_files(tmp_path, 0, 0, 1000, 3e7, stem="cmfb_1mhz")
+    arguments = ["--folder", str(tmp_path), "cmloop", "--codes", "0", "--states", "0"]
+    code, out, _ = run(capsys, arguments + ["--stem", "cmfb"])
+    assert code == 0
+    first = figures(out, "pm_deg")
+    code, out, _ = run(capsys, arguments + ["--stem", "cmfb_1mhz", "--suffix", "_1mhz"])
+    assert code == 0
+    assert figures(out, "pm_deg") == []
+    second = figures(out, "pm_1mhz_deg")
+    assert len(first) == len(second) == 1
+    assert first[0] > second[0] + 20
+    assert len(figures(out, "crossover_1mhz_mhz")) == 1
+
+
+def test_cmloop_second_channel_missing_record_fails(tmp_path, capsys):
+    loop_files(tmp_path, 0, 0, 1000, 5e8, stem="cmfb")
+    code, _, err = run(capsys, ["--folder", str(tmp_path), "cmloop", "--stem", "cmfb_1mhz", "--suffix", "_1mhz",
+                                "--codes", "0", "--states", "0"])
+    assert code == 1
+    assert "cmfb_1mhz" in err
 
 
 def test_cmloop_missing_state_fails(tmp_path, capsys):

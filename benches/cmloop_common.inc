@@ -1,0 +1,100 @@
+* Common-mode loop deck shared by the cmloop and cmloop_1mhz benches, which set bw
+.include spice/flarix_top.spice
+.include benches/drive.spice
+.include build/seq/flarix_seq_nodeset.spice
+
+* the macro's wiring, opened at vcmc between the CMFB and the transconductor
+xpath inp inn hp hn outp outn clk rst_n t0 t1 t2 t3 bw vbn vcmc_load vdd 0 flarix_path
+xcmfb hp hn vcm vbn vcmc_driver bw vdd 0 flarix_cmfb
+xwires vcmc_driver 0 flarix_top_wires
+
+* Middlebrook's injections, one at a time
+vprobe vcmc_load vcmc_driver dc 0 ac 1
+iprobe 0 vcmc_load dc 0 ac 0
+
+* Initial guesses for the analog part. Without them the first Newton solve fails, ngspice falls
+* back to gmin stepping, which drops the sequencer's nodeset, and every state collapses to state 1.
+* The bias and vcmc guesses come from a first operating point at the same corner, because values
+* from one corner send another into gmin stepping.
+.param guess_vbn=0.55 guess_vbp=0.5 guess_vcmc=0.64 guess_vbl=0.48
+* At ss_cold the boost's detector, hold and rail limit need more than the default 100 Newton iterations,
+* and gmin stepping after them dropped the nodeset of state 2, so the limit is raised.
+.options itl1=1000
+.nodeset v(hp)=0.9 v(hn)=0.9 v(outp)=0.9 v(outn)=0.9 v(xpath.xcore.mp)=0.9 v(xpath.xcore.mn)=0.9
+.nodeset v(xpath.xcore.unit0)=0.9 v(xpath.xcore.unit1)=0.9 v(xpath.xcore.unit2)=0.9
+.nodeset v(xpath.xcore.unit3)=0.9 v(xpath.xcore.unit4)=0.9 v(xpath.xcore.unit5)=0.9
+.nodeset v(vbn)={guess_vbn} v(xpath.xbias.vbp)={guess_vbp} v(vcmc_driver)={guess_vcmc} v(vcmc_load)={guess_vcmc}
+* the transconductor's and CMFB's channel nodes, which follow bw
+.nodeset v(xpath.xgm.vbl)={guess_vbl} v(xpath.xgm.vbnm)={guess_vbn * (1 - bw)} v(xpath.xgm.vblm)={guess_vbl * (1 - bw) + vdd * bw}
+.nodeset v(xpath.xgm.bwb)={vdd * (1 - bw)} v(xcmfb.bwb)={vdd * (1 - bw)}
+
+vsupply vdd 0 {vdd}
+vsignalp sourcep 0 0.8
+vsignaln sourcen 0 0.8
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* first operating point, in whatever state it lands, for the analog guesses
+op
+let guess_vbn = v(vbn)
+let guess_vbp = v(xpath.xbias.vbp)
+let guess_vcmc = v(vcmc_driver)
+let guess_vbl = v(xpath.xgm.vbl)
+alterparam guess_vbn = $&guess_vbn
+alterparam guess_vbp = $&guess_vbp
+alterparam guess_vcmc = $&guess_vcmc
+alterparam guess_vbl = $&guess_vbl
+destroy all
+
+foreach trim_code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam code = $trim_code
+  foreach held 1 2 3 4 5 6
+    alterparam state = $held
+    reset
+    op
+    let supply = v(vdd)
+    let lines_high = 0
+    let lines_wrong = 0
+    foreach line 1 2 3 4 5 6
+      let level = v(xpath.ph{$line})
+      let complement = v(xpath.ph{$line}b)
+      if level > 0.9 * supply
+        let lines_high = lines_high + 1
+        if complement > 0.1 * supply
+          let lines_wrong = lines_wrong + 1
+        end
+        if $line ne $held
+          let lines_wrong = lines_wrong + 1
+        end
+      else
+        if level > 0.1 * supply
+          let lines_wrong = lines_wrong + 1
+        end
+        if complement < 0.9 * supply
+          let lines_wrong = lines_wrong + 1
+        end
+      end
+    end
+    if lines_high ne 1
+      echo "cmloop: code $trim_code, state $held holds $&lines_high phase lines high, not one"
+      quit 1
+    end
+    if lines_wrong ne 0
+      echo "cmloop: code $trim_code, state $held has $&lines_wrong phase lines at the wrong level"
+      quit 1
+    end
+    alter vprobe acmag = 1
+    alter iprobe acmag = 0
+    ac dec 20 1k 10g
+    wrdata cmloop_code{$trim_code}_state{$held}_voltage.txt v(vcmc_driver) v(vcmc_load)
+    alter vprobe acmag = 0
+    alter iprobe acmag = 1
+    ac dec 20 1k 10g
+    wrdata cmloop_code{$trim_code}_state{$held}_current.txt i(vprobe)
+    destroy all
+  end
+end
+.endc
