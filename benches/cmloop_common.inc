@@ -27,6 +27,8 @@ iprobe 0 vcmc_load dc 0 ac 0
 * the transconductor's and CMFB's channel nodes, which follow bw
 .nodeset v(xpath.xgm.vbl)={guess_vbl} v(xpath.xgm.vbnm)={guess_vbn * (1 - bw)} v(xpath.xgm.vblm)={guess_vbl * (1 - bw) + vdd * bw}
 .nodeset v(xpath.xgm.bwb)={vdd * (1 - bw)} v(xcmfb.bwb)={vdd * (1 - bw)}
+* Without the sense resistors' middle nodes the first solve fell back to gmin stepping and lost state 2.
+.nodeset v(xcmfb.nsp)=0.9 v(xcmfb.nsn)=0.9 v(xcmfb.ns)=0.9
 
 vsupply vdd 0 {vdd}
 vsignalp sourcep 0 0.8

@@ -145,6 +145,7 @@ else
   print span_low_1mhz_db span_high_1mhz_db step_max_1mhz_db step_min_1mhz_db
   print ghr_code8_1mhz centre_offset_1mhz_db
   let steps_1mhz = steps
+  let gdb_1mhz = gdb
   print steps_1mhz
 end
 end
@@ -175,8 +176,15 @@ foreach code 8 15 0
 end
 setplot const
 
-* saturation margins with H at the window edges, 0.55 V and 1.25 V per side, code 8
-let vpk = 0.7/10^(gdb[8]/20)
+* saturation margins with H at the window edges, 0.55 V and 1.25 V per side, code 8, both channels
+* The tail and load halves read are the ones left on in the 1 MHz channel.
+foreach channel 0 1
+alterparam bw = $channel
+if $channel = 0
+  let vpk = 0.7/10^(gdb_2mhz[8]/20)
+else
+  let vpk = 0.7/10^(gdb_1mhz[8]/20)
+end
 alterparam b0 = 0
 alterparam b1 = 0
 alterparam b2 = 0
@@ -208,7 +216,13 @@ foreach sgn 1 -1
   let const.k = const.k + 1
 end
 setplot const
-let vdsat_margin_min_mv = vecmin(smin)*1000
-print vdsat_margin_min_mv
+if $channel = 0
+  let vdsat_margin_min_mv = vecmin(smin)*1000
+  print vdsat_margin_min_mv
+else
+  let vdsat_margin_min_1mhz_mv = vecmin(smin)*1000
+  print vdsat_margin_min_1mhz_mv
+end
+end
 .endc
 .end

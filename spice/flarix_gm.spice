@@ -28,14 +28,14 @@ xrfb n6 sb vss sky130_fd_pr__res_high_po w=10 l=2.94
 * mode segment, in the 1 MHz channel only
 * Sized so that the 1 MHz channel's untrimmed gain on 25 kOhm sits at code 9 like the 2 MHz channel's.
 xrm n5 n6 vss sky130_fd_pr__res_high_po w=10 l=12.8
-* mode switch, about 3 Ohm
+* mode switch, about 7 Ohm
 xsm n5 bwb n6 vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58 nf=2
 * trim segments, weights near 8 4 2 1
 * The lengths sit a little off binary so that the steps in dB stay under 0.5 dB at the top while codes
 * 0 and 15 reach 2.6 dB from code 9.
-* Each segment is two pieces in series. The second is the landed segment, shorted by a mode switch in the
-* 2 MHz channel. The first is the landed segment less that switch's on-resistance, equal to the trim
-* switch's. So every step is the landed one in the 2 MHz channel and exactly twice it in the 1 MHz channel.
+* Each segment is two pieces in series, and a mode switch as large as the trim switch shorts the second in
+* the 2 MHz channel. The two lengths are solved with both switches' on-resistance so that each step is the
+* earlier single segment's in the 2 MHz channel and twice it in the 1 MHz channel.
 xr3a n1 n12 vss sky130_fd_pr__res_high_po w=10 l=3.768
 xr3b n12 n2m vss sky130_fd_pr__res_high_po w=10 l=3.768
 xr3c n2m n13 vss sky130_fd_pr__res_high_po w=10 l=4.739
