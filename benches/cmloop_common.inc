@@ -16,7 +16,7 @@ iprobe 0 vcmc_load dc 0 ac 0
 * back to gmin stepping, which drops the sequencer's nodeset, and every state collapses to state 1.
 * The bias and vcmc guesses come from a first operating point at the same corner, because values
 * from one corner send another into gmin stepping.
-.param guess_vbn=0.55 guess_vbp=0.5 guess_vcmc=0.64 guess_vbl=0.48
+.param guess_vbn=0.55 guess_vbp=0.5 guess_vcmc=0.64 guess_vbl=0.48 guess_source=0.2
 * At ss_cold the boost's detector, hold and rail limit need more than the default 100 Newton iterations,
 * and gmin stepping after them dropped the nodeset of state 2, so the limit is raised.
 .options itl1=1000
@@ -29,6 +29,12 @@ iprobe 0 vcmc_load dc 0 ac 0
 .nodeset v(xpath.xgm.bwb)={vdd * (1 - bw)} v(xcmfb.bwb)={vdd * (1 - bw)}
 * Without the sense resistors' middle nodes the first solve fell back to gmin stepping and lost state 2.
 .nodeset v(xcmfb.nsp)=0.9 v(xcmfb.nsn)=0.9 v(xcmfb.ns)=0.9
+* the pair's sources and the degeneration's nodes, without which ss_cold fell back to gmin stepping
+.nodeset v(xpath.xgm.sa)={guess_source} v(xpath.xgm.sb)={guess_source} v(xpath.xgm.n1)={guess_source}
+.nodeset v(xpath.xgm.n12)={guess_source} v(xpath.xgm.n2m)={guess_source} v(xpath.xgm.n13)={guess_source}
+.nodeset v(xpath.xgm.n2)={guess_source} v(xpath.xgm.n3m)={guess_source} v(xpath.xgm.n3)={guess_source}
+.nodeset v(xpath.xgm.n4m)={guess_source} v(xpath.xgm.n4)={guess_source} v(xpath.xgm.n5m)={guess_source}
+.nodeset v(xpath.xgm.n5)={guess_source} v(xpath.xgm.n6)={guess_source}
 
 vsupply vdd 0 {vdd}
 vsignalp sourcep 0 0.8
@@ -45,10 +51,12 @@ let guess_vbn = v(vbn)
 let guess_vbp = v(xpath.xbias.vbp)
 let guess_vcmc = v(vcmc_driver)
 let guess_vbl = v(xpath.xgm.vbl)
+let guess_source = v(xpath.xgm.sa)
 alterparam guess_vbn = $&guess_vbn
 alterparam guess_vbp = $&guess_vbp
 alterparam guess_vcmc = $&guess_vcmc
 alterparam guess_vbl = $&guess_vbl
+alterparam guess_source = $&guess_source
 destroy all
 
 foreach trim_code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
