@@ -537,3 +537,60 @@ nfet 248.9 uA and the landed en2b inverter 253.3 uA. The lighter en2b node now r
 points at its turn-on, and the stress over every device in the powerup bench rose to 2.220 V at ff_hot
 and 1.990 V at tt (from 2.193 V and 1.978 V), at the gate to drain of the en2b inverter's nfet. That row
 stays out of reach at ff_hot, and its tt figure is now over the rating too.
+
+Sequencer ports compared by order
+---------------------------------
+
+The flow's final netlist lists its ports by name, with bw first, so flarix.seqnet rejected it as a
+netlist whose ports differ from the RTL's. The check had compared the port order, which matched only
+while the RTL's order was also alphabetical. seqnet now compares the set of ports and writes the
+subcircuit in the RTL's order.
+
+Logic bench judged a cut phase by process order
+-----------------------------------------------
+
+The first logic bench with bw flagged a phase out of turn after a deposited register value. It switched
+its phase tracking on at the same instant as the sample after a rising edge, so the order of the two
+processes decided whether the deposit's cut phase was judged. Tracking now switches only at a falling
+edge.
+
+Load halves' gate passed by a pfet
+----------------------------------
+
+The pass device of the mode half of each fixed load was first a pfet, which cannot pass vbl (near
+0.48 V at tt, below its threshold from the source side). The mode halves ran on a gate a few mV off,
+and the output common mode moved by 7 mV in the 2 MHz channel (gm bench, tt). The pass device is now an
+nfet with the complement of bw on its gate.
+
+Halved load diode moved the mirror
+----------------------------------
+
+Splitting the load diode into two 6.8 um devices, one of them switched with bw, moved the mirror by the
+narrow-width effect (a 6.8 um pfet at l = 2 carries 9% more than half of a 13.6 um one near threshold)
+and the output common mode by about 9 mV in the 2 MHz channel (gm bench, tt). The replica and its diode
+now stay whole in both channels, which costs about 10 uA in the 1 MHz channel.
+
+Loads halved exactly with the tails
+-----------------------------------
+
+With the fixed loads halved exactly with the tails, the steering pair carried half its current in the
+1 MHz channel, the error amplifier sat unbalanced and the output common mode sat 50 mV high (gm bench,
+tt). The switched part of each load is therefore a little larger than the part that stays on (113 um and
+87 um), so the loads carry 30 uA less than the tails in both channels and the steering pair keeps its
+operating point (0.39 mV at tt).
+
+New nodes without a guess dropped the held state
+------------------------------------------------
+
+With the switched transconductor and CMFB, the cmloop deck's first operating point fell back to gmin
+stepping, which dropped the sequencer's nodeset, and state 2 of code 0 came up with a phase line at the
+wrong level (cmloop and cmloop_1mhz at tt). The new nodes had no guess: the transconductor's mode gates
+and the complement of bw, and with bw high the CMFB's sense midpoints, which float behind 330 kOhm once
+their switches open. The deck now guesses them.
+
+Headroom read from the wrong channel's gain
+-------------------------------------------
+
+The gm bench first read the headroom with the swing taken from the last channel's gain at code 8, which
+after the channel loop was the 1 MHz channel's, and gm_headroom read 46.8 mV at ff_hot in place of
+42.8 mV. Each channel now takes its own gain.
