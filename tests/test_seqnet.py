@@ -29,7 +29,11 @@ def test_pins_follow_the_kit_order(module):
     assert order == ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
     pins = instance(instances, "xreg_count_q_2")
     assert pins[0] == "clk" and pins[2:] == ["sync2_q", "vss", "vss", "vdd", "vdd", "count_q_2"]
-    assert instance(instances, "xreg_sync1_q")[0] == "clk"
+    # the synchroniser's clock is held high by sync2_q once reset is released
+    assert instance(instances, "xreg_sync1_q")[0] == "sync_clk"
+    assert instance(instances, "xreg_sync2_q")[0] == "sync_clk"
+    kind, nodes = driver(instances, "sync_clk")
+    assert kind.startswith("sky130_fd_sc_hd__or2_") and sorted(nodes[:2]) == ["clk", "sync2_q"]
     assert set(flops) == {"count_q_0", "count_q_1", "count_q_2", "hold_q", "sync1_q", "sync2_q"}
 
 
