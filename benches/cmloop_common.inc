@@ -17,6 +17,7 @@ iprobe 0 vcmc_load dc 0 ac 0
 * The bias and vcmc guesses come from a first operating point at the same corner, because values
 * from one corner send another into gmin stepping.
 .param guess_vbn=0.55 guess_vbp=0.5 guess_vcmc=0.64 guess_vbl=0.48 guess_source=0.2
+.param guess_vbc=0.48 guess_vcas=0.9 guess_offset=0.37
 * At ss_cold the boost's detector, hold and rail limit need more than the default 100 Newton iterations,
 * and gmin stepping after them dropped the nodeset of state 2, so the limit is raised.
 .options itl1=1000
@@ -24,8 +25,11 @@ iprobe 0 vcmc_load dc 0 ac 0
 .nodeset v(xpath.xcore.unit0)=0.9 v(xpath.xcore.unit1)=0.9 v(xpath.xcore.unit2)=0.9
 .nodeset v(xpath.xcore.unit3)=0.9 v(xpath.xcore.unit4)=0.9 v(xpath.xcore.unit5)=0.9
 .nodeset v(vbn)={guess_vbn} v(xpath.xbias.vbp)={guess_vbp} v(vcmc_driver)={guess_vcmc} v(vcmc_load)={guess_vcmc}
+* the transconductor's bias nodes
+.nodeset v(xpath.xgm.vbl)={guess_vbl} v(xpath.xgm.vbc)={guess_vbc} v(xpath.xgm.vcas)={guess_vcas}
+.nodeset v(xpath.xgm.nr)={guess_source} v(xpath.xgm.nc)={guess_source} v(xpath.xgm.ny)={guess_offset}
 * the transconductor's and CMFB's channel nodes, which follow bw
-.nodeset v(xpath.xgm.vbl)={guess_vbl} v(xpath.xgm.vbnm)={guess_vbn * (1 - bw)} v(xpath.xgm.vblm)={guess_vbl * (1 - bw) + vdd * bw}
+.nodeset v(xpath.xgm.vbnm)={guess_vbn * (1 - bw)} v(xpath.xgm.vbr)={guess_vbn * (1 - bw)}
 .nodeset v(xpath.xgm.bwb)={vdd * (1 - bw)} v(xcmfb.bwb)={vdd * (1 - bw)}
 * Without the sense resistors' middle nodes the first solve fell back to gmin stepping and lost state 2.
 .nodeset v(xcmfb.nsp)=0.9 v(xcmfb.nsn)=0.9 v(xcmfb.ns)=0.9
@@ -52,11 +56,17 @@ let guess_vbp = v(xpath.xbias.vbp)
 let guess_vcmc = v(vcmc_driver)
 let guess_vbl = v(xpath.xgm.vbl)
 let guess_source = v(xpath.xgm.sa)
+let guess_vbc = v(xpath.xgm.vbc)
+let guess_vcas = v(xpath.xgm.vcas)
+let guess_offset = v(xpath.xgm.ny)
 alterparam guess_vbn = $&guess_vbn
 alterparam guess_vbp = $&guess_vbp
 alterparam guess_vcmc = $&guess_vcmc
 alterparam guess_vbl = $&guess_vbl
 alterparam guess_source = $&guess_source
+alterparam guess_vbc = $&guess_vbc
+alterparam guess_vcas = $&guess_vcas
+alterparam guess_offset = $&guess_offset
 destroy all
 
 foreach trim_code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15

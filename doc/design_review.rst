@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit existed, and the first circuits added findings of their own
 (R18 to R20). A second review of the changed plan gave R21 to R28, and a reading of the drawn and
-trimmed macro's netlists and records gave R29 to R34. A reading of the landed start-up work with a
+trimmed macro's netlists and records gave R29 to R34, and a reading of the changed plan's second channel
+bandwidth gave R35 to R39. A reading of the landed start-up work with a
 clean-clone CI run of it, and a review of the simulation budget, gave R40 to R50. Each finding keeps the failing case that showed
 it, its severity, what was done, and the test or run that covers it. Where the covering run is not built yet, it is listed in signoff/pending.
 
@@ -294,6 +295,44 @@ it, its severity, what was done, and the test or run that covers it. Where the c
        from pulse sources at the generator's levels and edges. signoff/flarix_core.toml lists the
        core alone.
      - core bench (core_response_2mhz) in signoff/flarix_core.toml at every corner
+   * - R35
+     - With half of the CMFB's 45 uA of steering, the 1 MHz channel's ring brings H to 0.9 V only
+       650 ns after the ramp at ss_cold, and the output common mode is 62 mV off 1 us after it.
+     - serious
+     - The CMFB keeps its whole steering range in both channels. With bw high the transconductor's
+       mode tails turn off through a ramp, the loads follow them through their replica, and the
+       steering pair keeps its current. A pull-down brings the loads' gate from vdd at power-up.
+     - powerup_1mhz bench (powerup_1mhz_cm) at ss_cold in CI and at every corner in `make
+       second-channel`; cmfb bench (cmfb_alone_margin_1mhz) at every corner
+   * - R36
+     - A leaner count or an event-driven sequencer barely moves the cost of a simulated microsecond.
+     - serious for CI
+     - The transistor sequencer stays, extracted from the routed block. The 1 MHz channel's rows run
+       at the corners that the simulation budget names, and the cost stays on the pending list.
+     - the README's table of simulated microseconds and the CI cost in signoff/pending
+       (simulation_cost)
+   * - R37
+     - No practical precharge holds the rail within 0.3 V of vdd early in a ramp.
+     - serious as written
+     - As R30, the reservoir between the rail and vdd, judged by the forward bias of the rail-well
+       junctions.
+     - as R30
+   * - R38
+     - G_H R at code 8 spreads from 0.091 to 0.160 over the corners, and fixed sense resistors would
+       set the two channels 0.026 apart.
+     - minor
+     - The CMFB's sense resistors switch with bw between 330 kOhm and 660 kOhm, about 28 R in each
+       channel, and G_H R is judged within 0.05 of the centring value in both.
+     - gm bench (loss_at_h, loss_at_h_1mhz) at every corner; the response rows of both channels
+   * - R39
+     - Scaling every degeneration resistor by one factor puts the 1 MHz channel's top trim step at
+       0.58 dB.
+     - moderate
+     - The trim segments double exactly with bw, and a fixed mode segment in series takes the rest
+       of the degeneration, sized so that the 1 MHz channel's untrimmed gain sits on the trim's
+       centre.
+     - gm bench (gm_largest_step_1mhz at every corner, trim_span_low_1mhz and trim_span_high_1mhz at
+       tt); trim_1mhz bench (gain_1mhz)
    * - R40
      - A clean clone ran .ci/run in 7,223 s and 881 CPU-minutes on 8 cores, past CI's 7,200 s. Its
        whole-circuit benches simulated about 216 us.
@@ -334,9 +373,10 @@ it, its severity, what was done, and the test or run that covers it. Where the c
    * - R45
      - The 1 MHz channel at three corners would add about 72 us.
      - serious
-     - Belongs to the second channel's work: its rows in CI run at tt, power-up at ss_cold and the
-       phase margin at every corner, and a make target runs the rest. Not built yet.
-     - signoff/pending (second_channel)
+     - In CI the 1 MHz channel's gain, HD3, response, rejection, mode change and supply current run
+       at tt, its power-up and the boost's enable samples at ss_cold, and its phase margin at every
+       corner by AC. `make second-channel` runs every row at the three corners and records them.
+     - the CI rows of the 1 MHz channel; records/second_channel.md
    * - R46
      - The shortest windows leave little room, and a probe that reverses the input needs about 1.8 us.
      - moderate
@@ -354,8 +394,9 @@ it, its severity, what was done, and the test or run that covers it. Where the c
    * - R48
      - The boost's enable samples run in the channel that does not bound them.
      - serious for that row
-     - Belongs to the second channel's work: the samples move to bw high once bw exists.
-     - signoff/pending (second_channel)
+     - The enable bench runs with bw high, so the five samples at ss_cold read the channel that
+       trips the detector latest.
+     - boost_enable_mismatch and cm_end_mismatch, five samples at ss_cold with bw high
    * - R49
      - On 2 cores of a slow machine even the budget does not fit.
      - moderate, later
@@ -366,7 +407,7 @@ it, its severity, what was done, and the test or run that covers it. Where the c
      - The routed sequencer held 26 cells against the 14 that the benches simulated.
      - serious
      - The flow is set for a block inside the macro. It places no port buffers, its clock tree is one
-       clkbuf_2 (flow/post_cts.tcl), and hold is repaired only where a corner misses, which keeps one
-       dlygate4sd3_1 after the second synchroniser flop. The routed block holds 16 cells, and its
-       extraction is what every bench simulates.
+       clkbuf_2 (flow/post_cts.tcl), and hold is repaired only where a corner misses. With bw's hold
+       flop and the synchroniser's clock gate the routed block holds 20 cells and no hold buffer, and
+       its extraction is what every bench simulates.
      - as R41; flow bench (flow_routed, flow_slack_slow, flow_slack_fast)

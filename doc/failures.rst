@@ -520,7 +520,8 @@ The clock tree would not shrink
 For five flops TritonCTS built a root buffer and two branch buffers whatever cluster size, diameter or
 buffer distance it was given. flow/post_cts.tcl moves the flops onto the root buffer's net and removes
 the branch buffers before timing is repaired. The hold repair at the fast corner still finds the count's
-reset removal check 52 ps short, so one dlygate4sd3_1 stays after the second synchroniser flop.
+reset removal check 52 ps short, so one dlygate4sd3_1 stayed after the second synchroniser flop. With
+the synchroniser's clock gated the hold repair adds no buffer, and the routed block holds 20 cells.
 
 Phase line kicked above vdd at its falling edge
 -----------------------------------------------
@@ -594,3 +595,64 @@ Headroom read from the wrong channel's gain
 The gm bench first read the headroom with the swing taken from the last channel's gain at code 8, which
 after the channel loop was the 1 MHz channel's, and gm_headroom read 46.8 mV at ff_hot in place of
 42.8 mV. Each channel now takes its own gain.
+
+Synchroniser clocked on every edge
+----------------------------------
+
+With bw the sequencer gained a hold flop and its gates, and the generator bench read 259.3 uA at ff_hot
+against the 250 uA row. The two synchroniser flops took every clock edge though their data stays high
+once reset is released. Their clock is now clk or sync2_q, held high after the release, and the same
+bench reads 244.4 uA at ff_hot.
+
+Held state lost behind the synchroniser's clock gate
+----------------------------------------------------
+
+After the synchroniser's clock gate the cmloop deck's operating point with state 2 held came up in
+state 1 (code 0, tt). The sequencer's nodeset set the two synchroniser flops' inner clock nodes as for
+clk low, while their clock is high once reset is released, and the first Newton solve left the held
+state. flarix.seqnet now sets those two flops' clock nodes high.
+
+Phase move of the stop tone within 1 ns
+---------------------------------------
+
+The response decks first moved the stop tone's phase by a quarter period within 1 ns. In the 1 MHz
+channel the step this put into the input still rang at 1 mV to 2 mV, as large as the 5 MHz output, in
+the second reading stretch 400 ns later. The move now follows a raised cosine over the deck's move
+time, 300 ns in the 1 MHz channel and 1 ns in the 2 MHz channel.
+
+Mode halves switched at once moved H by 0.5 V
+---------------------------------------------
+
+The first switched transconductor gave each tail and each fixed load a mode half, whose gate was
+switched with bw. On bw falling the load halves' gate node, pulled to vdd in the 1 MHz channel, shared
+its charge with vbl, which rose from 0.48 V to 1.0 V and held the loads off for about 250 ns. vbn dipped
+from 0.55 V to 0.41 V, H fell by 0.5 V and the modechange bench read 354.7 mV at tt against 50 mV. The
+loads are now one device a side, mirrored from a replica whose tails split like the main tails, so the
+loads follow the tails through vbl. The mode tails' gate ramps through about 250 kOhm, and the cascode
+gate has its own replica that stays whole. The modechange bench now reads 23.9 mV at tt.
+
+Narrow replica tails spread the common mode
+-------------------------------------------
+
+An intermediate form of the replica had 4.5 um and 5.5 um tails and the offset current of the cascode
+gate mirrored from the load diode. The static output common mode spread from -35 mV to +82 mV over the
+corners (gm bench). With the replica twice as wide (9.4 um pair, 8.75 um and 11.25 um tails) and the
+cascode gate on a replica of its own, the spread is -12.6 mV to +13.7 mV in the 2 MHz channel and
+-3.2 mV to +12.7 mV in the 1 MHz channel (gm bench at tt, ss_cold and ff_hot).
+
+Loads' gate slow from vdd at power-up
+-------------------------------------
+
+With one load device a side, the replica alone had to bring 800 um2 of load gate down from vdd at
+power-up, while the cascodes' own replica already let the tails conduct. In the 1 MHz channel the
+outputs stayed near 0 V until 550 ns after the start of the ramp, and the powerup_1mhz bench read
+259.2 mV and a boost enable at 860 ns at ss_cold. A pull-down now takes the loads' gate while a 1/100
+copy of a load carries less than a sink of 1/380 of a fixed tail, and releases it near a third of the
+loads' current. The same bench reads 35.3 mV and 395 ns at ss_cold, and the 2 MHz channel's powerup
+bench 21.5 mV and 285 ns there (both schematic runs outside CI).
+
+Mode gate ramp on res_xhigh_po
+------------------------------
+
+The mode tails' 250 kOhm ramp resistor was first a res_xhigh_po, which ngspice runs slowly and without
+its temperature coefficient. It is a res_high_po of 0.35 um by 250 um.

@@ -51,28 +51,37 @@ def by_corner(entries):
     return found
 
 
+CHANNELS = (
+    # name, model record key, pass and stop rows, pass and stop frequencies in MHz
+    ("2 MHz channel", None, "response_2mhz", "rejection_10mhz", 2.0, 10.0),
+    ("1 MHz channel", "channel_1mhz", "response_1mhz_1mhz", "rejection_5mhz", 1.0, 5.0),
+)
+
+
 def response_plot():
-    figure, (whole, passband_axis) = plt.subplots(1, 2, figsize=(8, 3.5), dpi=100)
+    figure, axes = plt.subplots(2, 2, figsize=(8, 6.5), dpi=100)
     measured = values(RUN.parent)
-    passband, stopband = by_corner(measured.get("response_2mhz", [])), by_corner(measured.get("rejection_10mhz", []))
-    for corner, colour in zip(CORNERS, ("C0", "C1", "C2")):
-        response = record(RUN / "model" / corner / "model_record.json")["model"]["response"]
-        points = [(2.0, value) for value in passband.get(corner, [])] + [(10.0, -value) for value in stopband.get(corner, [])]
+    for (name, key, pass_row, stop_row, pass_mhz, stop_mhz), (whole, passband_axis) in zip(CHANNELS, axes):
+        passband, stopband = by_corner(measured.get(pass_row, [])), by_corner(measured.get(stop_row, []))
+        for corner, colour in zip(CORNERS, ("C0", "C1", "C2")):
+            entry = record(RUN / "model" / corner / "model_record.json")
+            response = (entry[key] if key else entry)["model"]["response"]
+            points = [(pass_mhz, value) for value in passband.get(corner, [])] + [(stop_mhz, -value) for value in stopband.get(corner, [])]
+            for axis in (whole, passband_axis):
+                axis.semilogx([point["hz"] / 1e6 for point in response], [point["db"] for point in response], "-", color=colour,
+                              label=f"model, {corner}")
+                axis.semilogx([hz for hz, _ in points], [db for _, db in points], "o", color=colour, fillstyle="none")
+        whole.plot([], [], "ko", fillstyle="none", label="transistors, codes 0 and 15")
+        whole.set_ylim(-80, 5)
+        whole.set_title(f"{name}, model at code 8 and transistors", fontsize=9)
+        whole.legend(loc="lower left", fontsize=7)
+        passband_axis.set_xlim(0.09, 1.5 * pass_mhz)
+        passband_axis.set_ylim(-2, 1)
+        passband_axis.set_title(f"{name}, passband", fontsize=9)
         for axis in (whole, passband_axis):
-            axis.semilogx([point["hz"] / 1e6 for point in response], [point["db"] for point in response], "-", color=colour,
-                          label=f"model, {corner}")
-            axis.semilogx([hz for hz, _ in points], [db for _, db in points], "o", color=colour, fillstyle="none")
-    whole.plot([], [], "ko", fillstyle="none", label="transistors, codes 0 and 15")
-    whole.set_ylim(-80, 5)
-    whole.set_title("Model at code 8 and transistors")
-    whole.legend(loc="lower left", fontsize=8)
-    passband_axis.set_xlim(0.09, 3)
-    passband_axis.set_ylim(-2, 1)
-    passband_axis.set_title("Passband")
-    for axis in (whole, passband_axis):
-        axis.set_xlabel("frequency (MHz)")
-        axis.set_ylabel("response relative to DC (dB)")
-        axis.grid(True, which="both", alpha=0.3)
+            axis.set_xlabel("frequency (MHz)")
+            axis.set_ylabel("relative to DC (dB)")
+            axis.grid(True, which="both", alpha=0.3)
     figure.tight_layout()
     figure.savefig(OUT / "response_corners.png")
 

@@ -253,7 +253,11 @@ def write_nodeset(path, source, prefix, flops, gen_prefix=None, boost_prefix=Non
             now = states_with_bit(COUNT_BITS[qname])
             following = states_with_bit(COUNT_BITS[qname], ahead=1)
             values = {"q": high_in(now), "qb": low_in(now), "d": high_in(following), "db": low_in(following)}
-        values.update({"clkb": "{vdd}", "clkd": "0"})
+        if qname in SYNC_BITS:
+            # The synchroniser's clock is clk or sync2_q, high once released, so its flops see CLK high.
+            values.update({"clkb": "0", "clkd": "{vdd}"})
+        else:
+            values.update({"clkb": "{vdd}", "clkd": "0"})
         for role in ("q", "qb", "d", "db", "clkb", "clkd"):
             for node in FLOP_NODES[ctype][role]:
                 if extracted is None:

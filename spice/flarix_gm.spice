@@ -11,10 +11,18 @@ xk2 outp vcas db vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.35 ad=87 as=87 pd=600
 * cascode gate, a cascode replica 0.17 V above the replica source
 * The offset is a compromise between pair and cascode saturation at the 0.55 V edge of the H window.
 xkb vcas vcas ny vss sky130_fd_pr__nfet_01v8_lvt w=9.4 l=0.35 ad=2.73 as=2.73 pd=19.38 ps=19.38 nf=1
-xkr ny nr vss sky130_fd_pr__res_high_po w=1 l=50
+xkr ny nc vss sky130_fd_pr__res_high_po w=1 l=50
 * offset current in and out, 10 uA
-xkp vcas vbl vdd vdd sky130_fd_pr__pfet_01v8 w=6.85 l=2 ad=1.99 as=1.99 pd=14.28 ps=14.28 nf=1
-xks nr vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+xkp vcas vbc vdd vdd sky130_fd_pr__pfet_01v8 w=6.85 l=2 ad=1.99 as=1.99 pd=14.28 ps=14.28 nf=1
+xks nc vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+* cascode replica, a 1/32 copy of each tail with shared sources
+* Whole in both channels, so that the offset current and the cascode gate keep their place when the
+* tails halve. The shared source follows the input common mode.
+xcp1 vbc inp nc vss sky130_fd_pr__nfet_01v8_lvt w=4.7 l=0.35 ad=1.36 as=1.36 pd=9.98 ps=9.98 nf=1
+xcp2 vbc inn nc vss sky130_fd_pr__nfet_01v8_lvt w=4.7 l=0.35 ad=1.36 as=1.36 pd=9.98 ps=9.98 nf=1
+xct1 nc vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+xct2 nc vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+xcd vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=13.6 l=2 ad=3.94 as=3.94 pd=27.78 ps=27.78 nf=1
 * split tails, 17.8 times the bias diode in the 2 MHz channel
 * Each tail is two halves, and the mode half turns off in the 1 MHz channel.
 xt1 sa vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 nf=2
@@ -65,35 +73,48 @@ xsm3 n2m bwb n2 vss sky130_fd_pr__nfet_01v8_lvt w=11.75 l=0.15 ad=3.41 as=3.41 p
 xsm2 n3m bwb n3 vss sky130_fd_pr__nfet_01v8_lvt w=21.95 l=0.15 ad=6.37 as=6.37 pd=44.48 ps=44.48 nf=1
 xsm1 n4m bwb n4 vss sky130_fd_pr__nfet_01v8_lvt w=45.5 l=0.15 ad=13.19 as=13.19 pd=91.58 ps=91.58 nf=1
 xsm0 n5m bwb n5 vss sky130_fd_pr__nfet_01v8_lvt w=94.8 l=0.15 ad=27.49 as=27.49 pd=190.18 ps=190.18 nf=2
-* fixed loads, Vdsat 0.25 V, long for output resistance
-* Each is two halves, and the mode half turns off in the 1 MHz channel.
-xl1 outp vbl vdd vdd sky130_fd_pr__pfet_01v8 w=87 l=2 ad=25.23 as=25.23 pd=174.58 ps=174.58 nf=1
-xl2 outn vbl vdd vdd sky130_fd_pr__pfet_01v8 w=87 l=2 ad=25.23 as=25.23 pd=174.58 ps=174.58 nf=1
-xlm1 outp vblm vdd vdd sky130_fd_pr__pfet_01v8 w=113 l=2 ad=32.77 as=32.77 pd=226.58 ps=226.58 nf=1
-xlm2 outn vblm vdd vdd sky130_fd_pr__pfet_01v8 w=113 l=2 ad=32.77 as=32.77 pd=226.58 ps=226.58 nf=1
+* loads, Vdsat 0.25 V, long for output resistance
+* One device a side, mirrored from the replica, so that the loads follow the tails through a change of bw.
+xl1 outp vbl vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58 nf=1
+xl2 outn vbl vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58 nf=1
 * steering pair, twice the error amplifier diode
 xc1 outp vcmc vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.75 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1
 xc2 outn vcmc vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.75 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1
-* load replica, a 1/32 copy of each half with shared sources
-* The shared source follows the input common mode and gives the cascode gate its reference.
-xrp1 vbl inp nr vss sky130_fd_pr__nfet_01v8_lvt w=4.7 l=0.35 ad=1.36 as=1.36 pd=9.98 ps=9.98 nf=1
-xrp2 vbl inn nr vss sky130_fd_pr__nfet_01v8_lvt w=4.7 l=0.35 ad=1.36 as=1.36 pd=9.98 ps=9.98 nf=1
-xrt1 nr vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
-xrt2 nr vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
-* load diode, sized for 290 uA of fixed load at 320 uA of tail
-* The replica and this diode stay whole in the 1 MHz channel, and the loads halve with the tails.
+* load replica, a 1/16 copy of each tail with shared sources
+xrp1 vbl inp nr vss sky130_fd_pr__nfet_01v8_lvt w=9.4 l=0.35 ad=2.73 as=2.73 pd=19.38 ps=19.38 nf=1
+xrp2 vbl inn nr vss sky130_fd_pr__nfet_01v8_lvt w=9.4 l=0.35 ad=2.73 as=2.73 pd=19.38 ps=19.38 nf=1
+* replica tails, 0.44 of them fixed
+* The 1 MHz channel keeps 0.44 of the load against half of the tail, since the steering pair keeps its
+* standing current (design review R35). The share sits a little above the common mode's centre at tt,
+* for the common mode 1 us after power-up at ss_cold.
+xrt1 nr vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8.75 l=1 ad=2.54 as=2.54 pd=18.08 ps=18.08 nf=1
+xrt2 nr vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8.75 l=1 ad=2.54 as=2.54 pd=18.08 ps=18.08 nf=1
+xrtm1 nr vbnm vss vss sky130_fd_pr__nfet_01v8_lvt w=11.25 l=1 ad=3.26 as=3.26 pd=23.08 ps=23.08 nf=1
+xrtm2 nr vbnm vss vss sky130_fd_pr__nfet_01v8_lvt w=11.25 l=1 ad=3.26 as=3.26 pd=23.08 ps=23.08 nf=1
+* load diode, each load 0.9 of its side's tail
 * Halving the diode into two 6.8 um devices moved the mirror by its narrow-width effect and the output
 * common mode by 14 mV.
-xld vbl vbl vdd vdd sky130_fd_pr__pfet_01v8 w=13.6 l=2 ad=3.94 as=3.94 pd=27.78 ps=27.78 nf=1
+xld vbl vbl vdd vdd sky130_fd_pr__pfet_01v8 w=27.8 l=2 ad=8.06 as=8.06 pd=56.18 ps=56.18 nf=1
+* load gate pull-down, on while the loads carry under a third of their current
+* At power-up the replica alone takes about 250 ns to bring the loads' 800 um2 of gate down from vdd,
+* while the cascodes already conduct, and the 1 MHz channel's outputs stayed low for 500 ns at ss_cold.
+* sense, a 1/100 copy of a load
+xsen sense vbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+* sink, 1/380 of a fixed tail
+xsnk sense vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+* sense inverter, minimum
+xkip kick sense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+xkin kick sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+* pull-down, about 300 uA
+xkd vbl kick vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
 * channel inverter, minimum
 xbwn bwb bw vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 xbwp bwb bw vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 * mode gate of the tail halves, passed from vbn or pulled low
-* About 3 pF of gate behind a few hundred Ohm settles in a few ns, and the gate carries no DC.
-xgn vbn bwb vbnm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-xgd vbnm bw vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-* mode gate of the load halves, passed from vbl or pulled high
-* vbl sits near 0.5 V, too low for a pfet to pass, so the pass device is an nfet.
-xgp vbl bwb vblm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-xgu vblm bwb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+xgn vbn bwb vbr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xgd vbr bw vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+* mode gate ramp, about 250 kOhm on 3 pF of tail gates
+* The ramp keeps the tails' change slower than the replica and vbl, so that the loads follow it. Load
+* halves switched at once with the tails moved H by 0.5 V.
+xrg vbr vbnm vss sky130_fd_pr__res_high_po w=0.35 l=250
 .ends

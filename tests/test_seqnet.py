@@ -114,6 +114,10 @@ def test_nodeset_selects_one_state(module, tmp_path):
     assert ".nodeset v(xpath.xseq.xreg_count_q_2.a_761_289#)={(state==3)+(state==4)+(state==5) > 0 ? vdd : 0}" in text
     assert ".nodeset v(xpath.xseq.xreg_count_q_0.a_1283_21#)={(state==2)+(state==3)+(state==4) > 0 ? 0 : vdd}" in text
     assert ".nodeset v(xpath.xseq.xreg_sync2_q.a_1108_47#)={vdd}" in text
+    assert ".nodeset v(xpath.xseq.xreg_sync2_q.a_27_47#)=0" in text
+    assert ".nodeset v(xpath.xseq.xreg_sync1_q.a_193_47#)={vdd}" in text
+    assert ".nodeset v(xpath.xseq.xreg_count_q_0.a_27_47#)={vdd}" in text
+    assert ".nodeset v(xpath.xseq.xreg_count_q_0.a_193_47#)=0" in text
     assert ".nodeset v(xpath.xgenerator.xslice3.en)={state==3 ? vdd : 0}" in text
     # the hold flop is low in either channel and its master follows the deck's bw
     assert ".nodeset v(xpath.xseq.xreg_hold_q.a_1108_47#)=0" in text

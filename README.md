@@ -4,7 +4,9 @@ Flarix is a SKY130 hard macro for the baseband of a narrowband receiver. It is a
 switched-capacitor low-pass filter with a 2 MHz band edge at a 200 MHz clock. A degenerated
 transconductor with a 4-bit gain trim turns the differential input into current, a ring of three
 capacitors per side filters it, and the output drives the ADC's 1 pF differential sampling capacitor.
-The complex poles come from switches and capacitors alone.
+The complex poles come from switches and capacitors alone. With the bw pin high the same 200 MHz clock
+runs the ring at fS = 100 MHz for a second channel with a 1 MHz band edge and the same shape, and the
+transconductor halves its tails and doubles its degeneration, so the gain stays at 20 dB after trim.
 
 ```
             +-----------+   hp/hn   +--------------------------------------+   outp/outn
@@ -70,13 +72,13 @@ have lain nearer. Reading both neighbours at both levels would mend it for about
 
 | Block | File | Contents |
 |---|---|---|
-| Transconductor | spice/flarix_gm.spice | nfet_01v8_lvt pair with cascodes, split tails, res_high_po degeneration with near-binary series trim segments, PMOS loads from a replica of the tails, a small PMOS pair steered by the CMFB |
-| CMFB | spice/flarix_cmfb.spice | 330 kOhm res_high_po sense resistors bypassed by MIM capacitors, five-transistor error amplifier with diode loads |
+| Transconductor | spice/flarix_gm.spice | nfet_01v8_lvt pair with cascodes, tails of two halves whose mode half turns off through a 250 kOhm ramp with bw high, res_high_po degeneration with near-binary series trim segments that double with bw and a fixed mode segment, PMOS loads mirrored from a replica whose tails split like the main tails, so that the loads follow the tails through a change of bw, a pull-down that brings the loads' gate from vdd at power-up, a small PMOS pair steered by the CMFB |
+| CMFB | spice/flarix_cmfb.spice | res_high_po sense resistors of 330 kOhm, 660 kOhm with bw high, bypassed by MIM capacitors, five-transistor error amplifier with diode loads, whose steering range stays whole in both channels |
 | Bias | spice/flarix_bias.spice | constant-gm beta multiplier with res_high_po, start-up branch |
 | Filter core | spice/flarix_core.spice, layout/flarix_core.tcl | CH, CM, CO of 60, 65 and 44 cap_mim_m3_1 units of 6.65 um per side, six CS units of four, 36 transmission gates, drawn in Magic |
 | Phase generator | spice/flarix_phasegen.spice | six non-overlap slices sensing the previous phase at its lines, and drivers, the nfet lines from the boosted rail |
 | Boost | spice/flarix_boost.spice | cross-coupled doubler of thick-oxide switches run by clk, gated once a cycle by a clocked comparator against a reference from vbn and by a second one that holds the rail below 1.44 vdd, held off with the rail at vdd until the mean of outp and outn passes about 0.45 V and the clock runs, with its reservoir from the rail to vdd |
-| Sequencer | rtl/flarix_seq.sv | three-bit Johnson count decoded to six states, in which every register value sets one output at most and either illegal code loads a legal one at the next clock, with a two-flop reset synchroniser. `make` synthesises it with Yosys into sky130_fd_sc_hd cells, places and routes it in the stock OpenROAD flow as a block inside the macro (16 cells, no port buffers, one clock buffer, one hold buffer), and extracts the routed layout, which every whole-circuit run simulates |
+| Sequencer | rtl/flarix_seq.sv | three-bit Johnson count decoded to six states, in which every register value sets one output at most and either illegal code loads a legal one at the next clock, with a two-flop reset synchroniser whose clock is held high once reset is released. With bw high the state advances on every second clock edge, and bw is taken at a state boundary. `make` synthesises it with Yosys into sky130_fd_sc_hd cells, places and routes it in the stock OpenROAD flow as a block inside the macro (20 cells, no port buffers, one clock buffer, no hold buffer), and extracts the routed layout, which every whole-circuit run simulates |
 | Top level | spice/flarix_top.spice | flarix_path (everything but the CMFB) and flarix_top, with estimated wire loads in spice/flarix_wires.spice |
 
 ## Pins
@@ -88,6 +90,7 @@ have lain nearer. Reading both neighbours at both levels would mend it for about
 | clk | input | 200 MHz clock |
 | rst_n | input | sequencer reset, active low, and it must be high by the end of the supply ramp |
 | t0, t1, t2, t3 | input | gain trim code, t3 the MSB, code 15 the highest gain |
+| bw | input | channel, low for the 2 MHz channel and high for the 1 MHz channel, taken by the sequencer at a state boundary and free to change with the clock running |
 | vcm | input | 0.9 V common-mode reference from the ADC |
 | vdd, vss | supply | 1.62 V to 1.98 V, ground |
 
@@ -97,12 +100,14 @@ The ADC samples outp and outn at 10 MS/s, one sample every 20 clocks and synchro
 for 50 ns of every 100 ns, and its 1 pF returns for the next track still holding the charge of its last
 sample, because its converter senses the capacitor without moving its charge. At each reconnection the
 capacitor then takes only the charge that the output moved in 100 ns, so it costs no DC gain, but it loads
-the ring at 2 MHz, and the ring's capacitors are centred with this load.
+the ring at 2 MHz, and the ring's capacitors are centred with this load. In the 1 MHz channel the ADC
+samples at 5 MS/s and tracks for 100 ns of every 200 ns, which keeps its load in the same proportion to
+the ring at fS = 100 MHz.
 
 | Parameter | Value |
 |---|---|
-| Sampling rate | 10 MS/s, fS / 20, synchronous with clk |
-| Track time | 50 ns of every 100 ns |
+| Sampling rate | fS / 20, synchronous with clk, 10 MS/s in the 2 MHz channel and 5 MS/s in the 1 MHz channel |
+| Track time | half of each sample period, 50 ns of 100 ns and 100 ns of 200 ns |
 | Sampling capacitor | 1 pF differential, across outp and outn while tracking |
 | Charge at reconnection | that of the last sample, kept while holding |
 | Sampling switch | at most about 0.95 kOhm a side from 0.5 V to 1.3 V, so that a track settles over about 26 time constants, and releasing equal charge from both plates of each gate |
@@ -348,8 +353,8 @@ The sequencer is laid out by the stock OpenROAD flow (`make flow`, flow/config.m
 inside the macro, since its outputs drive the generator's slices beside it and are no chip pins. The
 flow places no port buffers, flow/post_cts.tcl cuts the clock tree that TritonCTS builds for the five
 flops down to its root clkbuf_2, and hold is repaired only where the slow or fast corner misses, which
-leaves one dlygate4sd3_1 on the reset of the count. The routed block holds 16 cells (210 transistors)
-where the landed flow placed 26. `make` draws each pin shape in its metal, since the flow's stream-out
+with the synchroniser's clock gated needs no buffer at either corner. The routed block holds 20 cells
+(264 transistors in its extraction). `make` draws each pin shape in its metal, since the flow's stream-out
 draws ports in the pin purpose alone, and `signoff extract` writes the extraction (capacitance only,
 with junction areas) that every bench of signoff/flarix.toml simulates through the cell's layout key.
 `signoff run signoff/flarix_seq.toml` runs DRC and LVS against the flow's final netlist, and its
