@@ -1,6 +1,7 @@
 Flarix extracted core alone on a Norton drive, response at 2 MHz at code 8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 bw=0 code=8 reset_release=20n vcm_level=0.9 reference_step=0 clock_on=1 reset_start=0
+.param window_scale=1 pass_hz=2meg stop_hz=10meg move_time=1n
 * The receiver's drive, of which the core takes the ADC's switched load, the reference and the input
 .include benches/drive.spice
 .include benches/response_drive.inc

@@ -14,7 +14,8 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 WHOLE = "extracted core and sequencer"
 SOURCE = {
     "function": WHOLE, "trim": WHOLE, "response": WHOLE, "cmloop": WHOLE, "powerup": WHOLE, "enable": WHOLE,
-    "cmstep": WHOLE, "core": "extracted core", "model": "model", "bias": "schematic", "noise": "schematic",
+    "cmstep": WHOLE, "response_1mhz": WHOLE, "cmloop_1mhz": WHOLE, "powerup_1mhz": WHOLE,
+    "modechange": WHOLE, "trim_1mhz": WHOLE, "core": "extracted core", "model": "model", "bias": "schematic", "noise": "schematic",
     "gm": "schematic", "cmfb": "schematic", "phasegen": "schematic, extracted sequencer", "gate": "schematic, extracted sequencer",
     "railramp": "schematic, extracted sequencer", "trip": "schematic", "adc_switch": "schematic", "unitnets": "extraction",
     "sequence": "extracted sequencer", "logic": "RTL in Icarus", "flow": "routed layout",
@@ -30,7 +31,15 @@ CODES = {
     "input_noise": "8", "model_agreement": "8", "model_im3": "8", "core_response_2mhz": "8",
     "gm_code0": "0", "gm_code8": "8", "gm_code15": "15", "gm_largest_step": "0 to 15", "trim_span_low": "0, 9",
     "trim_span_high": "9, 15", "gm_pair_hd3": "8", "gm_headroom": "8", "cmfb_alone_margin": "0, 15",
+    "gain_1mhz": None, "hd3_1mhz": None, "response_1mhz_1mhz": "0, 15", "rejection_5mhz": "0, 15",
+    "supply_current_1mhz": "0, 15", "cmloop_1mhz_phase_margin": "0 to 15", "powerup_1mhz_cm": "0, 15",
+    "boost_enable_1mhz": "0, 15", "modechange_cm": "8", "gm_largest_step_1mhz": "0 to 15",
+    "trim_span_low_1mhz": "0, 9", "trim_span_high_1mhz": "9, 15", "loss_at_h": "8", "loss_at_h_1mhz": "8",
+    "cmfb_alone_margin_1mhz": "0, 15",
 }
+
+# The trim bench whose records give a trimmed row's code, the 2 MHz channel's unless named here
+TRIM_BENCH = {"gain_1mhz": "trim_1mhz", "hd3_1mhz": "trim_1mhz"}
 
 
 class DatasheetError(Exception):
@@ -98,10 +107,10 @@ def verdicts(folder):
             for item in report["checks"]["spec"]["items"]}
 
 
-def trim_codes(folder):
-    """Code found by the trim at each corner and sample, keyed as values.csv names the place."""
+def trim_codes(folder, bench="trim"):
+    """Code found by one trim bench at each corner and sample, keyed as values.csv names the place."""
     codes = {}
-    for record in sorted((folder / "spec" / "trim").glob("*/trim_record.json")):
+    for record in sorted((folder / "spec" / bench).glob("*/trim_record.json")):
         place = record.parent.name.replace("_sample_", " sample ")
         codes[place] = json.loads(record.read_text())["code"]
     return codes
@@ -141,7 +150,8 @@ def table(run, folders, configurations):
         "     - Status",
     ]
     for folder, configuration in zip(folders, configurations):
-        measured, status, codes = values(folder), verdicts(folder), trim_codes(folder)
+        measured, status = values(folder), verdicts(folder)
+        codes = {bench: trim_codes(folder, bench) for bench in {"trim", *TRIM_BENCH.values()}}
         for row in rows(configuration):
             bench = row["figure"].split(".")[0]
             entries = measured.get(row["name"], [])
@@ -149,7 +159,7 @@ def table(run, folders, configurations):
             lines += [
                 f"   * - {row['name']}{' (stretch)' if row.get('stretch') else ''}",
                 f"     - {limit(row)}",
-                *[f"     - {cell(row, entries, corner, codes)}" for corner in CORNERS],
+                *[f"     - {cell(row, entries, corner, codes[TRIM_BENCH.get(row['name'], 'trim')])}" for corner in CORNERS],
                 f"     - {SOURCE.get(bench, 'schematic')}",
                 f"     - {codes_text if codes_text is not None else 'trimmed'}",
                 f"     - {'stretch, printed' if row.get('stretch') else status.get(row['name'], 'not run')}",

@@ -6,7 +6,9 @@ hard macro. A source-degenerated transconductor turns the differential input int
 third-order passive switched-capacitor ring filters it with a 2 MHz band edge at a 200 MHz clock. The
 output drives the ADC's 1 pF differential sampling capacitor directly. The complex poles come from
 switches and capacitors alone, so the filter has no amplifier in its signal path beyond the input
-transconductor. The DC gain of 20 dB is set at production test by a 4-bit code.
+transconductor. The DC gain of 20 dB is set at production test by a 4-bit code. With the bw pin high
+the same clock runs the ring at half the rate, which gives a second channel with a 1 MHz band edge and
+the same shape, and the transconductor halves its current so that the gain stays at 20 dB after trim.
 
 The band edge follows fS CS / C and the gain follows Gm R with R = 1/(fS CS), so both track the clock
 and the capacitor ratio. The process spread of the gain is left to the trim, while the shape of the
@@ -59,6 +61,9 @@ Pins
    * - t0, t1, t2, t3
      - input
      - gain trim code, binary, t3 the MSB, code 15 the highest gain
+   * - bw
+     - input
+     - channel, low for the 2 MHz channel and high for the 1 MHz channel
    * - vcm
      - input
      - 0.9 V common-mode reference
@@ -69,13 +74,16 @@ Pins
 rst_n must be high by the end of the supply ramp. With the sequencer stopped no charge moves from the
 transconductor to the output, and the output common mode cannot settle. While rst_n is low the sequencer holds its first state, and
 since the release passes through two flops, the ring leaves that state two clocks after rst_n rises
-(logic bench).
+(logic bench). bw may change with the part running. The sequencer takes it at a state boundary, and
+the output common mode stays within 50 mV of 0.9 V through the change (modechange_cm under Performance).
+Each channel needs its own trim code.
 
 ADC interface
 -------------
 
-The output is designed for an ADC that samples outp and outn at 10 MS/s, one sample every 20 clocks and
-synchronous with clk. It tracks for 50 ns of every 100 ns, and its capacitor returns to the next track
+The output is designed for an ADC that samples outp and outn at fS / 20, synchronous with clk, which
+is 10 MS/s in the 2 MHz channel and 5 MS/s in the 1 MHz channel. It tracks for half of each sample
+period, and its capacitor returns to the next track
 holding the charge of its last sample. The ring's capacitors are centred with this load, so the
 response figures below hold for it. The switch resistance in the table is that of the kit gates that the
 benches use, read at ss_cold from an operating-point sweep of one gate outside CI.
@@ -87,9 +95,9 @@ benches use, read at ss_cold from an operating-point sweep of one gate outside C
    * - Parameter
      - Value
    * - Sampling rate
-     - 10 MS/s, fS / 20, synchronous with clk
+     - fS / 20, synchronous with clk, 10 MS/s with bw low and 5 MS/s with bw high
    * - Track time
-     - 50 ns of every 100 ns
+     - 50 ns of every 100 ns with bw low, 100 ns of every 200 ns with bw high
    * - Sampling capacitor
      - 1 pF differential, across outp and outn while tracking
    * - Charge at reconnection
@@ -106,7 +114,8 @@ Gain trim
 ---------
 
 The code on t0 to t3 shortens the transconductor's degeneration in near-binary series segments. The
-gain rises with the code, and code 9 sits at the centre of the range at tt.
+gain rises with the code, and code 9 sits at the centre of the range at tt in both channels. With bw
+high every segment doubles and a fixed mode segment is added, so each code keeps its step.
 
 .. list-table::
    :header-rows: 1
@@ -117,11 +126,11 @@ gain rises with the code, and code 9 sits at the centre of the range at tt.
    * - Codes
      - 16, binary, gain rising with the code
    * - Reach below code 9
-     - 2.67 dB
+     - 2.66 dB with bw low, 2.72 dB with bw high
    * - Reach above code 9
-     - 2.62 dB
+     - 2.62 dB with bw low, 2.66 dB with bw high
    * - Largest step
-     - 0.48 dB
+     - 0.48 dB with bw low, 0.49 dB with bw high
 
 The production test finds the code as follows. With the part powered and clocked, the tester holds the
 input common mode at 0.8 V and sets code 8 with a DC differential input of +10 mV and then -10 mV,
@@ -134,7 +143,9 @@ the two, and reads that code again at both levels, so that the gain it records r
 offset.
 
 The first reading settles for 1.0 us from power-up, a change of level for 1.0 us and a change of code
-for 0.7 us. A search therefore takes 5.1 us to 5.8 us of test time. Part of a mismatched part's offset
+for 0.7 us. A search therefore takes 5.1 us to 5.8 us of test time. With bw high every settling time
+and each reading doubles, since the ring runs at half the rate, and the tester searches and records a
+code for that channel as well, with bw read back at every reading. Part of a mismatched part's offset
 sits at the output, so a one-level probe can read up to 0.09 dB off, and where two neighbouring codes lie
 nearly equally far from 20.0 dB the search can keep the farther one. The script that runs the search is
 flarix/trim.py, and its figures in the table below come from the transistors of the whole circuit with

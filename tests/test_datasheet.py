@@ -49,3 +49,13 @@ def test_missing_records_fail(tmp_path):
         datasheet.values(tmp_path)
     with pytest.raises(datasheet.DatasheetError):
         datasheet.verdicts(tmp_path)
+
+
+def test_channel_rows_take_their_own_trim_codes(tmp_path):
+    folder = run_folder(tmp_path, ["gain,tt,19.94,dB,schematic", "gain_1mhz,tt,19.98,dB,schematic"])
+    (folder / "spec" / "trim_1mhz" / "tt").mkdir(parents=True)
+    (folder / "spec" / "trim_1mhz" / "tt" / "trim_record.json").write_text(json.dumps({"code": 11}))
+    measured = datasheet.values(folder)
+    codes = datasheet.trim_codes(folder, datasheet.TRIM_BENCH["gain_1mhz"])
+    assert datasheet.cell({"name": "gain_1mhz"}, measured["gain_1mhz"], "tt", codes) == "19.98, code 11"
+    assert datasheet.cell({"name": "gain"}, measured["gain"], "tt", datasheet.trim_codes(folder)) == "19.94, code 9"

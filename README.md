@@ -148,6 +148,15 @@ and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The trim code is gi
 figure. The model's figures come from the real-number model in Icarus, marked "model". The crossings
 are in doc/crossings.rst, and doc/datasheet.rst gives every row of the run.
 
+The transconductor changed after that run (loads that follow a split replica through a change of bw,
+and a pull-down for their gate at power-up). The clean-clone run of `.ci/run` on commit fdeb38c ended
+SIGNOFF OPEN on signoff/flarix.toml, with gate_stress, powerup_stress, gm_headroom and cm_end_mismatch
+open, and stopped on signoff/flarix_core.toml, whose core deck lacked the response drive's new
+parameters (fixed in the next commit and rerun alone). Its 2 MHz figures lie close to those below, for
+example gain at 500 kHz 19.75 dB, 17.76 dB and 21.82 dB, gain after trim 19.94 dB (code 9), 20.05 dB
+(code 14) and 19.90 dB (code 2), and supply current 1.113 mA at tt, but the table below is not yet
+rewritten from it.
+
 | Figure (bench, netlist) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Gain at 500 kHz, code 8 (function, extracted core and sequencer) | 16 to 24 dB | 19.75 dB | 17.66 dB | 21.88 dB |
@@ -233,6 +242,33 @@ tone then starts at 1.1 us, and a fit over the last 500 ns, 1 us after the ramp 
 gain from the slope and the 2 MHz response. A mismatch sample runs the ramp alone, since no sampled
 row reads the rejection. At ff_hot code 15 now reads 0.07 dB lower than the two-run bench of the last landing read it.
 
+The 1 MHz channel's rows, from the clean-clone run of commit fdeb38c, are below. Rows held at one
+corner in CI give no figure at the others, and `make second-channel` was not run for this landing.
+
+| Figure, bw high (bench, netlist) | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| DC gain after trim (trim_1mhz, extracted core and sequencer) | 19.5 to 20.5 dB | 19.98 dB, code 9 | | |
+| HD3, 100 mVpp at 0.5 MHz, trimmed code (trim_1mhz, extracted core and sequencer) | at most -50 dBc | -67.3 dBc, code 9 | | |
+| Response at 1 MHz, codes 0 and 15 (response_1mhz, extracted core and sequencer) | -1.6 to -0.4 dB | -1.19, -1.15 dB | | |
+| Rejection at 5 MHz, worst phase, codes 0 and 15 (response_1mhz, extracted core and sequencer) | at least 30 dB | 33.6 dB | | |
+| Supply current (response_1mhz, extracted core and sequencer) | at most 0.8 mA | 0.694 mA | | |
+| CM loop phase margin, six held phases, every code (cmloop_1mhz, extracted core and sequencer) | at least 55 deg | 85.8 deg | 88.1 deg | 84.9 deg |
+| Output CM error from 1 us after the ramp, codes 0 and 15 (powerup_1mhz, extracted core and sequencer) | at most 50 mV | | 29.3 mV | |
+| Boost running after the ramp, codes 0 and 15 (powerup_1mhz, extracted core and sequencer) | at most 450 ns | | 395 ns | |
+| Output CM through a change of bw, code 8 (modechange, extracted core and sequencer) | at most 50 mV | 23.9 mV | | |
+| Boost running, code 8, five mismatch samples (enable, extracted core and sequencer) | at most 450 ns | | 385 to 400 ns | |
+| Output CM over the ADC period ending 1 us after the ramp, five mismatch samples (enable, extracted core and sequencer) | at most 50 mV | | **42.4 to 57.2 mV** | |
+| Largest trim step (gm, schematic) | at most 0.5 dB | 0.49 dB | 0.48 dB | 0.48 dB |
+| Trim reach below and above code 9 (gm, schematic) | at least 2.6 dB | 2.72 dB, 2.66 dB | | |
+| G_H R at code 8, nominal 25 kOhm (gm, schematic) | 0.075 to 0.175 | 0.142 | 0.123 | 0.168 |
+| G_H R at code 8, the ring's R at the corner (model bench, schematic) | 0.075 to 0.175, the plan's budget | 0.132 | 0.101 | **0.1775** |
+| Response at 1 MHz, code 8 (model) | reported | -1.25 dB | -1.18 dB | -1.36 dB |
+| Rejection at 5 MHz (model) | reported | 34.7 dB | 34.8 dB | 34.5 dB |
+
+The 2 MHz channel's G_H R with the ring's R at each corner reads 0.119, 0.085 and 0.160 (model bench).
+Both bold figures stand on the pending list (cm_end_mismatch with three recorded attempts in
+doc/attempts, loss_at_h).
+
 All five planted faults were caught (the phase line driver returned to vdd, a sampling-unit net
 routed the long way, a trim segment drawn twice its length, the sequencer's majority term dropped, and
 two of the sequencer's output decodes exchanged in the routed block).
@@ -249,21 +285,32 @@ agreed with 0.1 ns (doc/simulation.rst). The table counts the runs of one CI run
 | response, corner runs | 3 corners, codes 0 and 15 | 2.6 us | 15.6 us |
 | response, mismatch samples | 5 samples at tt, codes 0 and 15 | 1.5 us | 15.0 us |
 | trim, corner runs | 3 corners | 7.1 us to 7.8 us, search and HD3 tone | 22.7 us |
-| trim, mismatch samples | 5 samples at tt | 5.1 us to 5.8 us, search alone | 26.9 us |
+| trim, mismatch samples | 5 samples at tt | 5.1 us to 5.8 us, search alone | 26.2 us |
 | model, the transistors' step | 3 corners | 2.0 us | 6.0 us |
 | powerup | 3 corners, codes 0 and 15 | 1.3 us | 7.8 us |
-| enable | 5 samples at ss_cold | 1.2 us | 6.0 us |
+| enable, bw high | 5 samples at ss_cold | 1.2 us | 6.0 us |
 | function | 3 corners | 1.5 us | 4.5 us |
 | cmstep | 3 corners | 1.6 us | 4.8 us |
-| Whole circuit in one CI run | | | 109.3 us |
+| response_1mhz | tt, codes 0 and 15 | 5.2 us | 10.4 us |
+| trim_1mhz | tt | 14.2 us, search and HD3 tone | 14.2 us |
+| powerup_1mhz | ss_cold, codes 0 and 15 | 1.4 us | 2.8 us |
+| modechange | tt | 2.55 us | 2.55 us |
+| Whole circuit in one CI run | | | 138.6 us |
 
-The slow-ramp deck (railramp) runs the boost, generator, sequencer and bias without the core and the
+The 2 MHz channel's benches simulate 108.6 us against the plan's 110 us, and the 1 MHz channel's 30.0 us
+against its 25 us. The 1 MHz channel's search runs on its own powered part rather than after the 2 MHz
+channel's, since a change of bw on one part needs a settling as long as a first step, and its readings
+settle twice as long as the 2 MHz channel's, so it alone takes 14.2 us. The slow-ramp deck (railramp) runs the boost, generator, sequencer and bias without the core and the
 transconductor, 2.3 us at each corner, 6.9 us in all. The core bench of signoff/flarix_core.toml runs
 the extracted core alone for two 3 us runs at each corner. The trim's search takes 5.1 us when its last
 probe is the final code and 5.8 us when the final code lies one code change back, so its share moves by
 about a microsecond with the codes that the corners and samples give.
 
-The run of `.ci/run` that gave the figures above, on a clean clone of commit b203484 with nothing else
+The clean-clone run of `.ci/run` on commit fdeb38c, with nothing else on the machine (8 cores), took
+4,126 s of wall time and 351 CPU-minutes before it stopped on the core configuration, of which the main
+configuration's rows took 3,808 s. Its trim_1mhz run started last and ran alone for its final 30
+minutes or so, so the 1 MHz channel's search sets the wall time. The shares of each bench were not read
+from that run. The run of `.ci/run` that gave the figures above, on a clean clone of commit b203484 with nothing else
 on the machine (8 cores), took 1,991 s of wall time and 214 CPU-minutes. The last landing's clean-clone runs took 2,446 s
 on one 8-core machine and 7,223 s on another. Of the time that the main
 configuration's benches spent simulating, the trim took 44%, the response bench 21%, powerup 5%, the
@@ -296,6 +343,10 @@ node, and the current integrates on the H island, CH with the unit that sits the
 share charge at the next place, and the ADC's capacitor joins O+ and O- for ten phases in twenty and keeps
 its charge while it holds. Gm follows the series law of the trim between codes 0, 8 and 15, with 1/Gm
 linear in the code.
+
+With bw high the model moves charge at fS = 100 MHz, 10 ns a phase, with the ADC tracking ten phases in
+twenty, and takes Gm, G_H and the cubic term from the transconductor's block run with bw high at the same
+corner. The model bench records both channels' responses from 100 kHz to 50 MHz at every corner.
 
 The model bench (`python3 -m flarix.model`) takes the parameters from two block runs at the corner. The
 transconductor, CMFB and bias run with both outputs held at 0.9 V, as in the gm bench. AC gives Gm and the
