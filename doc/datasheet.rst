@@ -183,8 +183,10 @@ Signoff's own status calls the simulated rows of the main configuration "on the 
 transconductor, CMFB, bias, generator and boost have no layout yet, although every whole-circuit bench
 simulates the extracted core and sequencer. The rows that miss are the thin-oxide stress over every
 device at ff_hot (and at tt in the powerup bench), where vdd is the 1.98 V rating itself and the kit's
-own inverters overshoot it, the transconductor's headroom against the plan's 50 mV margin, and the
-wiring of the sampling-unit nets. Each stands on the pending list with its reason, and the two stress
+own inverters overshoot it, the transconductor's headroom against the plan's 50 mV margin, the
+wiring of the sampling-unit nets, and the output common mode of the five mismatch samples 1 us after
+power-up in the 1 MHz channel (cm_end_mismatch, 57.2 mV at worst in the clean-clone CI run of commit
+fdeb38c, with three recorded attempts). Each stands on the pending list with its reason, and the two stress
 rows carry out_of_reach with three recorded attempts. The stress that the boost adds is held by its own
 rows and met at every corner.
 

@@ -629,7 +629,8 @@ its charge with vbl, which rose from 0.48 V to 1.0 V and held the loads off for 
 from 0.55 V to 0.41 V, H fell by 0.5 V and the modechange bench read 354.7 mV at tt against 50 mV. The
 loads are now one device a side, mirrored from a replica whose tails split like the main tails, so the
 loads follow the tails through vbl. The mode tails' gate ramps through about 250 kOhm, and the cascode
-gate has its own replica that stays whole. The modechange bench now reads 23.9 mV at tt.
+gate has its own replica that stays whole. The modechange bench reads 23.9 mV at tt in the CI run of commit fdeb38c (extracted core and sequencer,
+other blocks schematic).
 
 Narrow replica tails spread the common mode
 -------------------------------------------
@@ -638,7 +639,7 @@ An intermediate form of the replica had 4.5 um and 5.5 um tails and the offset c
 gate mirrored from the load diode. The static output common mode spread from -35 mV to +82 mV over the
 corners (gm bench). With the replica twice as wide (9.4 um pair, 8.75 um and 11.25 um tails) and the
 cascode gate on a replica of its own, the spread is -12.6 mV to +13.7 mV in the 2 MHz channel and
--3.2 mV to +12.7 mV in the 1 MHz channel (gm bench at tt, ss_cold and ff_hot).
+-3.2 mV to +12.7 mV in the 1 MHz channel (gm bench, schematic, CI run of commit fdeb38c).
 
 Loads' gate slow from vdd at power-up
 -------------------------------------
@@ -647,12 +648,22 @@ With one load device a side, the replica alone had to bring 800 um2 of load gate
 power-up, while the cascodes' own replica already let the tails conduct. In the 1 MHz channel the
 outputs stayed near 0 V until 550 ns after the start of the ramp, and the powerup_1mhz bench read
 259.2 mV and a boost enable at 860 ns at ss_cold. A pull-down now takes the loads' gate while a 1/100
-copy of a load carries less than a sink of 1/380 of a fixed tail, and releases it near a third of the
-loads' current. The same bench reads 35.3 mV and 395 ns at ss_cold, and the 2 MHz channel's powerup
-bench 21.5 mV and 285 ns there (both schematic runs outside CI).
+copy of a load carries less than a sink of 1/380 of a fixed tail, and by those sizes releases it near a
+third of the loads' current in the 1 MHz channel. A pull-down of 1 um read 455 ns and one of 3 um 395 ns
+(powerup_1mhz at ss_cold, outside CI). In the CI run of commit fdeb38c the powerup_1mhz bench reads
+29.3 mV and 395 ns at ss_cold, and the 2 MHz channel's powerup bench 15.7 mV and 285 ns there
+(extracted core and sequencer, other blocks schematic).
 
 Mode gate ramp on res_xhigh_po
 ------------------------------
 
 The mode tails' 250 kOhm ramp resistor was first a res_xhigh_po, which ngspice runs slowly and without
 its temperature coefficient. It is a res_high_po of 0.35 um by 250 um.
+
+Core deck without the response drive's new parameters
+-----------------------------------------------------
+
+The response drive gained the window scale, the tones' frequencies and the phase move's time as
+parameters of the deck that includes it, and only the response decks were given them. The core deck of
+signoff/flarix_core.toml, which includes the same drive, then stopped the clean-clone run of commit
+fdeb38c on undefined parameters. It now sets them as the 2 MHz response deck does.

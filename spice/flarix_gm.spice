@@ -95,7 +95,8 @@ xrtm2 nr vbnm vss vss sky130_fd_pr__nfet_01v8_lvt w=11.25 l=1 ad=3.26 as=3.26 pd
 * Halving the diode into two 6.8 um devices moved the mirror by its narrow-width effect and the output
 * common mode by 14 mV.
 xld vbl vbl vdd vdd sky130_fd_pr__pfet_01v8 w=27.8 l=2 ad=8.06 as=8.06 pd=56.18 ps=56.18 nf=1
-* load gate pull-down, on while the loads carry under a third of their current
+* load gate pull-down, on while the loads carry under a third of their current in the 1 MHz channel
+* and a seventh in the 2 MHz channel, ratios set by the sizes below
 * At power-up the replica alone takes about 250 ns to bring the loads' 800 um2 of gate down from vdd,
 * while the cascodes already conduct, and the 1 MHz channel's outputs stayed low for 500 ns at ss_cold.
 * sense, a 1/100 copy of a load
@@ -105,7 +106,7 @@ xsnk sense vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd
 * sense inverter, minimum
 xkip kick sense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 xkin kick sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
-* pull-down, about 300 uA
+* pull-down, 3 um, which started the 1 MHz channel 60 ns sooner than 1 um at ss_cold
 xkd vbl kick vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
 * channel inverter, minimum
 xbwn bwb bw vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1

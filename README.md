@@ -249,7 +249,7 @@ corner in CI give no figure at the others, and `make second-channel` was not run
 |---|---|---|---|---|
 | DC gain after trim (trim_1mhz, extracted core and sequencer) | 19.5 to 20.5 dB | 19.98 dB, code 9 | | |
 | HD3, 100 mVpp at 0.5 MHz, trimmed code (trim_1mhz, extracted core and sequencer) | at most -50 dBc | -67.3 dBc, code 9 | | |
-| Response at 1 MHz, codes 0 and 15 (response_1mhz, extracted core and sequencer) | -1.6 to -0.4 dB | -1.19, -1.15 dB | | |
+| Response at 1 MHz, codes 0 and 15 (response_1mhz, extracted core and sequencer) | -1.6 to -0.4 dB | -1.19 to -1.15 dB | | |
 | Rejection at 5 MHz, worst phase, codes 0 and 15 (response_1mhz, extracted core and sequencer) | at least 30 dB | 33.6 dB | | |
 | Supply current (response_1mhz, extracted core and sequencer) | at most 0.8 mA | 0.694 mA | | |
 | CM loop phase margin, six held phases, every code (cmloop_1mhz, extracted core and sequencer) | at least 55 deg | 85.8 deg | 88.1 deg | 84.9 deg |
@@ -261,7 +261,7 @@ corner in CI give no figure at the others, and `make second-channel` was not run
 | Largest trim step (gm, schematic) | at most 0.5 dB | 0.49 dB | 0.48 dB | 0.48 dB |
 | Trim reach below and above code 9 (gm, schematic) | at least 2.6 dB | 2.72 dB, 2.66 dB | | |
 | G_H R at code 8, nominal 25 kOhm (gm, schematic) | 0.075 to 0.175 | 0.142 | 0.123 | 0.168 |
-| G_H R at code 8, the ring's R at the corner (model bench, schematic) | 0.075 to 0.175, the plan's budget | 0.132 | 0.101 | **0.1775** |
+| G_H R at code 8, the ring's R at the corner (model bench, transconductor schematic and extracted core) | 0.075 to 0.175, the plan's budget | 0.132 | 0.101 | **0.1775** |
 | Response at 1 MHz, code 8 (model) | reported | -1.25 dB | -1.18 dB | -1.36 dB |
 | Rejection at 5 MHz (model) | reported | 34.7 dB | 34.8 dB | 34.5 dB |
 
@@ -297,8 +297,9 @@ agreed with 0.1 ns (doc/simulation.rst). The table counts the runs of one CI run
 | modechange | tt | 2.55 us | 2.55 us |
 | Whole circuit in one CI run | | | 138.6 us |
 
-The 2 MHz channel's benches simulate 108.6 us against the plan's 110 us, and the 1 MHz channel's 30.0 us
-against its 25 us. The 1 MHz channel's search runs on its own powered part rather than after the 2 MHz
+The benches that the plan counts in its 110 us simulate 108.6 us (the enable samples among them, now with
+bw high), and the 1 MHz channel's own benches 30.0 us against its 25 us, 138.6 us in all against the
+plan's 135 us. The 1 MHz channel's search runs on its own powered part rather than after the 2 MHz
 channel's, since a change of bw on one part needs a settling as long as a first step, and its readings
 settle twice as long as the 2 MHz channel's, so it alone takes 14.2 us. The slow-ramp deck (railramp) runs the boost, generator, sequencer and bias without the core and the
 transconductor, 2.3 us at each corner, 6.9 us in all. The core bench of signoff/flarix_core.toml runs
@@ -308,8 +309,10 @@ about a microsecond with the codes that the corners and samples give.
 
 The clean-clone run of `.ci/run` on commit fdeb38c, with nothing else on the machine (8 cores), took
 4,126 s of wall time and 351 CPU-minutes before it stopped on the core configuration, of which the main
-configuration's rows took 3,808 s. Its trim_1mhz run started last and ran alone for its final 30
-minutes or so, so the 1 MHz channel's search sets the wall time. The shares of each bench were not read
+configuration's rows took 3,808 s. Its trim_1mhz run started about 53 minutes into the run and was the
+only simulation left for its later part, so the 1 MHz channel's search sets the wall time. The core and
+sequencer configurations were then run alone in the same clone after the core deck's fix (SIGNOFF OPEN
+and SIGNOFF PASS), so no single run of `.ci/run` has passed end to end on this landing. The shares of each bench were not read
 from that run. The run of `.ci/run` that gave the figures above, on a clean clone of commit b203484 with nothing else
 on the machine (8 cores), took 1,991 s of wall time and 214 CPU-minutes. The last landing's clean-clone runs took 2,446 s
 on one 8-core machine and 7,223 s on another. Of the time that the main
