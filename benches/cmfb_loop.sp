@@ -19,7 +19,8 @@ vip inp 0 0.8
 vin inn 0 0.8
 
 xb vbn vdd 0 flarix_bias
-xg inp inn hp hn vbn vcmc_load t0 t1 t2 t3 bw vdd 0 flarix_gm
+* boost_idle low, the mode gate's ramp in place as with the boost running
+xg inp inn hp hn vbn vcmc_load t0 t1 t2 t3 bw 0 vdd 0 flarix_gm
 xc hp hn vcm vbn vcmc_driver bw vdd 0 flarix_cmfb
 * R = 1/(fS CS), 12.5 kOhm or 25 kOhm
 xring hp hn 0 flarix_ring_standin length={76 + 77.2 * bw}

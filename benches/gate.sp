@@ -28,7 +28,7 @@ xbias vbn vdd_bias 0 flarix_bias
 vbw bw 0 0
 xseq clk rst_n bw s1 s2 s3 s4 s5 s6 vdd 0 flarix_seq
 xgen s1 s2 s3 s4 s5 s6 ph1 ph2 ph3 ph4 ph5 ph6 ph1b ph2b ph3b ph4b ph5b ph6b rail vdd 0 flarix_phasegen
-xboost clk vbn outp outn rail vdd 0 flarix_boost
+xboost clk vbn outp outn rail boost_idle vdd 0 flarix_boost
 
 * Ring common mode at the boost's sense inputs
 voutp outp 0 0.9

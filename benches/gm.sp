@@ -24,7 +24,8 @@ vin inn 0 dc {0.8-vid/2} ac {-ai/2} sin({0.8-vid/2} {-adif/4} 1Meg)
 
 * transconductor with its loop and the stand-in load
 xb vbn vddb 0 flarix_bias
-xg inp inn hp hn vbn vcmc t0 t1 t2 t3 bw vddg 0 flarix_gm
+* boost_idle low, the mode gate's ramp in place as with the boost running
+xg inp inn hp hn vbn vcmc t0 t1 t2 t3 bw 0 vddg 0 flarix_gm
 xc hp hn vcm vbn vcmc bw vddc 0 flarix_cmfb
 * R = 1/(fS CS), 12.5 kOhm or 25 kOhm
 xring hp hn 0 flarix_ring_standin length={76 + 77.2 * bw}
@@ -32,7 +33,7 @@ xring hp hn 0 flarix_ring_standin length={76 + 77.2 * bw}
 * second copy with its outputs held at 0.9 V gives the short-circuit output current, and with them
 * driven, the loss at H
 xb2 vbn2 vdd 0 flarix_bias
-xg2 inp inn sp sn vbn2 vcmc2 t0 t1 t2 t3 bw vdd 0 flarix_gm
+xg2 inp inn sp sn vbn2 vcmc2 t0 t1 t2 t3 bw 0 vdd 0 flarix_gm
 xc2 sp sn vcm vbn2 vcmc2 bw vdd 0 flarix_cmfb
 vsp sp 0 dc 0.9 ac {ah/2}
 vsn sn 0 dc 0.9 ac {-ah/2}

@@ -17,7 +17,8 @@ vip inp 0 dc 0.8 ac 0.5
 vmirror mirror 0 1.6
 ein inn mirror inp 0 -1
 xbias1 vbn1 vdd 0 flarix_bias
-xgm1 inp inn sp sn vbn1 vcmc1 t0 t1 t2 t3 bw vdd 0 flarix_gm
+* boost_idle low, the mode gate's ramp in place as with the boost running
+xgm1 inp inn sp sn vbn1 vcmc1 t0 t1 t2 t3 bw 0 vdd 0 flarix_gm
 xcmfb1 sp sn vcm vbn1 vcmc1 bw vdd 0 flarix_cmfb
 vsp sp 0 0.9
 vsn sn 0 0.9
@@ -26,7 +27,7 @@ vsn sn 0 0.9
 vrp restp 0 0.8
 vrn restn 0 0.8
 xbias2 vbn2 vdd 0 flarix_bias
-xgm2 restp restn hp hn vbn2 vcmc2 t0 t1 t2 t3 bw vdd 0 flarix_gm
+xgm2 restp restn hp hn vbn2 vcmc2 t0 t1 t2 t3 bw 0 vdd 0 flarix_gm
 xcmfb2 hp hn vcm vbn2 vcmc2 bw vdd 0 flarix_cmfb
 vhp hp 0 dc 0.9 ac 0.5
 vhn hn 0 dc 0.9 ac -0.5

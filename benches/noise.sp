@@ -10,7 +10,8 @@ Flarix input-referred noise estimate from the transconductor and the switched-ca
 * ngspice has no periodic noise analysis, so the ring is stood in for by its DC resistance R = 1/(fS CS)
 * between the H nodes and by its capacitance CH on each. This is an estimate and is printed as one.
 xbias vbn vdd 0 flarix_bias
-xgm inp inn hp hn vbn vcmc t0 t1 t2 t3 bw vdd 0 flarix_gm
+* boost_idle low, the mode gate's ramp in place as with the boost running
+xgm inp inn hp hn vbn vcmc t0 t1 t2 t3 bw 0 vdd 0 flarix_gm
 xcmfb hp hn vcm vbn vcmc bw vdd 0 flarix_cmfb
 xring hp hn 0 flarix_ring_standin
 

@@ -10,7 +10,7 @@ vclock clock_source 0 pulse(0 {vdd} 2n 100p 100p 2.4n 5n)
 rclock clock_source clk 50
 
 xbias vbn vdd 0 flarix_bias
-xboost clk vbn outp outn rail vdd 0 flarix_boost
+xboost clk vbn outp outn rail boost_idle vdd 0 flarix_boost
 
 * Both outputs rise together at 0.1 mV/ns, thirty to sixty times slower than the ring at power-up,
 * so the detector's lag moves the reading by about 2 mV.

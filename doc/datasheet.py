@@ -15,7 +15,7 @@ WHOLE = "extracted core and sequencer"
 SOURCE = {
     "function": WHOLE, "trim": WHOLE, "response": WHOLE, "cmloop": WHOLE, "powerup": WHOLE, "enable": WHOLE,
     "cmstep": WHOLE, "response_1mhz": WHOLE, "cmloop_1mhz": WHOLE, "powerup_1mhz": WHOLE,
-    "modechange": WHOLE, "trim_1mhz": WHOLE, "core": "extracted core", "model": "model", "bias": "schematic", "noise": "schematic",
+    "modechange": WHOLE, "trim_1mhz": WHOLE, "trim_powerup": WHOLE, "core": "extracted core", "model": "model", "bias": "schematic", "noise": "schematic",
     "gm": "schematic", "cmfb": "schematic", "phasegen": "schematic, extracted sequencer", "gate": "schematic, extracted sequencer",
     "railramp": "schematic, extracted sequencer", "trip": "schematic", "adc_switch": "schematic", "unitnets": "extraction",
     "sequence": "extracted sequencer", "logic": "RTL in Icarus", "flow": "routed layout",
@@ -24,7 +24,7 @@ SOURCE = {
 # Trim codes behind each row; None marks a row read at the code the trim found
 CODES = {
     "function_typical": "8", "function_corners": "8", "supply_current": "8", "output_offset": "8",
-    "gain": None, "hd3": None, "gain_mismatch": None,
+    "gain": None, "hd3": None, "gain_mismatch": None, "trim_powerup_gain": None,
     "response_2mhz": "0, 15", "rejection_10mhz": "0, 15", "response_2mhz_mismatch": "0, 15",
     "cm_phase_margin": "0 to 15", "cm_startup": "0, 15", "powerup_stress": "0, 15", "powerup_stress_boost": "0, 15",
     "rail_well_forward": "0, 15", "boost_enable": "0, 15", "boost_enable_mismatch": "8", "cm_end_mismatch": "8", "cm_step_settling": "8",
@@ -39,7 +39,7 @@ CODES = {
 }
 
 # The trim bench whose records give a trimmed row's code, the 2 MHz channel's unless named here
-TRIM_BENCH = {"gain_1mhz": "trim_1mhz", "hd3_1mhz": "trim_1mhz"}
+TRIM_BENCH = {"gain_1mhz": "trim_1mhz", "hd3_1mhz": "trim_1mhz", "trim_powerup_gain": "trim_powerup"}
 
 
 class DatasheetError(Exception):

@@ -142,8 +142,12 @@ also reads the neighbouring code, since a plain search can end a whole step shor
 the two, and reads that code again at both levels, so that the gain it records rests on the code's own
 offset.
 
-The first reading settles for 1.0 us from power-up, a change of level for 1.0 us and a change of code
-for 0.7 us. A search therefore takes 5.1 us to 5.8 us of test time. With bw high every settling time
+The first reading settles for 1.0 us from the end of a supply ramp of up to 200 ns, with the clock
+running and rst_n high by the ramp's end, or for 1.0 us on a part already powered. A change of level
+settles for 1.0 us and a change of code for 0.7 us. Run from the end of a 200 ns ramp, the search kept
+codes 9, 14 and 2 at tt, ss_cold and ff_hot and recorded 19.93 dB, 20.05 dB and 19.90 dB (trim_powerup
+bench, extracted core and sequencer, single runs at each corner outside CI; CI holds the row at
+ss_cold). A search therefore takes 5.1 us to 5.8 us of test time. With bw high every settling time
 and each reading doubles, since the ring runs at half the rate, and the tester searches and records a
 code for that channel as well, with bw read back at every reading. Part of a mismatched part's offset
 sits at the output, so a one-level probe can read up to 0.09 dB off, and where two neighbouring codes lie

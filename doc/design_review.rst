@@ -411,3 +411,9 @@ it, its severity, what was done, and the test or run that covers it. Where the c
        flop and the synchroniser's clock gate the routed block holds 20 cells and no hold buffer, and
        its extraction is what every bench simulates.
      - as R41; flow bench (flow_routed, flow_slack_slow, flow_slack_fast)
+   * - R51
+     - The trim read 1.0 us after a supply ramp kept too high a code, since the mode tails' gate still
+       charged through its ramp.
+     - moderate
+     - A switch holds that gate at the bias until the boost runs.
+     - trim_powerup_gain at ss_cold

@@ -667,3 +667,19 @@ The response drive gained the window scale, the tones' frequencies and the phase
 parameters of the deck that includes it, and only the response decks were given them. The core deck of
 signoff/flarix_core.toml, which includes the same drive, then stopped the clean-clone run of commit
 fdeb38c on undefined parameters. It now sets them as the 2 MHz response deck does.
+
+Trim read too soon after power-up
+---------------------------------
+
+The mode tails' gate charged through its 250 kOhm ramp alone at power-up. At ss_cold it lay 44 mV below
+the bias 1 us after a 200 ns supply ramp, and its charging current held vbn up to 6 mV low. The first level of
+the trim's code-8 step read about 1 dB low, the false offset that the step gave was applied to every
+later probe, and the production trim run from that ramp kept code 15 and recorded 20.52 dB
+(trim_powerup at ss_cold, extracted core and sequencer). A switch beside the ramp now holds the gate at
+the bias until the boost first runs. The gate then lies 2.6 mV high 1 us after the ramp, from the
+tails' coupling as the ring starts (both gate figures from a power-up deck of the whole circuit at
+ss_cold, run outside CI), and the same run keeps code 14 and records 20.05 dB, as the trim
+bench does from the operating point. The powerup bench's boost enable came 205 ns after the ramp at ss_cold,
+against 285 ns in the CI run of commit fdeb38c, and modechange read 23.8 mV at tt (runs of `signoff sim`
+outside CI).
+

@@ -186,10 +186,11 @@ class PoweredTester:
     the code with the input held and reads that level.
     """
 
-    def __init__(self, session, vdd, step_volts=0.01, common=0.8, timing=Timing(), bw=0):
+    def __init__(self, session, vdd, step_volts=0.01, common=0.8, timing=Timing(), bw=0, ramp=0.0):
         self.session, self.vdd, self.step_volts, self.common, self.timing = session, vdd, step_volts, common, timing
         self.bw = bw
-        self.code, self.level, self.now, self.segments = None, 1, 0.0, 0
+        # A part powered by a supply ramp is read from the ramp's end, as a tester counts.
+        self.code, self.level, self.now, self.segments, self.ramp = None, 1, ramp, 0, ramp
 
     def apply_code(self, code):
         for bit in range(4):
@@ -225,6 +226,15 @@ class PoweredTester:
         values = self.session.vector(positive) - self.session.vector(negative)
         return measure.mean(time, values, self.now - self.timing.read if start is None else start, self.now)
 
+    def check_ramp(self):
+        """A search counted from a supply ramp needs the part unpowered at time zero and powered at the ramp's end."""
+        time, supply = self.session.vector("time"), self.session.vector("vdd")
+        start = supply[0]
+        end = measure.mean(time, supply, self.ramp, self.now)
+        if not (abs(start) <= 0.05 * self.vdd and abs(end - self.vdd) <= 0.01 * self.vdd):
+            raise TrimError(f"vdd reads {start:.3f} V at time zero and {end:.3f} V after {self.ramp:g} s, "
+                            f"not a ramp from 0 V to {self.vdd:g} V")
+
     def check_channel(self):
         """The part must run in the channel being searched, so bw is read back with every reading."""
         time = self.session.vector("time")
@@ -241,8 +251,10 @@ class PoweredTester:
         if self.segments == 0:
             self.apply_code(code)
             self.apply_level(1)
-            self.session.command("save outp outn inp inn bw")
+            self.session.command("save outp outn inp inn bw" + (" vdd" if self.ramp else ""))
             self.run(self.timing.first)
+            if self.ramp:
+                self.check_ramp()
         elif code != self.code:
             self.apply_code(code)
             self.run(self.timing.code)
@@ -282,10 +294,11 @@ class PoweredTester:
         return measure.db(third / fundamental)
 
 
-def deck(path, root, header, netlist, body, bw=0):
+def deck(path, root, header, netlist, body, bw=0, ramp=0.0):
     path.write_text("\n".join([
         "* Flarix production trim, one powered part",
         f".param bw={bw}",
+        f".param supply_ramp={ramp:.9g}",
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{root}/spice/flarix_top.spice"',
@@ -309,6 +322,8 @@ def main(argv=None):
     parser.add_argument("--print-step", type=float, default=None,
                         help="tran print step and step limit, s; default 0.1 ns with the tone and SAMPLE_STEP for a mismatch sample")
     parser.add_argument("--no-tone", action="store_true", help="stop after the search, as a mismatch sample does")
+    parser.add_argument("--ramp", type=float, default=0.0,
+                        help="length of the body's supply ramp, s, from whose end the search counts its time")
     arguments = parser.parse_args(argv)
     try:
         names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
@@ -317,7 +332,7 @@ def main(argv=None):
         root = Path(__file__).resolve().parent.parent
         folder = Path(os.environ["SIGNOFF_DIR"])
         path = deck(folder / "trim.sp", root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root / arguments.body,
-                    arguments.bw)
+                    arguments.bw, arguments.ramp)
         tone_hz = arguments.tone_hz or 1e6 / (1 + arguments.bw)
         # A mismatch sample is judged on gain and offset alone, so it skips the tone and its transient ends with
         # the search.
@@ -333,10 +348,11 @@ def main(argv=None):
             stretch = arguments.stretch * slow
             # The tone is read over one period after the channel's settling time.
             timing = dataclasses.replace(base, first=base.first * stretch, level=base.level * stretch,
-                                         code=base.code * stretch, end=base.end * stretch, read=base.read * slow,
+                                         code=base.code * stretch, end=base.end * stretch + arguments.ramp, read=base.read * slow,
                                          tone_settle=base.tone_settle * slow, tone_window=1 / tone_hz,
                                          print_step=print_step)
-            tester = PoweredTester(session, float(os.environ["SIGNOFF_VDD"]), timing=timing, bw=arguments.bw)
+            tester = PoweredTester(session, float(os.environ["SIGNOFF_VDD"]), timing=timing, bw=arguments.bw,
+                                   ramp=arguments.ramp)
             trim = search(tester, arguments.target_db)
             hd3 = tester.distortion(trim.code, arguments.tone_volts, tone_hz) if tone else None
     except (TrimError, SessionError, measure.MeasureError, OSError) as error:
@@ -344,7 +360,7 @@ def main(argv=None):
         return 1
     record = trim.record() | {"bw": arguments.bw, "tone_hz": tone_hz, "corner": os.environ.get("SIGNOFF_CORNER", ""), "seed": os.environ.get("SIGNOFF_SEED", ""),
                               "hd3_dbc": hd3, "simulated_us": tester.now * 1e6, "segments": tester.segments,
-                              "print_step_ns": timing.print_step * 1e9, "stretch": arguments.stretch}
+                              "print_step_ns": timing.print_step * 1e9, "stretch": arguments.stretch, "ramp_us": arguments.ramp * 1e6}
     (folder / "trim_record.json").write_text(json.dumps(record, indent=1) + "\n")
     # The 1 MHz channel's figures carry its name.
     channel = "_1mhz" if arguments.bw else ""

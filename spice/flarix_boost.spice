@@ -7,7 +7,7 @@
 * is forward-biased far. The pump also stops while the rail is above 1.44 times vdd, so that early in
 * a slow ramp it stays within 0.8 V of vdd.
 
-.subckt flarix_boost clk vbn outp outn rail vdd vss
+.subckt flarix_boost clk vbn outp outn rail idle vdd vss
 
 * Clock buffer
 xck1n ckb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ light load on the clock pin
@@ -159,6 +159,9 @@ xsen1n runb run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xsen1p runb run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xsen2n en runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xsen2p en runb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+* idle, high while the boost is off, for the transconductor's mode gate
+xidlen idle en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xidlep idle en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 
 * Rail limit, high at lim while the rail is above 1.44 times vdd
 * 7/17 of vdd against 2/7 of the rail

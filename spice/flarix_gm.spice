@@ -1,6 +1,6 @@
 * Flarix transconductor
 
-.subckt flarix_gm inp inn outp outn vbn vcmc t0 t1 t2 t3 bw vdd vss
+.subckt flarix_gm inp inn outp outn vbn vcmc t0 t1 t2 t3 bw boost_idle vdd vss
 * input pair, gm near 6 mS at 320 uA for the lowest VGS the tail headroom allows
 xm1 da inp sa vss sky130_fd_pr__nfet_01v8_lvt w=150 l=0.35 ad=43.5 as=43.5 pd=300.58 ps=300.58 nf=2
 xm2 db inn sb vss sky130_fd_pr__nfet_01v8_lvt w=150 l=0.35 ad=43.5 as=43.5 pd=300.58 ps=300.58 nf=2
@@ -118,4 +118,10 @@ xgd vbr bw vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 * The ramp keeps the tails' change slower than the replica and vbl, so that the loads follow it. Load
 * halves switched at once with the tails moved H by 0.5 V.
 xrg vbr vbnm vss sky130_fd_pr__res_high_po w=0.35 l=250
+* ramp bypass, on while the boost is idle
+* At power-up the mode gate then settles with the bias. Through the ramp alone it needs about 4 us, and
+* the gain with it. The boost runs only once the bias runs and the ring's common mode passes 0.45 V, so
+* a change of bw with the part running still sees the ramp. Minimum size, so that its charge at turn-off
+* moves the 3 pF gate by under 0.2 mV.
+xgb vbr boost_idle vbnm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 .ends

@@ -125,9 +125,10 @@ class FakeSession:
     """Stands in for libngspice: a part with a known gain per code, an offset that follows the gain, a
     first-order settling and the ADC's 10 MHz ripple, sampled every nanosecond."""
 
-    def __init__(self, gains_db, offset=0.003, settle=50e-9, ripple=0.02, third=0.0, swap=False, overshoot=0.0, bw_volts=0.0):
+    def __init__(self, gains_db, offset=0.003, settle=50e-9, ripple=0.02, third=0.0, swap=False, overshoot=0.0, bw_volts=0.0,
+                 supply=lambda time: numpy.full(len(time), 1.8)):
         self.gains_db, self.offset, self.settle, self.ripple, self.third = gains_db, offset, settle, ripple, third
-        self.swap, self.overshoot, self.bw_volts = swap, overshoot, bw_volts
+        self.swap, self.overshoot, self.bw_volts, self.supply = swap, overshoot, bw_volts, supply
         self.bits, self.sources, self.tone = [0, 0, 0, 0], {"vstepp": 0.805, "vstepn": 0.795}, (0.0, 1e6, 0.0)
         self.time, self.input, self.output, self.target, self.started, self.commands = [0.0], [0.0], [0.0], None, False, []
 
@@ -168,7 +169,8 @@ class FakeSession:
         output = numpy.array(self.output) + self.ripple * numpy.sin(2 * math.pi * 10e6 * time)
         sign = -1 if self.swap else 1
         return {"time": time, "inp": numpy.array(self.input) / 2 + 0.8, "inn": -numpy.array(self.input) / 2 + 0.8,
-                "outp": 0.9 + sign * output / 2, "outn": 0.9 - sign * output / 2, "bw": numpy.full(len(time), self.bw_volts)}[name]
+                "outp": 0.9 + sign * output / 2, "outn": 0.9 - sign * output / 2, "bw": numpy.full(len(time), self.bw_volts),
+                "vdd": self.supply(time)}[name]
 
 
 def powered(fake):
@@ -374,14 +376,14 @@ def test_powered_one_level_probes_hold_the_input():
     assert tester.now == pytest.approx(timing.first + timing.level + 4 * timing.code + timing.level)
 
 
-def sample_environment(monkeypatch, tmp_path, seed, bw_volts=0.0):
+def sample_environment(monkeypatch, tmp_path, seed, bw_volts=0.0, **fake):
     for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"), ("SIGNOFF_DIR", str(tmp_path)),
                         ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_SEED", seed)):
         monkeypatch.setenv(name, value)
     fakes = []
 
     def session(log, **_):
-        fakes.append(FakeSession(linear_table(), ripple=0.0, settle=20e-9, bw_volts=bw_volts))
+        fakes.append(FakeSession(linear_table(), ripple=0.0, settle=20e-9, bw_volts=bw_volts, **fake))
         return fakes[-1]
 
     monkeypatch.setattr(trim, "Session", session)
@@ -477,3 +479,38 @@ def test_1mhz_channel_run_on_a_part_left_in_the_2mhz_channel_fails(monkeypatch, 
     assert trim.main(["--bw", "1"]) == 1
     assert "bw reads 0.000 V" in capsys.readouterr().err
     assert not (tmp_path / "trim_record.json").exists()
+
+
+def ramp(length, top=1.8):
+    return lambda time: top * numpy.clip(time / length, 0.0, 1.0)
+
+
+def test_search_from_a_supply_ramp_counts_from_its_end():
+    table = linear_table()
+    fake = FakeSession(table, supply=ramp(200e-9))
+    tester = trim.PoweredTester(fake, 1.8, timing=trim.Timing(end=20e-6), ramp=200e-9)
+    result = trim.search(tester, table[5] + 0.7 * (table[6] - table[5]))
+    assert result.code == 6
+    stops = [command for command in fake.commands if command.startswith("stop when")]
+    assert stops[0] == f"stop when time = {200e-9 + trim.Timing.first:.9g}"
+    assert "save outp outn inp inn bw vdd" in fake.commands
+
+
+@pytest.mark.parametrize("supply, seen", [(lambda time: numpy.full(len(time), 1.8), "1.800 V at time zero"),
+                                          (ramp(200e-9, top=1.6), "1.600 V after"),
+                                          (ramp(2e-6), "after"),
+                                          (lambda time: numpy.full(len(time), math.nan), "nan")])
+def test_search_without_the_ramp_it_counts_from_fails(supply, seen):
+    tester = trim.PoweredTester(FakeSession(linear_table(), supply=supply), 1.8, timing=trim.Timing(end=20e-6), ramp=200e-9)
+    with pytest.raises(trim.TrimError, match=f"vdd reads .*{re.escape(seen)}"):
+        trim.search(tester, 20.0)
+
+
+def test_ramp_length_reaches_the_deck(monkeypatch, tmp_path):
+    fakes = sample_environment(monkeypatch, tmp_path, "", supply=ramp(200e-9))
+    assert trim.main(["--ramp", "200e-9", "--no-tone"]) == 0
+    lines = (tmp_path / "trim.sp").read_text().splitlines()
+    assert ".param supply_ramp=2e-07" in lines and ".param bw=0" in lines
+    record = json.loads((tmp_path / "trim_record.json").read_text())
+    assert record["ramp_us"] == pytest.approx(0.2)
+    assert f"stop when time = {200e-9 + trim.Timing.first:.9g}" in fakes[0].commands

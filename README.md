@@ -21,7 +21,7 @@ transconductor halves its tails and doubles its degeneration, so the gain stays 
             +-------------+                  ^ rail
             | flarix_bias |--> vbn  +--------------+
             +-------------+         | flarix_boost |<-- clk, vbn, outp/outn
-                                    +--------------+
+                                    +--------------+--> boost_idle, to flarix_gm
 ```
 
 ## How it works
@@ -60,6 +60,16 @@ the ring's stand-in resistor (gm bench at tt, schematic). The segment lengths si
 because the gain goes as the inverse of the degeneration and binary segments could not meet both spans
 and the largest step with any margin.
 
+The search may start 1.0 us after the end of the supply ramp. The transconductor's mode tails take
+their gate from the bias through a 250 kOhm ramp, which keeps their change slow through a change of bw,
+and a switch beside the ramp holds that gate at the bias until the boost first runs, so at power-up it
+settles with the bias rather than over the ramp's 4 us. The trim_powerup bench runs the production
+script from a 200 ns supply ramp with the clock running from the start and code 8 and the step's first
+level on the pins before it. It keeps codes 9, 14 and 2 at tt, ss_cold and ff_hot, the codes that the
+trim bench keeps from the operating point, and records 19.93 dB, 20.05 dB and 19.90 dB (extracted core
+and sequencer, `signoff sim` at each corner before the CI run named under Results, which holds it at
+ss_cold).
+
 Part of a mismatched part's offset is not input-referred, so a one-level probe can read up to 0.09 dB
 off that code's two-level gain (fourth of five mismatch samples at tt, trim bench, extracted core, a run
 outside CI). The reported gain is always the two-level one, but where two neighbouring codes lie nearly
@@ -72,12 +82,12 @@ have lain nearer. Reading both neighbours at both levels would mend it for about
 
 | Block | File | Contents |
 |---|---|---|
-| Transconductor | spice/flarix_gm.spice | nfet_01v8_lvt pair with cascodes, tails of two halves whose mode half turns off through a 250 kOhm ramp with bw high, res_high_po degeneration with near-binary series trim segments that double with bw and a fixed mode segment, PMOS loads mirrored from a replica whose tails split like the main tails, so that the loads follow the tails through a change of bw, a pull-down that brings the loads' gate from vdd at power-up, a small PMOS pair steered by the CMFB |
+| Transconductor | spice/flarix_gm.spice | nfet_01v8_lvt pair with cascodes, tails of two halves whose mode half turns off through a 250 kOhm ramp with bw high, bypassed while the boost is idle, res_high_po degeneration with near-binary series trim segments that double with bw and a fixed mode segment, PMOS loads mirrored from a replica whose tails split like the main tails, so that the loads follow the tails through a change of bw, a pull-down that brings the loads' gate from vdd at power-up, a small PMOS pair steered by the CMFB |
 | CMFB | spice/flarix_cmfb.spice | res_high_po sense resistors of 330 kOhm, 660 kOhm with bw high, bypassed by MIM capacitors, five-transistor error amplifier with diode loads, whose steering range stays whole in both channels |
 | Bias | spice/flarix_bias.spice | constant-gm beta multiplier with res_high_po, start-up branch |
 | Filter core | spice/flarix_core.spice, layout/flarix_core.tcl | CH, CM, CO of 60, 65 and 44 cap_mim_m3_1 units of 6.65 um per side, six CS units of four, 36 transmission gates, drawn in Magic |
 | Phase generator | spice/flarix_phasegen.spice | six non-overlap slices sensing the previous phase at its lines, and drivers, the nfet lines from the boosted rail |
-| Boost | spice/flarix_boost.spice | cross-coupled doubler of thick-oxide switches run by clk, gated once a cycle by a clocked comparator against a reference from vbn and by a second one that holds the rail below 1.44 vdd, held off with the rail at vdd until the mean of outp and outn passes about 0.45 V and the clock runs, with its reservoir from the rail to vdd |
+| Boost | spice/flarix_boost.spice | cross-coupled doubler of thick-oxide switches run by clk, gated once a cycle by a clocked comparator against a reference from vbn and by a second one that holds the rail below 1.44 vdd, held off with the rail at vdd until the mean of outp and outn passes about 0.45 V and the clock runs, with its reservoir from the rail to vdd, and an idle output high while it is off |
 | Sequencer | rtl/flarix_seq.sv | three-bit Johnson count decoded to six states, in which every register value sets one output at most and either illegal code loads a legal one at the next clock, with a two-flop reset synchroniser whose clock is held high once reset is released. With bw high the state advances on every second clock edge, and bw is taken at a state boundary. `make` synthesises it with Yosys into sky130_fd_sc_hd cells, places and routes it in the stock OpenROAD flow as a block inside the macro (20 cells, no port buffers, one clock buffer, no hold buffer), and extracts the routed layout, which every whole-circuit run simulates |
 | Top level | spice/flarix_top.spice | flarix_path (everything but the CMFB) and flarix_top, with estimated wire loads in spice/flarix_wires.spice |
 
@@ -295,11 +305,12 @@ agreed with 0.1 ns (doc/simulation.rst). The table counts the runs of one CI run
 | trim_1mhz | tt | 14.2 us, search and HD3 tone | 14.2 us |
 | powerup_1mhz | ss_cold, codes 0 and 15 | 1.4 us | 2.8 us |
 | modechange | tt | 2.55 us | 2.55 us |
-| Whole circuit in one CI run | | | 138.6 us |
+| trim_powerup | ss_cold | 6.0 us, the 0.2 us ramp and the search alone | 6.0 us |
+| Whole circuit in one CI run | | | 144.6 us |
 
 The benches that the plan counts in its 110 us simulate 108.6 us (the enable samples among them, now with
-bw high), and the 1 MHz channel's own benches 30.0 us against its 25 us, 138.6 us in all against the
-plan's 135 us. The 1 MHz channel's search runs on its own powered part rather than after the 2 MHz
+bw high), and the 1 MHz channel's own benches 30.0 us against its 25 us. The trim from power-up, which
+the plan does not count, adds 6.0 us, so CI simulates 144.6 us in all against the plan's 135 us. The 1 MHz channel's search runs on its own powered part rather than after the 2 MHz
 channel's, since a change of bw on one part needs a settling as long as a first step, and its readings
 settle twice as long as the 2 MHz channel's, so it alone takes 14.2 us. The slow-ramp deck (railramp) runs the boost, generator, sequencer and bias without the core and the
 transconductor, 2.3 us at each corner, 6.9 us in all. The core bench of signoff/flarix_core.toml runs
