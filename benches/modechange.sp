@@ -19,15 +19,16 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(bw) v(hold) v(vdd)
 * bw rises at 552 ns and falls at 1752 ns, each time where the ADC starts to hold, so that the ADC's
-* period changes with it at a whole period of either rate. Each stop lies 1 ns before its change.
+* period changes with it at a whole period of either rate. Each stop lies 1 ns before its change, and
+* tests for time past it, since a stop on equality can be missed.
 * No distortion is read here.
-stop when time = 551n
+stop when time ge 551n
 tran 0.5n 2552n
 alter vbw dc = $&vdd_level
 alter @vtrack[pulse] = [ $&vdd_level 0 552n 100p 100p 99.9n 200n ]
 alter @vhold[pulse] = [ 0 $&vdd_level 552n 100p 100p 99.9n 200n ]
 delete all
-stop when time = 1751n
+stop when time ge 1751n
 resume
 alter vbw dc = 0
 alter @vtrack[pulse] = [ $&vdd_level 0 1752n 100p 100p 49.9n 100n ]

@@ -683,3 +683,13 @@ bench does from the operating point. The powerup bench's boost enable came 205 n
 against 285 ns in the CI run of commit fdeb38c, and modechange read 23.8 mV at tt (runs of `signoff sim`
 outside CI).
 
+
+Trim stop missed in the 1 MHz channel
+-------------------------------------
+
+With the ramp bypass in place, the clean-clone run of `.ci/run` on commit ebc4650 ran trim_1mhz at tt
+past its stop at 10.2 us. The script asked ngspice to stop when time equals the target, which ngspice
+tests to within a few ulps, and the transient went on towards its 80 us end for 75 minutes before that
+run was ended. A run of `signoff sim` on the same netlist missed the same stop, while the same sequence
+stepped in stops of 10 ns passed 10.2 us at the usual pace. The trim script and the modechange deck now
+stop when time is at or past the target. ngspice still puts a breakpoint there, so the run lands on it.

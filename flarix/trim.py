@@ -208,7 +208,9 @@ class PoweredTester:
         target = self.now + duration
         if target > self.timing.end:
             raise TrimError(f"the search would run past {self.timing.end:g} s, the length of its transient")
-        self.session.command(f"stop when time = {target:.9g}")
+        # ngspice puts a breakpoint at the target either way, but a stop on equality, which it tests to a
+        # few ulps, once let a 1 MHz run pass 10.2 us and go on to the transient's end.
+        self.session.command(f"stop when time ge {target:.9g}")
         if self.segments == 0:
             self.session.command(f"tran {self.timing.print_step:g} {self.timing.end:g}")
         else:

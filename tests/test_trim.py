@@ -143,7 +143,7 @@ class FakeSession:
             self.sources[match[1]] = float(match[2])
         elif match := re.fullmatch(r"alter @vtonep\[sin\] = \[ 0 (\S+) (\S+) (\S+) \]", text):
             self.tone = (float(match[1]), float(match[2]), float(match[3]))
-        elif match := re.fullmatch(r"stop when time = (\S+)", text):
+        elif match := re.fullmatch(r"stop when time ge (\S+)", text):
             self.target = float(match[1]) * (1 + self.overshoot)
         elif text.startswith("tran") or text == "resume":
             assert (text == "resume") == self.started
@@ -270,12 +270,12 @@ def test_library_session_stops_alters_and_resumes(tmp_path):
     with open(tmp_path / "log", "w") as log:
         spice = session.Session(log)
         spice.command(f"source {circuit}")
-        spice.command("stop when time = 2u")
+        spice.command("stop when time ge 2u")
         spice.command("tran 10n 20u")
         spice.command("delete all")
         assert spice.vector("time")[-1] == pytest.approx(2e-6)
         spice.command("alter vsource dc=2")
-        spice.command("stop when time = 4u")
+        spice.command("stop when time ge 4u")
         spice.command("resume")
         # One time constant after the step from 1 V to 2 V
         assert spice.vector("b")[-1] == pytest.approx(2 - math.exp(-2), abs=2e-3)
@@ -492,7 +492,7 @@ def test_search_from_a_supply_ramp_counts_from_its_end():
     result = trim.search(tester, table[5] + 0.7 * (table[6] - table[5]))
     assert result.code == 6
     stops = [command for command in fake.commands if command.startswith("stop when")]
-    assert stops[0] == f"stop when time = {200e-9 + trim.Timing.first:.9g}"
+    assert stops[0] == f"stop when time ge {200e-9 + trim.Timing.first:.9g}"
     assert "save outp outn inp inn bw vdd" in fake.commands
 
 
@@ -513,4 +513,4 @@ def test_ramp_length_reaches_the_deck(monkeypatch, tmp_path):
     assert ".param supply_ramp=2e-07" in lines and ".param bw=0" in lines
     record = json.loads((tmp_path / "trim_record.json").read_text())
     assert record["ramp_us"] == pytest.approx(0.2)
-    assert f"stop when time = {200e-9 + trim.Timing.first:.9g}" in fakes[0].commands
+    assert f"stop when time ge {200e-9 + trim.Timing.first:.9g}" in fakes[0].commands
