@@ -189,8 +189,8 @@ simulates the extracted core and sequencer. The rows that miss are the thin-oxid
 device at ff_hot (and at tt in the powerup bench), where vdd is the 1.98 V rating itself and the kit's
 own inverters overshoot it, the transconductor's headroom against the plan's 50 mV margin, the
 wiring of the sampling-unit nets, and the output common mode of the five mismatch samples 1 us after
-power-up in the 1 MHz channel (cm_end_mismatch, 57.2 mV at worst in the clean-clone CI run of commit
-fdeb38c, with three recorded attempts). Each stands on the pending list with its reason, and the two stress
+power-up in the 1 MHz channel (cm_end_mismatch, 56.6 mV at worst in the run named above, with three
+recorded attempts). Each stands on the pending list with its reason, and the two stress
 rows carry out_of_reach with three recorded attempts. The stress that the boost adds is held by its own
 rows and met at every corner.
 
@@ -201,7 +201,7 @@ A real-number SystemVerilog model (model/flarix_model.sv, run in Icarus) moves c
 capacitors phase by phase as the six sampling units rotate. It takes Gm and its cubic term at codes 0, 8
 and 15, the loss at H, and the capacitance of every ring node and sampling unit from block simulations
 at the same corner, the last from the extracted core. In the run named under Performance its DC gain lay
-within 0.1 dB of the transistors' step on the extracted core at every corner (model_agreement above), so
+within 0.11 dB of the transistors' step on the extracted core at every corner (model_agreement above), so
 it can stand in for records too long for a transistor run.
 Its IM3 for two 100 mVpp tones at 14.0 MHz and 27.9 MHz, which fall at 100 kHz, is in the table above as
 model_im3. doc/model_response_tt.txt holds the model's response from 100 kHz to 50 MHz at tt, written

@@ -54,7 +54,7 @@ that offset to the input. Each later probe changes the code with the input held 
 level, as a tester would, since a code change moves the output by a third of the step at most and
 settles sooner than a reversal. The script binary-searches the code whose gain lies nearest 20.0 dB,
 probes the neighbouring code, keeps the nearer one and reads it again at both levels, so that the
-reported gain rests on that code's own offset. The sixteen codes reach 2.67 dB below and 2.62 dB above
+reported gain rests on that code's own offset. The sixteen codes reach 2.66 dB below and 2.62 dB above
 code 9, the centre of the trim, in steps of at most 0.48 dB, and code 8 carries the nominal gain with
 the ring's stand-in resistor (gm bench at tt, schematic). The segment lengths sit a little off binary,
 because the gain goes as the inverse of the degeneration and binary segments could not meet both spans
@@ -148,7 +148,8 @@ needs the trim to read through it, or a buffer.
 ## Results
 
 The figures below come from `signoff run` on signoff/flarix.toml, signoff/flarix_core.toml and
-signoff/flarix_seq.toml in a run of `.ci/run` on a clean clone of commit b203484. Every
+signoff/flarix_seq.toml in a run of `.ci/run` on a clean clone of commit d7c8183, which ended SIGNOFF
+OPEN, SIGNOFF OPEN and SIGNOFF PASS with every miss on the pending list. Every
 whole-circuit bench simulates the extracted filter core and the extracted routed sequencer (Magic,
 capacitance only) with the other blocks as schematics, marked "extracted core and sequencer". The
 generator, gate and slow-ramp benches simulate the extracted sequencer with schematic blocks, marked
@@ -158,62 +159,53 @@ and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The trim code is gi
 figure. The model's figures come from the real-number model in Icarus, marked "model". The crossings
 are in doc/crossings.rst, and doc/datasheet.rst gives every row of the run.
 
-The transconductor changed after that run (loads that follow a split replica through a change of bw,
-and a pull-down for their gate at power-up). The clean-clone run of `.ci/run` on commit fdeb38c ended
-SIGNOFF OPEN on signoff/flarix.toml, with gate_stress, powerup_stress, gm_headroom and cm_end_mismatch
-open, and stopped on signoff/flarix_core.toml, whose core deck lacked the response drive's new
-parameters (fixed in the next commit and rerun alone). Its 2 MHz figures lie close to those below, for
-example gain at 500 kHz 19.75 dB, 17.76 dB and 21.82 dB, gain after trim 19.94 dB (code 9), 20.05 dB
-(code 14) and 19.90 dB (code 2), and supply current 1.113 mA at tt, but the table below is not yet
-rewritten from it.
-
 | Figure (bench, netlist) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Gain at 500 kHz, code 8 (function, extracted core and sequencer) | 16 to 24 dB | 19.75 dB | 17.66 dB | 21.88 dB |
-| Supply current (function, extracted core and sequencer) | at most 1.2 mA | 1.08 mA | | |
-| DC gain after trim (trim, extracted core and sequencer) | 19.5 to 20.5 dB | 19.93 dB, code 9 | 20.01 dB, code 14 | 19.99 dB, code 2 |
-| HD3, 100 mVpp at 1 MHz, trimmed code (trim, extracted core and sequencer) | at most -50 dBc | -64.9 dBc, code 9 | -58.7 dBc, code 14 | -62.3 dBc, code 2 |
-| Response at 2 MHz, codes 0 and 15 (response, extracted core and sequencer) | -1.6 to -0.4 dB | -1.13, -1.18 dB | -1.11, -1.15 dB | -1.21, -1.33 dB |
+| Gain at 500 kHz, code 8 (function, extracted core and sequencer) | 16 to 24 dB | 19.75 dB | 17.76 dB | 21.82 dB |
+| Supply current (function, extracted core and sequencer) | at most 1.2 mA | 1.113 mA | | |
+| DC gain after trim (trim, extracted core and sequencer) | 19.5 to 20.5 dB | 19.94 dB, code 9 | 20.05 dB, code 14 | 19.91 dB, code 2 |
+| DC gain after trim from a 200 ns supply ramp (trim_powerup, extracted core and sequencer) | 19.5 to 20.5 dB | | 20.05 dB, code 14 | |
+| HD3, 100 mVpp at 1 MHz, trimmed code (trim, extracted core and sequencer) | at most -50 dBc | -65.4 dBc, code 9 | -58.5 dBc, code 14 | -61.9 dBc, code 2 |
+| Response at 2 MHz, codes 0 and 15 (response, extracted core and sequencer) | -1.6 to -0.4 dB | -1.12, -1.18 dB | -1.09, -1.13 dB | -1.21, -1.33 dB |
 | Rejection at 10 MHz, worst phase, codes 0 and 15 (response, extracted core and sequencer) | at least 30 dB | 33.2 dB | 33.3 dB | 32.9 dB |
-| CM loop phase margin, six held phases, every code (cmloop, extracted core and sequencer) | at least 55 deg | 93.7 deg | 95.1 deg | 93.2 deg |
-| Output CM error from 1 us after the supply ramp, codes 0 and 15 (powerup, extracted core and sequencer) | at most 50 mV | 1.2 mV | 21.1 mV | 15.1 mV |
-| Thin-oxide stress through power-up, out of reach (powerup, extracted core and sequencer) | at most 1.98 V | **1.990 V** | 1.775 V | **2.220 V** |
-| Thin-oxide stress that the boost adds through power-up (powerup, extracted core and sequencer) | at most 1.98 V | 1.506 V | 1.659 V | 1.565 V |
-| Largest forward bias of a rail-well junction, codes 0 and 15 (powerup, extracted core and sequencer) | at most 0.4 V | 0.308 V | 0.236 V | 0.346 V |
-| Boost running after the supply ramp, codes 0 and 15 (powerup, extracted core and sequencer) | at most 450 ns | 220 ns | 345 ns | 155 ns |
-| Boost running, code 8, five mismatch samples (enable, extracted core and sequencer) | at most 450 ns | | 330 to 370 ns | |
-| Output CM 1 us after the ramp, code 8, five mismatch samples (enable, extracted core and sequencer) | within 50 mV | | 14.8 to 34.0 mV low | |
-| Rail above vdd in a 2 us ramp with rst_n high (railramp, schematic, extracted sequencer) | at most 0.8 V | 0.570 V | 0.572 V | 0.566 V |
+| CM loop phase margin, six held phases, every code (cmloop, extracted core and sequencer) | at least 55 deg | 84.5 deg | 87.5 deg | 83.8 deg |
+| Output CM error from 1 us after the supply ramp, codes 0 and 15 (powerup, extracted core and sequencer) | at most 50 mV | 1.2 mV | 16.7 mV | 14.9 mV |
+| Thin-oxide stress through power-up, out of reach (powerup, extracted core and sequencer) | at most 1.98 V | **1.990 V** | 1.775 V | **2.219 V** |
+| Thin-oxide stress that the boost adds through power-up (powerup, extracted core and sequencer) | at most 1.98 V | 1.607 V | 1.666 V | 1.649 V |
+| Largest forward bias of a rail-well junction, codes 0 and 15 (powerup, extracted core and sequencer) | at most 0.4 V | 0.308 V | 0.241 V | 0.351 V |
+| Boost running after the supply ramp, codes 0 and 15 (powerup, extracted core and sequencer) | at most 450 ns | 175 ns | 205 ns | 135 ns |
+| Rail above vdd in a 2 us ramp with rst_n high (railramp, schematic, extracted sequencer) | at most 0.8 V | 0.571 V | 0.575 V | 0.568 V |
 | Detector trip, and its distance from the reference (trip, schematic) | reported | 0.439 V, 11 mV | 0.455 V, 18 mV | 0.406 V, -20 mV |
-| Gain after trim, five mismatch samples (trim, extracted core and sequencer) | 19.5 to 20.5 dB | 19.99 to 20.18 dB, codes 9 and 10 | | |
+| Gain after trim, five mismatch samples (trim, extracted core and sequencer) | 19.5 to 20.5 dB | 19.78 to 20.17 dB, codes 9 and 10 | | |
 | Response at 2 MHz, codes 0 and 15, five mismatch samples (response, extracted core and sequencer) | -1.6 to -0.4 dB | -1.10 to -1.24 dB | | |
-| Output offset before trim, sigma of five samples (trim, extracted core and sequencer) | reported | 15.0 mV | | |
-| Input noise, 10 kHz to 2 MHz, an estimate from .noise (noise, schematic) | at most 30 uVrms | 14.7 uVrms | 13.2 uVrms | 15.5 uVrms |
+| Output offset before trim, sigma of five samples (trim, extracted core and sequencer) | reported | 9.7 mV | | |
+| Input noise, 10 kHz to 2 MHz, an estimate from .noise (noise, schematic) | at most 30 uVrms | 14.7 uVrms | 13.1 uVrms | 15.6 uVrms |
 | Bias start-up after a 200 ns ramp (bias, schematic) | at most 500 ns | 116 ns | 194 ns | 89 ns |
 | Bias current 2 us after the ramp (bias, schematic) | at least 20 uA | 40.7 uA | 28.3 uA | 56.5 uA |
-| Sequencer and generator current (phasegen, schematic, extracted sequencer) | at most 250 uA | 216 uA | 203 uA | 249 uA |
-| Shortest phase on-time at the gates (phasegen, schematic, extracted sequencer) | at least 4.2 ns | 4.47 ns | 4.34 ns | 4.58 ns |
-| Smallest gap between phases (phasegen, schematic, extracted sequencer) | at least 150 ps | 312 ps | 361 ps | 247 ps |
-| Gate on-resistance, 0.45 V to 1.35 V (gate, schematic, extracted sequencer) | at most 1.5 kOhm | 0.86 kOhm | 1.36 kOhm | 0.61 kOhm |
+| Sequencer and generator current (phasegen, schematic, extracted sequencer) | at most 250 uA | 211 uA | 199 uA | 245 uA |
+| Shortest phase on-time at the gates (phasegen, schematic, extracted sequencer) | at least 4.2 ns | 4.49 ns | 4.38 ns | 4.61 ns |
+| Smallest gap between phases (phasegen, schematic, extracted sequencer) | at least 150 ps | 313 ps | 361 ps | 247 ps |
+| Gate on-resistance, 0.45 V to 1.35 V (gate, schematic, extracted sequencer) | at most 1.5 kOhm | 0.85 kOhm | 1.36 kOhm | 0.61 kOhm |
 | Thin-oxide stress, boost, generator and gates, out of reach (gate, schematic, extracted sequencer) | at most 1.98 V | 1.949 V | 1.795 V | **2.105 V** |
-| Thin-oxide stress that the boost adds, boost, generator and gates (gate, schematic, extracted sequencer) | at most 1.98 V | 1.771 V | 1.777 V | 1.861 V |
-| Largest trim step (gm, schematic) | at most 0.5 dB | 0.48 dB | 0.48 dB | 0.46 dB |
-| Trim reach below and above code 9 (gm, schematic) | at least 2.6 dB | 2.67 dB, 2.62 dB | | |
-| Headroom of pair, cascodes, tails and loads (gm, schematic) | at least 50 mV | 55.1 mV | **33.2 mV** | **43.1 mV** |
-| Transconductance at code 8 (gm, schematic) | reported | 0.874 mS | 0.764 mS | 1.003 mS |
-| HD3 of the pair alone, code 8 (gm, schematic) | reported | -76.6 dBc | -70.3 dBc | -81.7 dBc |
-| CM margin of transconductor and CMFB alone (cmfb, schematic) | reported | 93.9 deg | 93.8 deg | 93.2 deg |
-| CM settling after a 50 mV step of vcm, ADC periods averaged (cmstep, extracted core and sequencer) | reported | 413 ns | 468 ns | 384 ns |
+| Thin-oxide stress that the boost adds, boost, generator and gates (gate, schematic, extracted sequencer) | at most 1.98 V | 1.770 V | 1.771 V | 1.873 V |
+| Largest trim step (gm, schematic) | at most 0.5 dB | 0.48 dB | 0.47 dB | 0.47 dB |
+| Trim reach below and above code 9 (gm, schematic) | at least 2.6 dB | 2.66 dB, 2.62 dB | | |
+| G_H R at code 8, nominal 12.5 kOhm (gm, schematic) | 0.075 to 0.175 | 0.128 | 0.103 | 0.151 |
+| Headroom of pair, cascodes, tails and loads (gm, schematic) | at least 50 mV | 55.2 mV | **33.9 mV** | **43.0 mV** |
+| Transconductance at code 8 (gm, schematic) | reported | 0.874 mS | 0.771 mS | 0.996 mS |
+| HD3 of the pair alone, code 8 (gm, schematic) | reported | -75.7 dBc | -69.6 dBc | -80.5 dBc |
+| CM margin of transconductor and CMFB alone, codes 0 and 15 (cmfb, schematic) | reported | 84.5 deg | 85.8 deg | 83.7 deg |
+| CM settling after a 50 mV step of vcm, ADC periods averaged (cmstep, extracted core and sequencer) | reported | 391 ns | 438 ns | 368 ns |
 | Response at 2 MHz, code 8, core alone on a Norton drive (core in flarix_core.toml, extracted core) | -1.6 to -0.4 dB | -1.19 dB | -1.15 dB | -1.23 dB |
 | Wiring of a sampling-unit net, largest (unitnets, extraction) | at most 10 fF | **32.7 fF** | | |
 | Wiring spread of the six sampling-unit nets (unitnets, extraction) | at most 2 fF | 0.05 fF | | |
 | Sequence faults of the routed sequencer alone (sequence in flarix_seq.toml, extracted sequencer) | at most 0 | 0 | 0 | 0 |
-| Model DC gain against the transistors' step, code 8 (model, model and extracted core and sequencer) | at most 0.3 dB | 0.085 dB | 0.052 dB | 0.102 dB |
-| IM3 at 100 kHz, tones at 14.0 and 27.9 MHz, code 8 (model, model) | reported | -69.7 dBc | -64.1 dBc | -74.7 dBc |
+| Model DC gain against the transistors' step, code 8 (model, model and extracted core and sequencer) | at most 0.3 dB | 0.085 dB | 0.058 dB | 0.103 dB |
+| IM3 at 100 kHz, tones at 14.0 and 27.9 MHz, code 8 (model, model) | reported | -69.2 dBc | -66.3 dBc | -74.9 dBc |
 | Logic bench failures, RTL and routed gate netlist (logic, Icarus) | at most 0 | 0 | | |
 | Outputs unknown after reset (logic, Icarus) | at most 0 | 0 | | |
 | Routing and DRC violations (flow, stock OpenROAD flow) | at most 0 | 0 | | |
-| Worst slack at ss_n40C_1v60 and ff_n40C_1v95, 5% derate (flow, routed) | at least 0 ns | 0.707 ns, 0.213 ns | | |
+| Worst slack at ss_n40C_1v60 and ff_n40C_1v95, 5% derate (flow, routed) | at least 0 ns | 0.259 ns, 0.140 ns | | |
 
 signoff's own report calls every simulated row of signoff/flarix.toml "on the schematic", since the
 transconductor, CMFB, bias, generator and boost have no layout yet, and the model's rows too. Every
@@ -240,8 +232,9 @@ gives about 12.6% at zero error at every corner, so the steering falls 4.5 uA sh
 6.2 uA over at ff_hot. The diode-loaded error pair turns a common-mode error into only 0.31 mS to
 0.48 mS of steering a side, which makes those currents -16 mV and +14 mV. About a third of it follows
 the supply (-4.9 mV and +2.9 mV at tt with 1.62 V and 1.98 V) and two thirds process and temperature.
-The enable bench reads the output common mode 1 us after the ramp over five mismatch samples at
-ss_cold, and it lay 14.8 mV to 34.0 mV below 0.9 V there, still settling towards its static error.
+The enable bench, with bw high, reads the output common mode over the ADC period that ends 1 us after
+the ramp in five mismatch samples at ss_cold, and it lay 38.5 mV to 56.6 mV below 0.9 V there, still
+settling towards its static error.
 
 The response bench makes one run a code. The 10 MHz tone rises alone over the first 300 ns and is
 read from 300 ns to 600 ns and, moved a quarter period later, from 800 ns to 1.1 us, with the
@@ -250,24 +243,24 @@ the 2 MHz tone reaches them. The two phases give the direct and folded terms, an
 taken at the worst phase, where the output is abs(H0) + abs(H1). A ramp to 20 mV a side with the 2 MHz
 tone then starts at 1.1 us, and a fit over the last 500 ns, 1 us after the ramp starts, gives the DC
 gain from the slope and the 2 MHz response. A mismatch sample runs the ramp alone, since no sampled
-row reads the rejection. At ff_hot code 15 now reads 0.07 dB lower than the two-run bench of the last landing read it.
+row reads the rejection.
 
-The 1 MHz channel's rows, from the clean-clone run of commit fdeb38c, are below. Rows held at one
-corner in CI give no figure at the others, and `make second-channel` was not run for this landing.
+The 1 MHz channel's rows, from the same run, are below. Rows held at one corner in CI give no figure
+at the others, and `make second-channel` was not run for this landing.
 
 | Figure, bw high (bench, netlist) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | DC gain after trim (trim_1mhz, extracted core and sequencer) | 19.5 to 20.5 dB | 19.98 dB, code 9 | | |
-| HD3, 100 mVpp at 0.5 MHz, trimmed code (trim_1mhz, extracted core and sequencer) | at most -50 dBc | -67.3 dBc, code 9 | | |
-| Response at 1 MHz, codes 0 and 15 (response_1mhz, extracted core and sequencer) | -1.6 to -0.4 dB | -1.19 to -1.15 dB | | |
+| HD3, 100 mVpp at 0.5 MHz, trimmed code (trim_1mhz, extracted core and sequencer) | at most -50 dBc | -67.7 dBc, code 9 | | |
+| Response at 1 MHz, codes 0 and 15 (response_1mhz, extracted core and sequencer) | -1.6 to -0.4 dB | -1.14, -1.20 dB | | |
 | Rejection at 5 MHz, worst phase, codes 0 and 15 (response_1mhz, extracted core and sequencer) | at least 30 dB | 33.6 dB | | |
 | Supply current (response_1mhz, extracted core and sequencer) | at most 0.8 mA | 0.694 mA | | |
 | CM loop phase margin, six held phases, every code (cmloop_1mhz, extracted core and sequencer) | at least 55 deg | 85.8 deg | 88.1 deg | 84.9 deg |
 | Output CM error from 1 us after the ramp, codes 0 and 15 (powerup_1mhz, extracted core and sequencer) | at most 50 mV | | 29.3 mV | |
 | Boost running after the ramp, codes 0 and 15 (powerup_1mhz, extracted core and sequencer) | at most 450 ns | | 395 ns | |
-| Output CM through a change of bw, code 8 (modechange, extracted core and sequencer) | at most 50 mV | 23.9 mV | | |
-| Boost running, code 8, five mismatch samples (enable, extracted core and sequencer) | at most 450 ns | | 385 to 400 ns | |
-| Output CM over the ADC period ending 1 us after the ramp, five mismatch samples (enable, extracted core and sequencer) | at most 50 mV | | **42.4 to 57.2 mV** | |
+| Output CM through a change of bw, code 8 (modechange, extracted core and sequencer) | at most 50 mV | 23.8 mV | | |
+| Boost running, code 8, five mismatch samples (enable, extracted core and sequencer) | at most 450 ns | | 390 to 403 ns | |
+| Output CM over the ADC period ending 1 us after the ramp, five mismatch samples (enable, extracted core and sequencer) | at most 50 mV | | **38.5 to 56.6 mV** | |
 | Largest trim step (gm, schematic) | at most 0.5 dB | 0.49 dB | 0.48 dB | 0.48 dB |
 | Trim reach below and above code 9 (gm, schematic) | at least 2.6 dB | 2.72 dB, 2.66 dB | | |
 | G_H R at code 8, nominal 25 kOhm (gm, schematic) | 0.075 to 0.175 | 0.142 | 0.123 | 0.168 |
@@ -279,9 +272,10 @@ The 2 MHz channel's G_H R with the ring's R at each corner reads 0.119, 0.085 an
 Both bold figures stand on the pending list (cm_end_mismatch with three recorded attempts in
 doc/attempts, loss_at_h).
 
-All five planted faults were caught (the phase line driver returned to vdd, a sampling-unit net
-routed the long way, a trim segment drawn twice its length, the sequencer's majority term dropped, and
-two of the sequencer's output decodes exchanged in the routed block).
+All six planted faults were caught (the phase line driver returned to vdd, a sampling-unit net
+routed the long way, a trim segment drawn twice its length, the sequencer's majority term dropped, bw
+taken in the middle of a state, and two of the sequencer's output decodes exchanged in the routed
+block).
 
 ## Simulation budget
 
@@ -318,19 +312,16 @@ the extracted core alone for two 3 us runs at each corner. The trim's search tak
 probe is the final code and 5.8 us when the final code lies one code change back, so its share moves by
 about a microsecond with the codes that the corners and samples give.
 
-The clean-clone run of `.ci/run` on commit fdeb38c, with nothing else on the machine (8 cores), took
-4,126 s of wall time and 351 CPU-minutes before it stopped on the core configuration, of which the main
-configuration's rows took 3,808 s. Its trim_1mhz run started about 53 minutes into the run and was the
-only simulation left for its later part, so the 1 MHz channel's search sets the wall time. The core and
-sequencer configurations were then run alone in the same clone after the core deck's fix (SIGNOFF OPEN
-and SIGNOFF PASS), so no single run of `.ci/run` has passed end to end on this landing. The shares of each bench were not read
-from that run. The run of `.ci/run` that gave the figures above, on a clean clone of commit b203484 with nothing else
-on the machine (8 cores), took 1,991 s of wall time and 214 CPU-minutes. The last landing's clean-clone runs took 2,446 s
-on one 8-core machine and 7,223 s on another. Of the time that the main
-configuration's benches spent simulating, the trim took 44%, the response bench 21%, powerup 5%, the
-model bench 5%, cmloop 5%, enable 4%, railramp 4%, function 3% and cmstep 3%, read from the run
-folders' times with eight runs side by side. One microsecond of the function deck at tt, cut to 1 us
-with its operating point, took 79.7 s of CPU alone on this machine after that run, against 83.4 s for
+The run of `.ci/run` on a clean clone of commit d7c8183 that gave the figures above, with nothing else
+on the machine (8 cores) and an empty HOME, took 3,426 s of wall time and 273 CPU-minutes, of which the
+main configuration's rows took 2,900 s. Its trim_1mhz run started 26 minutes after the first simulation
+and ended 22 minutes later, the last simulation of the main configuration. Of the time that the main
+configuration's benches spent simulating, the trim took 31%, the response bench 16%, trim_1mhz 9%, the
+model bench 8%, response_1mhz 5%, cmloop and cmloop_1mhz 4% each, powerup 4%, and railramp, cmstep,
+trim_powerup, function and enable 2% each, read from the run folders' file times with up to eight runs
+side by side. Earlier clean-clone runs took 1,991 s (commit b203484), 4,126 s (commit fdeb38c, stopped
+on the core configuration), and 2,446 s and 7,223 s on two machines for the landing before b203484. One microsecond of the function deck at tt, cut to 1 us
+with its operating point, took 79.7 s of CPU alone on the machine of the run of commit b203484 after that run, against 83.4 s for
 the landed deck (commit 0c4bf4e) run the same way just before it, 0.96 of the landed cost against the
 plan's 0.85. The 0.5 ns step limit saved a fifth to a quarter of the CPU in the
 benches that use it (runs made with other work on the machine, doc/simulation.rst), and the routed
@@ -381,18 +372,18 @@ model's, at code 8.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| DC gain, transistors (trim step, extracted core and sequencer) | reported | 19.588 dB | 17.502 dB | 21.732 dB |
-| DC gain, model (trim step) | reported | 19.672 dB | 17.554 dB | 21.834 dB |
-| Distance of the model from the transistors | at most 0.3 dB | 0.085 dB | 0.052 dB | 0.102 dB |
-| Response at 2 MHz (model) | reported | -1.22 dB | -1.15 dB | -1.31 dB |
+| DC gain, transistors (trim step, extracted core and sequencer) | reported | 19.592 dB | 17.594 dB | 21.671 dB |
+| DC gain, model (trim step) | reported | 19.677 dB | 17.652 dB | 21.774 dB |
+| Distance of the model from the transistors | at most 0.3 dB | 0.085 dB | 0.058 dB | 0.103 dB |
+| Response at 2 MHz (model) | reported | -1.22 dB | -1.14 dB | -1.31 dB |
 | Rejection at 10 MHz (model) | reported | 34.7 dB | 34.9 dB | 34.6 dB |
-| IM3 at 100 kHz, two tones of 100 mVpp (model) | reported | -69.7 dBc | -64.1 dBc | -74.7 dBc |
-| Gm at codes 0, 8, 15 (gm block run, schematic) | reported | 0.668, 0.874, 1.233 mS | 0.583, 0.764, 1.082 mS | 0.772, 1.003, 1.401 mS |
-| G_H R at code 8 (gm block run, schematic) | at most 0.15 | 0.119 | 0.091 | **0.160** |
+| IM3 at 100 kHz, two tones of 100 mVpp (model) | reported | -69.2 dBc | -66.3 dBc | -74.9 dBc |
+| Gm at codes 0, 8, 15 (gm block run, schematic) | reported | 0.668, 0.874, 1.233 mS | 0.590, 0.771, 1.084 mS | 0.765, 0.996, 1.398 mS |
+| G_H R at code 8, the ring's R at the corner (gm block run, schematic, and extracted core) | at most 0.15 | 0.119 | 0.085 | **0.160** |
 | Sampling unit CS (core block run, extracted) | reported | 430.7 fF | 486.9 fF | 378.6 fF |
 | Node totals over CS, H, M, O (extracted core) | about 14.8 | 15.3, 15.2, 15.1 | 15.3, 15.3, 15.1 | 15.3, 15.2, 15.1 |
 
-At tt the model's 2 MHz point lies 0.04 dB to 0.10 dB below that of the response bench at codes 0 and 15
+At tt the model's 2 MHz point lies 0.03 dB to 0.09 dB below that of the response bench at codes 0 and 15
 in the CI run of the Results, and its 10 MHz rejection 1.5 dB above the bench's worst phase. The
 transistors' step is the trim's first two-level step, 1.0 us at each level at a 0.5 ns step limit, and
 the model reads its own step with the same timing. G_H R at ff_hot is over the plan's
